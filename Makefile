@@ -3,6 +3,8 @@
 #   make cosim    build/cosim/pitsplit_ctrl_cosim.so: the controller for d_cosim (Verilator, vlnggen)
 #   make netlist  build/logic/pitsplit_ctrl.spice: the controller synthesised onto sg13g2_stdcell
 #   make test     the tests of the project's measurements (pytest, tests/)
+#   make crossings  each block's shortest bench at the crossings beyond the locked corners (not
+#                 in CI): writes notes/crossings.md (scripts/crossings.sh)
 #   make clean    removes what these targets built
 
 PDK_ROOT    ?= /opt/pdk
@@ -20,7 +22,7 @@ COSIM_WORK  := build/cosim/vlnggen
 LOGIC_DIR   := build/logic
 NETLIST     := $(LOGIC_DIR)/pitsplit_ctrl.spice
 
-.PHONY: all cosim netlist test clean
+.PHONY: all cosim netlist test crossings clean
 all: cosim netlist
 
 cosim: $(COSIM_SO)
@@ -48,6 +50,9 @@ $(NETLIST): $(LOGIC_DIR)/pitsplit_ctrl.json scripts/netlist_spice.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf build/cosim build/logic

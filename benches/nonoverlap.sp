@@ -1,7 +1,13 @@
 pitsplit nonoverlap: logic edge -> kit inverter -> lvlshift -> bootstrapped switch, 13 switches
-* Each of the 13 switches of the core's switch table sits with X at the lowest level where it
-* conducts (its earliest turn-on and latest turn-off, with the least body effect) and Y 50 mV
-* above, so its channel current, read at X, shows when it conducts. The real controller (d_cosim), the kit
+* Each of the 13 switches of the core's switch table sits with X at the lowest level that it
+* sees at either of its edges (the least body effect: its earliest turn-on and latest turn-off)
+* and Y 50 mV above, so its channel current, read at X, shows when it conducts. The levels
+* (x VIN, architecture section 2; design review CR1):
+*   G1-G3 0; R1-R3 0 (each closes onto a B node that the opening G switch has just held at 0);
+*   INa 0 (closes onto B3, held at 0 by G3 in Φ3); INb 1.0 (T3 = VIN at both of its edges);
+*   La, Lb 0.5; H1 1.0 (closes with T3 still at VIN from Φ3); H2, H3 0.5 (close with T1, T2
+*   still at VIN/2 from the phase before).
+* The run holds at least 6 RUN cycles after `ready` (reset at 300 ns, RUN from ~1.4 us). The real controller (d_cosim), the kit
 * inverters and the level shifters drive them, as in the macro. benches/nonoverlap_post.py
 * prints min_ns: the least gap, over every phase edge and every pair of one switch that opens
 * and one that closes, between the first ceasing to conduct (|I| < 1 uA) and the second starting.
@@ -77,17 +83,17 @@ XG2 X_G2 Y_G2 EN_G2 EN_PRE VIN 0 bsw_g
 VX_G3 X_G3 0 PWL(0 0 200n {0*vdd})
 VY_G3 Y_G3 0 PWL(0 0 200n {0*vdd+0.05})
 XG3 X_G3 Y_G3 EN_G3 EN_PRE VIN 0 bsw_g
-VX_R1 X_R1 0 PWL(0 0 200n {1.0*vdd})
-VY_R1 Y_R1 0 PWL(0 0 200n {1.0*vdd+0.05})
+VX_R1 X_R1 0 PWL(0 0 200n {0.0*vdd})
+VY_R1 Y_R1 0 PWL(0 0 200n {0.0*vdd+0.05})
 XR1 X_R1 Y_R1 EN_R1 EN_PRE VIN 0 bsw_r
-VX_R2 X_R2 0 PWL(0 0 200n {0.5*vdd})
-VY_R2 Y_R2 0 PWL(0 0 200n {0.5*vdd+0.05})
+VX_R2 X_R2 0 PWL(0 0 200n {0.0*vdd})
+VY_R2 Y_R2 0 PWL(0 0 200n {0.0*vdd+0.05})
 XR2 X_R2 Y_R2 EN_R2 EN_PRE VIN 0 bsw_r
-VX_R3 X_R3 0 PWL(0 0 200n {0.5*vdd})
-VY_R3 Y_R3 0 PWL(0 0 200n {0.5*vdd+0.05})
+VX_R3 X_R3 0 PWL(0 0 200n {0.0*vdd})
+VY_R3 Y_R3 0 PWL(0 0 200n {0.0*vdd+0.05})
 XR3 X_R3 Y_R3 EN_R3 EN_PRE VIN 0 bsw_r
-VX_INA X_INA 0 PWL(0 0 200n {1.0*vdd})
-VY_INA Y_INA 0 PWL(0 0 200n {1.0*vdd+0.05})
+VX_INA X_INA 0 PWL(0 0 200n {0.0*vdd})
+VY_INA Y_INA 0 PWL(0 0 200n {0.0*vdd+0.05})
 XINA X_INA Y_INA EN_INA EN_PRE VIN 0 bsw_in
 VX_INB X_INB 0 PWL(0 0 200n {1.0*vdd})
 VY_INB Y_INB 0 PWL(0 0 200n {1.0*vdd+0.05})
@@ -98,16 +104,16 @@ XLA X_LA Y_LA EN_LA EN_PRE VIN 0 bsw_l
 VX_LB X_LB 0 PWL(0 0 200n {0.5*vdd})
 VY_LB Y_LB 0 PWL(0 0 200n {0.5*vdd+0.05})
 XLB X_LB Y_LB EN_LB EN_PRE VIN 0 bsw_l
-VX_H1 X_H1 0 PWL(0 0 200n {2.0*vdd})
-VY_H1 Y_H1 0 PWL(0 0 200n {2.0*vdd+0.05})
+VX_H1 X_H1 0 PWL(0 0 200n {1.0*vdd})
+VY_H1 Y_H1 0 PWL(0 0 200n {1.0*vdd+0.05})
 XH1 X_H1 Y_H1 EN_H1 EN_PRE VIN 0 bsw_h
-VX_H2 X_H2 0 PWL(0 0 200n {2.0*vdd})
-VY_H2 Y_H2 0 PWL(0 0 200n {2.0*vdd+0.05})
+VX_H2 X_H2 0 PWL(0 0 200n {0.5*vdd})
+VY_H2 Y_H2 0 PWL(0 0 200n {0.5*vdd+0.05})
 XH2 X_H2 Y_H2 EN_H2 EN_PRE VIN 0 bsw_h
-VX_H3 X_H3 0 PWL(0 0 200n {2.0*vdd})
-VY_H3 Y_H3 0 PWL(0 0 200n {2.0*vdd+0.05})
+VX_H3 X_H3 0 PWL(0 0 200n {0.5*vdd})
+VY_H3 Y_H3 0 PWL(0 0 200n {0.5*vdd+0.05})
 XH3 X_H3 Y_H3 EN_H3 EN_PRE VIN 0 bsw_h
-.tran 0.2n 1.9u 0 0.5n uic
+.tran 0.2n 3.1u 0 0.5n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,7 @@ from pmeas.wave import column, read_wrdata          # noqa: E402
 
 THRESHOLD = 1e-6
 MIN_OFF = 5e-9     # a current passing through zero for less than this is not an opening
+RUN_CYCLES = 6     # whole RUN cycles that the run must hold (design review CR1)
 
 
 def main():
@@ -24,10 +25,10 @@ def main():
     # bottom plate charges from Y)
     cur = {s: column(w, f"i(vx_{s.lower()})") for s in SWITCHES}
     gap, a, b, when = m.min_gap(cur, edge_pairs(), THRESHOLD, t, t_from=ready[0], min_off=MIN_OFF)
-    # every phase edge must have been seen at least twice after RUN began
+    # at least RUN_CYCLES whole 4 MHz cycles after RUN began (design review CR1)
     ends = [e for _, e in m.conduction_intervals(t, cur["G1"], THRESHOLD, MIN_OFF) if e and e > ready[0]]
-    if len(ends) < 2:
-        sys.exit("nonoverlap_post: fewer than two Φ1 ends after RUN: undecided")
+    if len(ends) < RUN_CYCLES:
+        sys.exit(f"nonoverlap_post: {len(ends)} Φ1 ends after RUN, fewer than {RUN_CYCLES}: undecided")
     print(f"note: least gap {gap * 1e9:.3f} ns, {a} opens -> {b} closes, at {when * 1e6:.4f} us",
           file=sys.stderr)
     print(f"min_ns = {gap * 1e9:.4f}")

@@ -4,7 +4,7 @@ Second review of the plan
 Cases found by reading the plan and the specification, before any simulation, and checked
 against the design as it now stands (schematic). Each entry says whether the case held for the
 plan, what the design does about it and what shows it. The project's review table
-(``docs/review.md``) carries the same cases beside the first review's findings.
+(``doc/review.md``) carries the same cases beside the first review's findings.
 
 1. HV NMOS beyond 3.3 V to a grounded bulk
 ------------------------------------------

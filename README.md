@@ -64,7 +64,7 @@ in the controller's own netlist; the 13 switches' gate drive is about 41 uW of i
 the off gate sits at GND, so each gate swings 0 -> Y + VIN), which is the first cut's open item
 (design review DR1, `notes/failures.md`).
 
-![Cold start at tt](docs/startup_tt.png)
+![Cold start at tt](doc/startup_tt.png)
 
 *Cold start at tt with rated loads, from the function bench of the same run (schematic); thin
 lines the outputs, grey their running means over one 4 MHz period. Drawn by
@@ -80,7 +80,7 @@ lines the outputs, grey their running means over one 4 MHz period. Drawn by
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
 | `scripts/` | synthesis of the controller and its SPICE netlist |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
-| `docs/review.md` | the design review table; `notes/failures.md` the design failures met |
+| `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases); `notes/failures.md` the design failures met |
 
 ## Tools
 

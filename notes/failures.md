@@ -31,3 +31,28 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    left at X sits above CT = VIN, and the pass PMOS dumps it into Cb, so the swing stays about
    VIN -> Y + VIN; the bottom plate still swings 0 <-> Y. Next: a discharge device with a
    window-only gate, the pass PMOS shut until CT >= G, and PRE's clamp reconciled with the hold.
+
+## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
+
+The project row `maxsel_low` (M never more than 0.3 V below max(A, B), architecture section 3)
+misses on the maxsel bench (A and B slow triangles crossing at every level, 50 fF on M, no user
+hold; schematic). Three attempts, each at tt / ss_1v40_0c / ff_1v65_70c:
+
+1. The first cut, a cross-coupled pair of 1/0.4 um hv PMOS: 480 / 581 / 342 mV. Inside
+   |A - B| < |Vtp| both PMOS are off and only the sources' p+/n-well junctions carry M, at the
+   load's C dV/dt (~25 nA).
+2. The pair at 4/0.4 um, two fingers: 398 / 489 / 267 mV. Four times the junction area and the
+   subthreshold current buy ~80 mV; the drop is still a junction's at 25 nA.
+3. Kit dpantenna p+/n-well diodes from each input to M. 20x20 um meets the row (233 / 276 /
+   179 mV); 10x10 um misses at ss (314 mV), 5x5 um at tt too (316 mV). The 20x20 um diodes hold
+   0.2-0.3 pF (kit dparea, cj 0.83 fF/um2) between each input and M, that is across VIN-T3,
+   VIN-T2 and T1-B2 in the precharge, which swing by up to 2 VIN each cycle: about 13 uW of
+   ring-node loss at tt (1/2 C dV^2 f over the three selectors' swings), a third of the 40 uW
+   no-load row. Not adopted.
+
+Cause: with ports A, B and M alone and no supply, nothing but a junction or a subthreshold
+channel can pass charge from max(A, B) to M while |A - B| < |Vtp|, so the drop is a junction's
+forward voltage at the load's current; a junction big enough to keep it under 0.3 V at the slow
+corner, 0 C, loads the ring nodes. The cell's users hold M where it matters (precharge: MPH ties
+M to VIN in the hold). The row stands as out of reach with its best adopted figure (581 mV at
+ss_1v40_0c, the first cut), attempts listed in signoff/pitsplit.toml.
