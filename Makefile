@@ -2,6 +2,9 @@
 #   make          everything below
 #   make cosim    build/cosim/pitsplit_ctrl_cosim.so: the controller for d_cosim (Verilator, vlnggen)
 #   make netlist  build/logic/pitsplit_ctrl.spice: the controller synthesised onto sg13g2_stdcell
+#   make layout   build/gds/CELL.gds: each drawn cell from its KLayout script (layout/CELL.py)
+#   make pex      build/pex/CELL.spice: the project's own extraction of each drawn cell that holds an
+#                 isolated p-well (layout/extract.py: Magic's devices and wiring, the kit's isolbox)
 #   make test     the tests of the project's measurements (pytest, tests/)
 #   make clean    removes what these targets built
 
@@ -9,6 +12,7 @@ PDK_ROOT    ?= /opt/pdk
 NGSPICE     ?= ngspice
 YOSYS       ?= yosys
 PYTHON      ?= python3
+KLAYOUT     ?= klayout
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SP  := $(STDCELL)/spice/sg13g2_stdcell.spice
@@ -20,8 +24,8 @@ COSIM_WORK  := build/cosim/vlnggen
 LOGIC_DIR   := build/logic
 NETLIST     := $(LOGIC_DIR)/pitsplit_ctrl.spice
 
-.PHONY: all cosim netlist test clean
-all: cosim netlist
+.PHONY: all cosim netlist layout pex test clean
+all: cosim netlist layout pex
 
 cosim: $(COSIM_SO)
 netlist: $(NETLIST)
@@ -46,8 +50,29 @@ $(LOGIC_DIR)/pitsplit_ctrl.json: $(CTRL_RTL) scripts/synth_ctrl.tcl
 $(NETLIST): $(LOGIC_DIR)/pitsplit_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(STDCELL_SP) $@
 
+# ---- drawn cells (layout/: one KLayout script a cell, placing the kit's PCells) ----
+# hsw_iso is the layout proof of one h-class switch in its own isolated p-well; its schematic is
+# layout/hsw_iso.spice (a test cell, not a block of the product).
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN        := hsw_iso
+ISOLATED     := hsw_iso
+SCHEMATIC_hsw_iso := layout/hsw_iso.spice
+
+layout: $(DRAWN:%=build/gds/%.gds)
+pex: $(ISOLATED:%=build/pex/%.spice)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
+	@test -f $@ || { echo "layout/$*.py wrote no $@"; exit 1; }
+
+.SECONDEXPANSION:
+build/pex/%.spice: build/gds/%.gds $$(or $$(SCHEMATIC_$$*),cells/$$*.spice) layout/extract.py
+	mkdir -p build/pex
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/extract.py $* $< $(or $(SCHEMATIC_$*),cells/$*.spice) $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/cosim build/logic
+	rm -rf build/cosim build/logic build/gds build/pex

@@ -1,0 +1,122 @@
+# Small drawing helpers shared by the project's layout scripts (run inside KLayout, `klayout -zz`).
+# Coordinates in um. Each helper draws one thing: a kit PCell, a rectangle, a contact or via
+# array, a tap, a pin. The wiring itself is written out in each block's own script.
+import pya
+
+# IHP SG13G2 GDS layers (layer, datatype) that the scripts draw on.
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
+}
+
+# Rule values used by the helpers (SG13G2 layout rules).
+CONT = 0.16      # Cnt.a
+CONT_S = 0.18    # Cnt.b
+CONT_ENC = 0.07  # Cnt.c / Cnt.d: Activ or GatPoly around Cont
+VIA1 = 0.19      # V1.a
+VIA1_S = 0.22    # V1.b
+PSD_ENC = 0.03   # pSD.c1 (0.03); 0.09 kept for Cnt.g2 with contacts near the edge
+
+
+class Layout:
+    """One top cell in a fresh SG13G2 layout."""
+
+    def __init__(self, name):
+        self.ly = pya.Layout()
+        self.ly.dbu = 0.001
+        self.ly.technology_name = "sg13g2"
+        self.top = self.ly.create_cell(name)
+        self.idx = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+
+    # ---- kit PCells ----
+    def pcell(self, name, params, x=0.0, y=0.0, rot=0):
+        """Place the kit's PCell `name` (library SG13_dev) with string parameters at (x, y)."""
+        cell = self.ly.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+        t = pya.DCplxTrans(1.0, rot, False, x, y)
+        return self.top.insert(pya.DCellInstArray(cell.cell_index(), t))
+
+    def shapes_of(self, inst, layer):
+        """Merged shapes of one placed instance on `layer`, in top coordinates, as DBoxes."""
+        r = pya.Region(inst.cell.begin_shapes_rec(self.idx[layer])).transformed(inst.cplx_trans)
+        return sorted((p.bbox().to_dtype(self.ly.dbu) for p in r.merged().each()),
+                      key=lambda b: (b.left, b.bottom))
+
+    # ---- plain shapes ----
+    def rect(self, layer, x1, y1, x2, y2):
+        b = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.idx[layer]).insert(b)
+        return b
+
+    def cuts(self, layer, b, size, space, enc_x, enc_y):
+        """As many cuts of `size` as fit in box b with the given enclosures, centred."""
+        def fit(lo, hi, enc):
+            room = (hi - lo) - 2 * enc
+            n = max(1, int((room + space) // (size + space) + 1e-9))
+            span = n * size + (n - 1) * space
+            first = lo + (hi - lo - span) / 2
+            return [round(first + i * (size + space), 3) for i in range(n)]
+        for x in fit(b.left, b.right, enc_x):
+            for y in fit(b.bottom, b.top, enc_y):
+                self.rect(layer, x, y, x + size, y + size)
+
+    def contacts(self, b, enc=CONT_ENC):
+        """Cont array inside box b (Activ or GatPoly), with Metal1 over them."""
+        self.cuts("Cont", b, CONT, CONT_S, enc, enc)
+        self.rect("Metal1", b.left, b.bottom, b.right, b.top)
+
+    def via1(self, b):
+        """Via1 array with its Metal1 and Metal2 pads on box b (b at least 0.29 x 0.29)."""
+        self.cuts("Via1", b, VIA1, VIA1_S, 0.05, 0.05)
+        self.rect("Metal1", b.left, b.bottom, b.right, b.top)
+        self.rect("Metal2", b.left, b.bottom, b.right, b.top)
+
+    def ptap(self, x1, y1, x2, y2):
+        """p+ tie: Activ under pSD, a Cont row and Metal1 (well or substrate tie)."""
+        self.rect("Activ", x1, y1, x2, y2)
+        self.rect("pSD", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
+        self.contacts(pya.DBox(x1, y1, x2, y2))
+
+    def ptap_ring(self, x1, y1, x2, y2, w):
+        """A closed p+ tie ring of width w, outer edge (x1, y1)-(x2, y2)."""
+        self.ptap(x1, y1, x2, y1 + w)
+        self.ptap(x1, y2 - w, x2, y2)
+        self.ptap(x1, y1 + w, x1 + w, y2 - w)
+        self.ptap(x2 - w, y1 + w, x2, y2 - w)
+
+    def pin(self, metal, x1, y1, x2, y2, name):
+        """A port: metal, its pin shape and its label, in the top cell."""
+        b = self.rect(metal, x1, y1, x2, y2)
+        self.rect(metal + ".pin", x1, y1, x2, y2)
+        self.top.shapes(self.idx[metal + ".text"]).insert(pya.DText(name, b.center().x, b.center().y))
+        return b
+
+    # ---- MOS helpers ----
+    def gate_bar(self, inst, y_bar, h=0.36, side="top"):
+        """Joins every poly finger of a placed MOS PCell by a GatPoly bar at y_bar (its lower
+        edge for side top, upper for bottom), with contacts and a Metal1 strap; returns the strap."""
+        fingers = self.shapes_of(inst, "GatPoly")
+        xl, xr = fingers[0].left, fingers[-1].right
+        if side == "top":
+            for f in fingers:
+                self.rect("GatPoly", f.left, f.top, f.right, y_bar)
+            bar = self.rect("GatPoly", xl, y_bar, xr, y_bar + h)
+        else:
+            for f in fingers:
+                self.rect("GatPoly", f.left, y_bar, f.right, f.bottom)
+            bar = self.rect("GatPoly", xl, y_bar - h, xr, y_bar)
+        self.cuts("Cont", bar, CONT, CONT_S, CONT_ENC, CONT_ENC)
+        return self.rect("Metal1", bar.left, bar.bottom + 0.02, bar.right, bar.top - 0.02)
+
+    def sd_strips(self, inst):
+        """The Metal1 source/drain strips of a placed MOS PCell, left to right."""
+        return self.shapes_of(inst, "Metal1")
+
+    def write(self, path):
+        self.ly.write(path)
