@@ -118,5 +118,53 @@ class Layout:
         """The Metal1 source/drain strips of a placed MOS PCell, left to right."""
         return self.shapes_of(inst, "Metal1")
 
+    # ---- a power NMOS in its own isolated p-well ----
+    def iso_nmos(self, x0, y0, w, ng, l=0.45, ring=0.9, tap=0.5, gap=0.6):
+        """An sg13_hv_nmos of width w in ng fingers inside the kit's isolbox, whose inner p-well
+        has its lower left corner at (x0, y0): even source/drain strips (X) to a Metal1 bus under
+        the device with a Via1 at its left end, odd strips (Y) up on Metal2 to a bus over the
+        gate, the fingers joined by a poly bar with a Via1 at its right end (G), a p+ tie ring
+        (the well, W) `ring` inside the NWell ring, and the isolbox's own contact ring (NI).
+        Returns the boxes: x_via, y_bus, g_via (Metal1+Metal2), w_ring (Metal1, lower side),
+        ni_ring (Metal1, left side), outer (NWell ring's outer edge), and l, w of the isolbox."""
+        tgo_x = 0.27                        # the PCell's ThickGateOx beyond its Activ
+        ax0 = x0 + ring + tap + gap + tgo_x
+        ay0 = y0 + ring + tap + gap + 0.75  # room under the Activ for the X bus
+        ms = self.pcell("nmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": ng}, ax0, ay0)
+        act = max(self.shapes_of(ms, "Activ"), key=lambda b: b.area())
+        strips = self.sd_strips(ms)
+        # X: even strips down to a Metal1 bus, its via at the bus's left end
+        xbus = self.rect("Metal1", strips[0].left - 0.7, ay0 - 0.75, strips[-1].right, ay0 - 0.45)
+        for s in strips[0::2]:
+            self.rect("Metal1", s.left, xbus.top, s.right, s.bottom)
+        x_via = pya.DBox(xbus.left, xbus.bottom, xbus.left + 0.5, xbus.top)  # M2.d: 0.144 um2
+        self.via1(x_via)
+        # G: poly bar over the device, strap carried right for its via
+        strap = self.gate_bar(ms, act.top + 0.55)
+        g_via = pya.DBox(strap.right + 0.15, strap.bottom, strap.right + 0.65, strap.top)
+        self.rect("Metal1", strap.right, strap.bottom, g_via.right, strap.top)
+        self.via1(g_via)
+        # Y: odd strips up on Metal2 (a via row along each) to a bus over the gate strap
+        ys = strips[1::2]
+        yb = strap.top + 0.35
+        for s in ys:
+            cx = s.center().x
+            self.via1(pya.DBox(cx - 0.145, act.bottom, cx + 0.145, act.top))
+            self.rect("Metal2", cx - 0.145, act.top, cx + 0.145, yb + 0.4)
+        y_bus = self.rect("Metal2", ys[0].center().x - 0.145, yb, ys[-1].center().x + 0.145, yb + 0.4)
+        # ThickGateOx over the device and its gate bar in one piece
+        tgo = self.rect("ThickGateOx", act.left - tgo_x, act.bottom - 0.52, g_via.right + 0.2, strap.top + 0.3)
+        # the well: isolbox sized around it, p+ tie ring inside
+        px = round(tgo.right - x0 + gap + tap + ring, 2)
+        py = round(tgo.top - y0 + gap + tap + ring, 2)
+        bl, bw = round(px + 2.1, 2), round(py + 2.1, 2)
+        self.pcell("isolbox", {"l": f"{bl:.2f}u", "w": f"{bw:.2f}u", "cont_ring": "O"}, x0, y0)
+        self.ptap_ring(x0 + ring, y0 + ring, x0 + px - ring, y0 + py - ring, tap)
+        return {"x_via": x_via, "y_bus": y_bus, "g_via": g_via,
+                "w_ring": pya.DBox(x0 + ring, y0 + ring, x0 + px - ring, y0 + ring + tap),
+                "ni_ring": pya.DBox(x0 - 0.68, y0, x0 - 0.40, y0 + py),
+                "outer": pya.DBox(x0 - 1.05, y0 - 1.05, x0 + px + 1.05, y0 + py + 1.05),
+                "l": bl, "w": bw}
+
     def write(self, path):
         self.ly.write(path)

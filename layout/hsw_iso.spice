@@ -8,5 +8,5 @@
 .subckt hsw_iso X Y G W NI EN GND
 XMS Y G X W sg13_hv_nmos w=8u l=0.45u ng=4
 XMD G EN GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-XISO W NI GND isolbox l=10.35u w=10.04u
+XISO W NI GND isolbox l=10.5u w=10.04u
 .ends hsw_iso

@@ -1,0 +1,16 @@
+# A PNG of a drawn cell with the kit's layer colours, for the docs.
+#   klayout -zz -r layout/snapshot.py -rd gds=build/gds/hsw_iso.gds -rd png=doc/hsw_iso_layout.png
+import os
+
+import pya
+
+tech = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+view = pya.LayoutView()
+view.load_layout(gds, "sg13g2")  # noqa: F821 (set by -rd)
+view.load_layer_props(tech)
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 900, 700)  # noqa: F821
+print(f"wrote {png}")  # noqa: F821

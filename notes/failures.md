@@ -16,6 +16,9 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 10 | core, lvlshift | The non-overlap bench gave 0.77 ns at tt and -0.22 ns at ff (row: at least 1 ns). | The in-class switches (66 um gates) let go ~3 ns after the others: a 1 um three-device pull-down stack. | Stack widths 3 um (in, l), 2 um (g, r, h), and the dead time from 8.6 to 9.7 ns at tt (starved PMOS 5.5 -> 6.5 um): 5.4 / 8.7 / 3.9 ns at tt / ss / ff. |
 | 11 | precharge | After the T1-B2 join was added, the hold drew 139 nA at ff and 295 nA from VIN while running. | A PMOS tying the join's well to VIN pushed charge through its selector into T1/B2 whenever both sat below VIN - Vtp. | No hold device on that well: neither of its inputs is VIN; 0.015 nA at ff. |
 | 12 | pitsplit_ctrl | The synthesised controller leaks ~191 nA at ff 70 C in power-down (its netlist in transistors), over the whole 150 nA row. | 44 kit cells at ff, 70 C; the architecture's 25 nA line assumed far less leakage a flop. | Open: the logic supply needs gating in power-down, with PRE held by another path. |
+| 13 | layout (hsw_iso) | signoff's LVS of the isolated-well switch stops: "in the schematic, XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit" (signoff 1.6c). | tool: signoff sends a cell holding isolbox to the kit's KLayout deck, but its schematic reader has no device kind for isolbox; the kit's diodes.lib in spice.include changes nothing. | Open, reported (tool). Standing in: signoff's pex check matches the project's extraction (build/pex) to the schematic with netgen, uniquely; the kit's deck run by hand pairs every device and net. |
+| 14 | layout (bsw_h_floor) | Kit DRC: 2 x M2.d (Metal2 area under 0.144 um2) at the X and G via pads of the isolated-well switch, in the floor unit where no wire lengthens them (hsw_iso was clean). | Pads 0.4 x 0.30 um and 0.35 x 0.32 um (0.12 and 0.11 um2). | iso_nmos draws both pads 0.5 um long (0.15 and 0.16 um2): 0 errors in both cells. |
+| 15 | layout (hsw_iso) | The kit's KLayout LVS deck (run by hand) reports the port NI missing: the isolbox's NWell terminal lands on an unnamed net of its own, not on the labelled contact ring; every device and net pairs otherwise. | Kit deck: nBuLay is connected only to the isolbox's terminal, and the ring's n+ under Recog.diode is not an ntap, so no metal reaches the isolation net. | Open, reported (kit deck; signoff's LVS will meet it once row 13 is mended). The schematic keeps NI on the isolbox alone so that the nets still pair; with --ignore_top_ports_mismatch the deck passes. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 

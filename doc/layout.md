@@ -1,0 +1,138 @@
+# Layout flow
+
+How pitsplit's drawn cells are made and checked, and what the flow gave on its proof: one h-class
+power switch in its own isolated p-well (`hsw_iso`). The full core (13 `bsw`, architecture §3-§4)
+is drawn with the same pieces once the switch redesign has fixed its sizes.
+
+## How it works
+
+| step | command | what it does |
+|---|---|---|
+| draw | `make layout` | runs each cell's KLayout script, `klayout -zz -r layout/CELL.py -rd out=build/gds/CELL.gds` with `KLAYOUT_PATH` on the kit's KLayout tree. The script places the kit's PCells (library `SG13_dev`, parameters as strings such as `'8u'`) one at a time and draws its own wires. GDS is built, never committed. |
+| extract | `make pex` | `layout/extract.py CELL GDS SCHEMATIC OUT` writes `build/pex/CELL.spice`, the project's extraction of a cell that holds an isolated p-well (below). |
+| check | `signoff run CONFIG --only drc,lvs,pex` | DRC with the kit's KLayout deck, LVS, parasitics; `signoff extract CONFIG CELL` for Magic's netlist of a cell without isolbox. |
+| picture | `klayout -zz -r layout/snapshot.py -rd gds=... -rd png=...` | a PNG with the kit's layer colours. |
+
+`layout/draw.py` holds the small pieces that every script uses (no router, no generator): `pcell`
+(place one kit PCell), `rect`, `cuts` / `contacts` / `via1` (cut arrays with the rule enclosures),
+`ptap` / `ptap_ring` (p+ ties), `pin` (metal, pin shape and label in the top cell: signoff wants
+every port labelled on metal in the top cell), `gate_bar` (joins a MOS PCell's poly fingers with
+a contacted bar and a Metal1 strap; the kit's MOS PCell has no gate contact) and `iso_nmos`, an
+HV NMOS in the kit's `isolbox`:
+
+- the `nmosHV` PCell; even source/drain strips (X) to a Metal1 bus under the device, odd strips
+  (Y) up on Metal2 to a bus over the gate, the gate (G) on a poly bar over the device; one
+  ThickGateOx over device and bar;
+- the `isolbox` PCell (nBuLay under the inner p-well, an NWell ring with its n+ and contact ring,
+  `cont_ring = 'O'`) sized around the device: 0.6 um from the ThickGateOx to a 0.5 um p+ tie ring
+  of the well, 0.9 um from that to the NWell ring (NW.f1 asks 0.62 um where the tie is inside
+  ThickGateOx);
+- it returns the terminal boxes (X via, Y bus, G via on Metal2; the well's tie ring and the
+  isolation ring on Metal1) and the isolbox's l and w, which the schematic must carry.
+
+Spacings kept between wells (SG13G2 rules): n+ of a substrate device at least 1.0 um from nBuLay
+(NBL.e; nBuLay lies 0.4 um inside the NWell ring's outer edge, so 2.0 um from that edge is used),
+3.2 um of p-well between two nBuLay of different nets (NBL.c), 2.2 um between nBuLay and another
+NWell (NBL.d); every n+ in a p-well within 20 um of a p+ tie (LU.b).
+
+### The project's extraction of an isolated well (`layout/extract.py`)
+
+Magic extracts no isolbox device, and signoff's own extraction refuses such a cell
+(`signoff extract`: "Magic can't extract the isolbox of hsw_iso: name the project's own netlist
+as its 'extracted'"). The script:
+
+1. reads the GDS with the `klayout.db` module, finds each isolbox as the kit's KLayout LVS deck
+   does (a Recog.diode ring over nBuLay holding the `isolbox` text), and flattens the cell;
+2. runs Magic with the kit's magicrc on the flat GDS (`extract all`, `ext2spice cthresh 0`):
+   devices with their junction areas, and all wiring capacitance, coupling included. The kit's
+   Magic rules keep a p-well over nBuLay out of the substrate, so the NMOS inside gets that well
+   as its bulk, and wires over the well couple to the well, not to GND;
+3. restores one `isolbox` for each box drawn: S = the bulk net of the MOS devices inside the
+   box's inner p-well (from Magic's .ext file, device positions), I = the net of Magic's dnwell
+   under the NWell ring (`getnode` at a point of the ring), Bn = the substrate net, l and w = the
+   drawn outer size of the NWell ring;
+4. writes the netlist with the schematic's port order, each MOS with `pre_layout=0` (the wiring is
+   extracted, so the kit model adds no estimate of its own), and Magic's zero-valued couplings
+   dropped.
+
+Anything it cannot find (a box without a MOS inside, one that is not three nets, a port that the
+layout does not name) stops it with an error. The cell's `[[cell]]` entry then names it:
+`extracted = "build/pex/CELL.spice"` with `parasitics = "c"`; `make` (and so CI) builds it.
+
+## The proof: `hsw_iso`
+
+![hsw_iso layout](hsw_iso_layout.png)
+
+*`hsw_iso` (layout/hsw_iso.py): left, the h power NMOS (w 8 um, l 0.45 um, 4 fingers) in its
+isolbox, 10.50 x 10.04 um; right, a 1 um driver NMOS on the substrate (G to GND, gate EN) with its
+substrate tie. Ports X, Y, G on Metal2; W (the well's tie ring), NI (the isolation ring), EN, GND
+on Metal1. Cell 152.8 um².*
+
+Schematic `layout/hsw_iso.spice`: `XMS Y G X W sg13_hv_nmos w=8u l=0.45u ng=4`, `XMD G EN GND GND
+sg13_hv_nmos w=1u l=0.45u ng=1`, `XISO W NI GND isolbox l=10.5u w=10.04u`. Scratch configuration
+`dev/hsw_iso.toml` (kind analog, the core's corners; not committed) lists it with
+`layout = "build/gds/{cell}.gds"` and `extracted = "build/pex/hsw_iso.spice"`.
+
+What signoff did (`signoff run dev/hsw_iso.toml --only drc,lvs,pex`, signoff 1.6c):
+
+| check | result |
+|---|---|
+| drc | **0 errors**, the kit's KLayout deck (5 s; density and antenna rules not run). The h floor unit (`bsw_h_floor`, below) also 0 after one fix (notes/failures.md 14). |
+| lvs | **fails, tool**: "in the schematic, XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit". signoff routes a cell with isolbox to the kit's KLayout deck, but its schematic reader has no device kind for isolbox, so the check stops before any comparison. Adding the kit's diodes.lib to `spice.include` changes nothing (the simulation header already includes it through cornerDIO.lib). |
+| pex | **passes** with `extracted = build/pex/hsw_iso.spice`: 8.317 fF of wiring, 0 resistors; signoff's netgen matches the project's netlist to the schematic uniquely (10 devices, 7 nets, the isolbox as a 3-pin class) and finds at least half of Magic's capacitance in it (it is Magic's). |
+
+Magic's own view of the cell (the same layout against a scratch schematic without the isolbox,
+`signoff run --only lvs` passes with Magic and netgen; `signoff extract` writes it): the four
+fingers of MS as four devices w 2 um with **bulk W**, the driver's bulk GND, no isolbox, and
+8.25 fF of wiring (8.32 fF after the via pads were lengthened), 19 capacitors. The largest: G-W
+1.35 fF (gate bar and strap over the well), W-NI 1.20, NI-GND 1.06 (the ring's Metal1), X-W 0.84,
+X-Y 0.60, G-GND 0.54 (the G wire to the driver). Magic's tech gives wells no junction
+capacitance, so the isolbox's own diodes add to it without counting twice.
+
+The kit's KLayout LVS deck, run by hand (`run_lvs.py`, to see what signoff's LVS will meet once
+its reader takes isolbox): with the schematic in the deck's CDL form (`M` and `D` prefixes) every
+device (MS on W, MD, the isolbox) and every net pairs, but the deck reports a missing top-level
+port, NI: it connects nBuLay to nothing but the isolbox terminal, and the ring's n+ under
+Recog.diode is not an ntap, so the isolation net it finds (`$2`) never reaches the ring's Metal1
+and its label. With `--ignore_top_ports_mismatch` it passes. Neither the kit deck nor netgen
+compares the isolbox's size: the schematic's l and w are kept by hand from the script's print,
+and the project's extraction carries the drawn size into simulation.
+
+Simulation of the project's extraction (scratch deck, `signoff sim dev/hsw_iso.toml ron`): X at
+2 VIN, gate at X + VIN, well on X, NI at 2 VIN + 0.2 V, 10 uA through the switch: **R_on 358 ohm
+at tt, 415 at ss_1v40_0c, 356 at ff_1v65_70c** (schematic 358 at tt), 13-16 pA into NI (the
+isolbox junctions). The netlist runs in ngspice with the kit's models as signoff includes them.
+
+## Sizing the core: the h floor unit
+
+`layout/bsw_h_floor.py` draws one h switch's power NMOS in its well (8 um, as above) with its Cb
+as a placeholder `cmim` PCell, 30.5 x 30.5 um (1.40 pF: the first cut's 3.75 pF scaled to a 3x
+narrower gate, +10 % for extraction, review CR5), unwired: **43.2 x 31.7 um = 1369 um²**, of it
+the well 10.5 x 10.0 um and the MIM with its Metal5 rim 31.7 x 31.7 um. DRC 0 errors.
+
+Estimate of the core from it (first-cut sizes for g, l, in; r 1.8x narrower in its well; Cb side
++1.2 um of Metal5 rim; drivers ~150 um² a switch):
+
+| class | n | power NMOS | its footprint | Cb side (um) | Cb footprint | unit |
+|---|---|---|---|---|---|---|
+| g | 3 | 22 um, substrate | ~55 um² | 24 | 635 um² | ~840 um² |
+| l | 2 | 50 um, substrate | ~120 um² | 35 | 1310 um² | ~1580 um² |
+| in | 2 | 66 um, substrate | ~150 um² | 42 | 1870 um² | ~2170 um² |
+| r | 3 | ~26 um, own well | ~140 um² | 41 | 1780 um² | ~2070 um² |
+| h | 3 | 8 um, own well | 105 um² | 30.5 | 1005 um² | 1369 + 150 um² |
+
+Sum ≈ 2500 + 3160 + 4340 + 6200 + 4560 ≈ **20,800 um²**, 0.021 mm², MIM 15,500 um² (23 pF). With
+half as much again for wiring and spacing, about 0.031 mm², inside the 0.05 mm² budget. MIM over
+the switches would save most of the device area again; not assumed here.
+
+## Problems met
+
+Each is a numbered row of `notes/failures.md` (13-15); the two signoff and kit items are reported,
+not worked round:
+
+- signoff's LVS stops on any schematic with isolbox (tool).
+- The kit's KLayout LVS deck cannot put the isolbox's NWell terminal on a labelled net, so a
+  port on the isolation (NI) is reported missing; this will meet the core's LVS once the first is
+  mended.
+- Metal2 minimum area (M2.d) at the switch's via pads where no wire lengthens them: the pads are
+  0.5 um long now.
