@@ -102,6 +102,32 @@ Simulation of the project's extraction (scratch deck, `signoff sim dev/hsw_iso.t
 2 VIN, gate at X + VIN, well on X, NI at 2 VIN + 0.2 V, 10 uA through the switch: **R_on 358 ohm
 at tt, 415 at ss_1v40_0c, 356 at ff_1v65_70c** (schematic 358 at tt), 13-16 pA into NI (the
 isolbox junctions). The netlist runs in ngspice with the kit's models as signoff includes them.
+In a transient (G held at 3 VIN through 1 MOhm, EN steps up, the 1 um driver discharges the gate)
+G falls from 90 % to 10 % in **542 ps on the extraction against 483 ps on the schematic** at tt:
+the 2.3 fF of wiring on G over a ~20 fF gate.
+
+The scratch configuration, for repeating the above (dev/ is not committed):
+
+```toml
+include = "dev/hsw_iso.limits.toml"   # kind analog, kit ihp-sg13g2, the core's three corners
+[library]
+cells = ["hsw_iso"]
+schematic = "layout/{cell}.spice"
+layout = "build/gds/{cell}.gds"
+[spice]
+options = "method=gear reltol=1e-4"
+init = ["set num_threads=1"]
+[[cell]]
+name = "hsw_iso"
+parasitics = "c"
+extracted = "build/pex/hsw_iso.spice"
+[[bench]]
+name = "ron"                          # op: R_on at the h levels, current into NI
+deck = "dev/hsw_iso_ron.sp"
+[[bench]]
+name = "off"                          # tran: gate fall through the driver
+deck = "dev/hsw_iso_off.sp"
+```
 
 ## Sizing the core: the h floor unit
 
