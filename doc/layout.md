@@ -104,7 +104,7 @@ at tt, 415 at ss_1v40_0c, 356 at ff_1v65_70c** (schematic 358 at tt), 13-16 pA i
 isolbox junctions). The netlist runs in ngspice with the kit's models as signoff includes them.
 In a transient (G held at 3 VIN through 1 MOhm, EN steps up, the 1 um driver discharges the gate)
 G falls from 90 % to 10 % in **542 ps on the extraction against 483 ps on the schematic** at tt:
-the 2.3 fF of wiring on G over a ~20 fF gate.
+the 2.8 fF of wiring on G (1.35 fF of it to the well) over a gate of about 20 fF.
 
 The scratch configuration, for repeating the above (dev/ is not committed):
 
