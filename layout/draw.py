@@ -20,7 +20,7 @@ CONT_S = 0.18    # Cnt.b
 CONT_ENC = 0.07  # Cnt.c / Cnt.d: Activ or GatPoly around Cont
 VIA1 = 0.19      # V1.a
 VIA1_S = 0.22    # V1.b
-PSD_ENC = 0.03   # pSD.c1 (0.03); 0.09 kept for Cnt.g2 with contacts near the edge
+PSD_ENC = 0.09   # pSD around a p+ tie: pSD.c1 asks 0.03, Cnt.g2 0.09 over its contacts
 
 
 class Layout:
@@ -80,7 +80,7 @@ class Layout:
     def ptap(self, x1, y1, x2, y2):
         """p+ tie: Activ under pSD, a Cont row and Metal1 (well or substrate tie)."""
         self.rect("Activ", x1, y1, x2, y2)
-        self.rect("pSD", x1 - 0.09, y1 - 0.09, x2 + 0.09, y2 + 0.09)
+        self.rect("pSD", x1 - PSD_ENC, y1 - PSD_ENC, x2 + PSD_ENC, y2 + PSD_ENC)
         self.contacts(pya.DBox(x1, y1, x2, y2))
 
     def ptap_ring(self, x1, y1, x2, y2, w):
