@@ -61,6 +61,14 @@ def farads(word):
     return float(m[1]) * scale[m[2]]
 
 
+def spice_name(node, nets):
+    """A node of the .ext file as ext2spice writes it (a global name loses its '!')."""
+    for name in (node, node.rstrip("!")):
+        if name in nets:
+            return name
+    fail(f"Magic's netlist has no net {node}")
+
+
 def ports_of(schematic, cell):
     text = re.sub(r"\n\+", " ", open(schematic).read())
     for line in text.splitlines():
@@ -129,16 +137,6 @@ def main(cell, gds, schematic, out):
     rings = run_magic(work, cell, probes)
     substrate, mos = read_ext(os.path.join(work, f"{cell}.ext"))
 
-    extra = []
-    for k, ((outer, inner), ring) in enumerate(zip(boxes, rings)):
-        bulks = {b for x, y, b in mos if inner.left < x < inner.right and inner.bottom < y < inner.top}
-        if len(bulks) != 1 or len(ring) != 1:
-            fail(f"isolbox {k} at {outer}: bulk nets {sorted(bulks)}, ring nets {ring}")
-        s, i = bulks.pop(), ring[0]
-        if s in (i, substrate) or i == substrate:
-            fail(f"isolbox {k} at {outer}: its well, ring and substrate are not three nets ({s}, {i}, {substrate})")
-        extra.append(f"XISO{k} {s} {i} {substrate} isolbox l={outer.width():.3f}u w={outer.height():.3f}u")
-
     body, nets = [], set()
     for line in open(os.path.join(work, f"{cell}.magic.spice")):
         words = line.split()
@@ -150,6 +148,18 @@ def main(cell, gds, schematic, out):
             line = line.rstrip() + " pre_layout=0"      # the wiring is extracted: no model estimate
         body.append(line.rstrip())
         nets.update(w for w in words[1:] if "=" not in w)
+
+    extra = []
+    for k, ((outer, inner), ring) in enumerate(zip(boxes, rings)):
+        bulks = {b for x, y, b in mos if inner.left < x < inner.right and inner.bottom < y < inner.top}
+        if len(bulks) != 1 or len(ring) != 1:
+            fail(f"isolbox {k} at {outer}: bulk nets {sorted(bulks)}, ring nets {ring}")
+        s, i = bulks.pop(), ring[0]
+        if s in (i, substrate) or i == substrate:
+            fail(f"isolbox {k} at {outer}: its well, ring and substrate are not three nets ({s}, {i}, {substrate})")
+        s, i, b = (spice_name(n, nets) for n in (s, i, substrate))
+        extra.append(f"XISO{k} {s} {i} {b} isolbox l={outer.width():.3f}u w={outer.height():.3f}u")
+
     ports = ports_of(schematic, cell)
     missing = [p for p in ports if p not in nets]
     if missing:
