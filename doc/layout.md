@@ -50,7 +50,8 @@ as its 'extracted'"). The script:
 3. restores one `isolbox` for each box drawn: S = the bulk net of the MOS devices inside the
    box's inner p-well (from Magic's .ext file, device positions), I = the net of Magic's dnwell
    under the NWell ring (`getnode` at a point of the ring), Bn = the substrate net, l and w = the
-   drawn outer size of the NWell ring;
+   drawn outer size of the NWell ring; each name as ext2spice writes it (an unlabelled
+   substrate is `sub!` in the .ext file and `sub` in the netlist);
 4. writes the netlist with the schematic's port order, each MOS with `pre_layout=0` (the wiring is
    extracted, so the kit model adds no estimate of its own), and Magic's zero-valued couplings
    dropped.
@@ -153,7 +154,7 @@ the switches would save most of the device area again; not assumed here.
 
 ## Problems met
 
-Each is a numbered row of `notes/failures.md` (13-15); the two signoff and kit items are reported,
+Each is a numbered row of `notes/failures.md` (13-16); the two signoff and kit items are reported,
 not worked round:
 
 - signoff's LVS stops on any schematic with isolbox (tool).
@@ -162,3 +163,5 @@ not worked round:
   mended.
 - Metal2 minimum area (M2.d) at the switch's via pads where no wire lengthens them: the pads are
   0.5 um long now.
+- The extraction script put an unlabelled substrate under two names (`sub!`, `sub`); it now
+  takes ext2spice's.

@@ -19,6 +19,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 13 | layout (hsw_iso) | signoff's LVS of the isolated-well switch stops: "in the schematic, XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit" (signoff 1.6c). | tool: signoff sends a cell holding isolbox to the kit's KLayout deck, but its schematic reader has no device kind for isolbox; the kit's diodes.lib in spice.include changes nothing. | Open, reported (tool). Standing in: signoff's pex check matches the project's extraction (build/pex) to the schematic with netgen, uniquely; the kit's deck run by hand pairs every device and net. |
 | 14 | layout (bsw_h_floor) | Kit DRC: 2 x M2.d (Metal2 area under 0.144 um2) at the X and G via pads of the isolated-well switch, in the floor unit where no wire lengthens them (hsw_iso was clean). | Pads 0.4 x 0.30 um and 0.35 x 0.32 um (0.12 and 0.11 um2). | iso_nmos draws both pads 0.5 um long (0.15 and 0.16 um2): 0 errors in both cells. |
 | 15 | layout (hsw_iso) | The kit's KLayout LVS deck (run by hand) reports the port NI missing: the isolbox's NWell terminal lands on an unnamed net of its own, not on the labelled contact ring; every device and net pairs otherwise. | Kit deck: nBuLay is connected only to the isolbox's terminal, and the ring's n+ under Recog.diode is not an ntap, so no metal reaches the isolation net. | Open, reported (kit deck; signoff's LVS will meet it once row 13 is mended). The schematic keeps NI on the isolbox alone so that the nets still pair; with --ignore_top_ports_mismatch the deck passes. |
+| 16 | layout (extract.py) | On a cell whose substrate carries no label (the h floor unit), the restored isolbox's bulk terminal went to `sub!` while Magic's capacitors to the substrate went to `sub`: two nets for one substrate. | The .ext file names the substrate `sub!`; ext2spice drops the '!' of a global name. | Each net of the isolbox is looked up as ext2spice writes it (with and without the '!'), and a name found in neither form stops the script. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
