@@ -1,11 +1,11 @@
 pitsplit function: cold start with the logic acting, rated loads, every capacitor empty
-* Supplies ramp from 0 (uic: no operating point, so no latch starts half-way), reset is
-* released at 300 ns, power-down stays low. The post-processor (benches/function_post.py)
+* Supplies ramp from 0 (uic: no operating point, so no latch starts half-way), power-down stays
+* low, and the macro's power-on reset releases the controller once its logic rail is up. The post-processor (benches/function_post.py)
 * prints ok (both outputs above their limits at the end, the three phases seen in order, no
 * two enables of a phase edge overlapping at the switches' EN pins) and t_start_us.
 .include cells/pitsplit.spice
 .include benches/ctrl_cosim.inc
-.param t_rst=300n pd_start=0 t_pd1=1 clk_stop=0
+.param pd_start=0 t_pd1=1 clk_stop=0 t_vlg=0
 .include benches/fixture.inc
 * rated loads: each resistor draws the rated current at the output's limit (architecture §8)
 RLH VOUT_H 0 {1.85*vdd/20u}

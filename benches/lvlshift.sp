@@ -7,6 +7,10 @@ lvlshift bench: kit inverter on VLOGIC -> lvlshift -> 50 fF, 4 MHz
 * the falling CTL); p_uw: mean power into the shifter's VIN and VLOGIC pins over two whole
 * periods, load included; p_self_uw: the same less the load's C*VIN^2*f; p_inv_uw: the kit
 * inverter; i_static_na: the larger idle current (VIN + VLOGIC pins) of the two held states.
+* Hold (the macro's VIN-domain power-down and supply-order hold): two more shifters with
+* VLOGIC absent (their LV supply and IN at 0) and the hold rising with VIN, one on HOFF (an
+* enable's), one on HON (PRE's): hold_off_v, the highest OUT of the first after VIN is up, and
+* hold_on_ratio, the lowest OUT of the second over VIN.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/lvlshift.spice
 .param vdd=1.55 vlogic=1.2
@@ -29,8 +33,14 @@ VCTL ctl_s 0 PWL(0 0 1u {vlogic}
 + 3.500u {vlogic} 3.502u 0 4.5u 0)
 RCTL ctl_s CTL 50
 XINV IN CTL VL_I 0 sg13g2_inv_1
-XDUT IN VL_C VIN_C 0 OUT lvlshift
+XDUT IN VL_C VIN_C 0 OUT 0 0 lvlshift
 CL OUT 0 {cload}
+* the hold: a VIN-domain signal that follows VIN's ramp (as the macro's power-on reset does)
+VHOLD HOLD 0 PWL(0 0 1u {vdd})
+XHF 0 0 VIN 0 OUTF HOLD 0 lvlshift
+XHN 0 0 VIN 0 OUTN 0 HOLD lvlshift
+CLF OUTF 0 {cload}
+CLN OUTN 0 {cload}
 
 .meas tran tr_s TRIG v(CTL) VAL={vlogic/2} FALL=2 TARG v(OUT) VAL={vdd/2} RISE=2
 .meas tran tf_s TRIG v(CTL) VAL={vlogic/2} RISE=3 TARG v(OUT) VAL={vdd/2} FALL=2
@@ -49,7 +59,10 @@ CL OUT 0 {cload}
 .meas tran i_static_na PARAM='max(iv_lo+il_lo, iv_hi+il_hi)*1e9'
 .meas tran out_hi_v FIND v(OUT) AT=4.4u
 .meas tran out_lo_v FIND v(OUT) AT=3.4u
+.meas tran hold_off_v MAX v(OUTF) FROM=1.2u TO=4.5u
+.meas tran hold_on_min MIN v(OUTN) FROM=1.2u TO=4.5u
+.meas tran hold_on_ratio PARAM='hold_on_min/vdd'
 
-.save v(CTL) v(IN) v(OUT) i(VAV) i(VAL) i(VAI) v(xdut.d) v(xdut.x) v(xdut.xb) v(xdut.na)
+.save v(OUTF) v(OUTN) v(CTL) v(IN) v(OUT) i(VAV) i(VAL) i(VAI) v(xdut.d) v(xdut.x) v(xdut.xb) v(xdut.na)
 .tran 0.05n 4.5u
 .end

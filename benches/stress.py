@@ -29,7 +29,7 @@ from pmeas import stress as st    # noqa: E402
 
 # mode: (the fixture's parameters, the run's length in s)
 MODES = {"cold": (whole.RUNNING, 6e-6),
-         "wake": (".param t_rst=300n pd_start=1 t_pd1=2.5u clk_stop=0\n", 8.5e-6)}
+         "wake": (".param pd_start=1 t_pd1=2.5u clk_stop=0 t_vlg=0\n", 8.5e-6)}
 FIGURES = (("vds_max_v", "vds"), ("vgs_max_v", "vgs"), ("vgd_max_v", "vgd"), ("vbulk_max_v", "vbulk"))
 
 

@@ -6,7 +6,7 @@ pitsplit wake: leaving power-down with 100 pF and the rated load on each output
 * (the mean of the last microsecond), the later of the two.
 .include cells/pitsplit.spice
 .include benches/ctrl_cosim.inc
-.param t_rst=300n pd_start=1 t_pd1=2.5u clk_stop=0
+.param pd_start=1 t_pd1=2.5u clk_stop=0 t_vlg=0
 .include benches/fixture.inc
 RLH VOUT_H 0 {1.85*vdd/20u}
 RLL VOUT_L 0 {0.44*vdd/50u}

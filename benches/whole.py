@@ -4,6 +4,11 @@ logic's own supply power (d_cosim draws no supply current; architecture section 
 
     python3 benches/whole.py loaded|noload|pdn
 
+loaded, noload: the macro running, plus the controller's own supply power from its netlist in a
+companion deck (benches/logic_power.sp). pdn: power-down with the clock stopped, one run, with
+the controller's netlist on the macro's cut logic rail behind its header (off), so that the two
+supply pins carry everything that power-down draws, the controller's leakage included.
+
 signoff runs it once for each corner and sample, with SIGNOFF_HEADER (models, corner, seed),
 SIGNOFF_NETLIST (the listed cells: core, lvlshift, precharge) and SIGNOFF_DIR (the run folder).
 It prints only figures on stdout; notes go to stderr. Any failed simulation or measurement
@@ -77,7 +82,8 @@ def header():
 
 def logic_figures(run):
     """Runs the synthesised controller at this corner (benches/logic_power.sp): its mean power
-    in RUN (W) and its power-down leakage (A), from its own supply. The kit inverters that it
+    in RUN (W) and its leakage with its supply on and pd high (A), from its own supply (the pdn
+    mode takes the controller's leakage behind the macro's header instead). The kit inverters that it
     drives are in the macro's run already, on the VLOGIC pin, so only the netlist's own
     figures (p_ctrl_uw, i_ctrl_pd_na) are taken."""
     net = ROOT / "build/logic/pitsplit_ctrl.spice"
@@ -96,31 +102,53 @@ def logic_figures(run):
 
 
 RATED_LOADS = "RLH VOUT_H 0 {1.85*vdd/20u}\nRLL VOUT_L 0 {0.44*vdd/50u}\n"
-RUNNING = ".param t_rst=300n pd_start=0 t_pd1=1 clk_stop=0\n"
+RUNNING = ".param pd_start=0 t_pd1=1 clk_stop=0 t_vlg=0\n"
 
 
-def deck(title, params, loads, tran, control):
+def deck(title, params, loads, tran, control, extra=""):
     """The whole macro in its fixture (benches/fixture.inc), with the controller in d_cosim:
-    params sets the fixture's reset, power-down and clock; loads and tran are SPICE lines;
-    control is the .control block."""
+    params sets the fixture's power-down, clock and logic-supply start; loads, tran and extra
+    are SPICE lines; control is the .control block."""
     return (f"pitsplit {title}\n{header()}"
             + inline(ROOT / "cells/pitsplit.spice") + "\n"
             + inline(ROOT / "benches/ctrl_cosim.inc").replace("$ROOT", str(ROOT)) + "\n"
-            + params + inline(ROOT / "benches/fixture.inc") + "\n" + loads + tran + control + ".end\n")
+            + params + inline(ROOT / "benches/fixture.inc") + "\n" + loads + extra + tran + control
+            + ".end\n")
+
+
+# The synthesised controller on the macro's cut rail VLC, beside the d_cosim one, in the pdn
+# run: d_cosim draws no supply current, so the controller's leakage is counted by its own
+# netlist powered from the header's output, with the header off. Its inputs are the fixture's
+# CLK (stopped), the macro's RST_N and PD; its outputs load only their wires (the kit
+# inverters that they drive are the macro's, driven by the d_cosim copy).
+CTRL_PINS = ("en_g_n_0 en_g_n_1 en_g_n_2 en_r_n_0 en_r_n_1 en_r_n_2 en_in_n_0 en_in_n_1 en_l_n_0 "
+             "en_l_n_1 en_h_n_0 en_h_n_1 en_h_n_2 pre_n ready").split()
+
+
+def logic_behind_header():
+    net = ROOT / "build/logic/pitsplit_ctrl.spice"
+    if not net.exists():
+        sys.exit(f"whole.py: {net} is missing: run make first")
+    outs = " ".join(f"nl_{p}" for p in CTRL_PINS)
+    wires = "".join(f"XW_nl_{p} nl_{p} 0 cparasitic c=2f\n" for p in CTRL_PINS)
+    return (net.read_text() + "\n* the controller's netlist on the cut rail (its leakage in power-down)\n"
+            + f"XCTRL_NL CLK RST_N PD {outs} VLC 0 pitsplit_ctrl\n" + wires)
 
 
 def whole(run, mode):
     loads = RATED_LOADS if mode == "loaded" else ""
+    extra = ""
     if mode == "pdn":
-        params = ".param t_rst=300n pd_start=1 t_pd1=1 clk_stop=1\n"
+        params = ".param pd_start=1 t_pd1=1 clk_stop=1 t_vlg=0\n"
         tran, t_end = ".tran 10n 20u 0 200n uic\n", 20e-6
+        extra = logic_behind_header()
     else:
         params = RUNNING
         tran, t_end = ".tran 1n 7u 0 2n uic\n", 7e-6
-    vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l)"
+    vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l) v(vlc)"
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
                + f"save {vecs}\nrun\nwrdata {mode}.txt {vecs}\n.endc\n")
-    ngspice(run, mode, deck(mode, params, loads, tran, control), 3 * 3600)
+    ngspice(run, mode, deck(mode, params, loads, tran, control, extra), 3 * 3600)
     w = read_wrdata(run / f"{mode}.txt")
     return w, t_end
 
@@ -140,11 +168,13 @@ def main():
     # ngspice's source current flows into the source's + node: delivered current is its negative
     i_in, i_lg = -column(w, "i(vin_src)"), -column(w, "i(vlg_src)")
     if mode == "pdn":
+        # both pins, with the controller's netlist behind the header in the same run
         t0, t1 = t_end - 2e-6, t_end
-        i_pins = m.mean(t, i_in, t0, t1) + m.mean(t, i_lg, t0, t1)
-        i_logic = logic_figures(run)[1]
-        print(f"note: pins {i_pins * 1e9:.2f} nA, logic netlist {i_logic * 1e9:.2f} nA", file=sys.stderr)
-        print(f"i_total_na = {(i_pins + i_logic) * 1e9:.4f}")
+        i_vin, i_vlg = m.mean(t, i_in, t0, t1), m.mean(t, i_lg, t0, t1)
+        print(f"note: VIN pin {i_vin * 1e9:.3f} nA, VLOGIC pin {i_vlg * 1e9:.3f} nA (the controller's "
+              f"netlist behind the header included), cut rail VLC at {column(w, 'v(vlc)')[-1]:.4f} V",
+              file=sys.stderr)
+        print(f"i_total_na = {(i_vin + i_vlg) * 1e9:.4f}")
         return
     t0, t1 = m.whole_periods(t_end, PERIOD, 4)
     p_pins = m.supply_power(t, vin, i_in, t0, t1) + m.supply_power(t, vlg, i_lg, t0, t1)

@@ -7,10 +7,16 @@
 * for 9.6 at tt: -2300 ppm/K, +-25 % over the res corners) and its distributed capacitance
 * costs 2.5x the charge a cycle.
 * No DC path in either state: every node rests at a rail (latch, D, NA, OUT).
+* Hold (VIN domain, from the power-on reset vlcpor): HOFF = VIN pulls X low (OUT off), HON =
+* VIN pulls XB low (OUT on, after the dead time); the enables' shifters take the hold on HOFF,
+* PRE's on HON, and the unused input is tied to GND. The hold works with VLOGIC absent (IN and
+* INB both low leave the latch to it alone). It is asserted only while the controller is in
+* reset or unpowered, when the enables' IN are low and PRE's is high, so it never fights the
+* input beyond the controller's reset delay (~1 ns). Each hold NMOS adds ~0.3 fF to X or XB.
 * Budget: ~0.2 uW a shifter at 4 MHz besides the load's own C*VIN^2*f, so every device not on
 * the turn-off path is at or near the kit's minimum width (0.15 um).
-.subckt lvlshift IN VLOGIC VIN GND OUT
-* LV input inverter on VLOGIC: drives one HV NMOS gate (~2 fF), near-minimum devices.
+.subckt lvlshift IN VLOGIC VIN GND OUT HOFF HON
+* LV input inverter on VLOGIC (in the macro, the header's cut rail VLC): drives one HV NMOS gate (~2 fF), near-minimum devices.
 XMNI INB IN GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPI INB IN VLOGIC VLOGIC sg13_lv_pmos w=0.45u l=0.13u ng=1
 * HV latch. The pull-downs see only VLOGIC on their gates (~0.4 V overdrive at ss, 0 C, 1.14 V)
@@ -21,6 +27,9 @@ XMN1 XB IN GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
 XMN2 X INB GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
 XMP1 XB X VIN VIN sg13_hv_pmos w=0.15u l=0.4u ng=1
 XMP2 X XB VIN VIN sg13_hv_pmos w=0.15u l=0.4u ng=1
+* hold devices: 0.3/0.45 um against the minimum latch PMOS, ~10x in current
+XMHF X HOFF GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMHN XB HON GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 * Delay: XB low (X high) opens MPD and D charges through MPR (0.15/6.5, gate at GND, a fraction
 * of a uA into a few fF); XB high resets D at once through MND, well within the >= 83 ns that a
 * switch stays off. MPR's length sets the dead time, with the fixed gate delays: 9.7 ns at tt,

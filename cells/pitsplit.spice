@@ -1,39 +1,60 @@
 * pitsplit: the macro's top level. The logic's 14 active-low outputs CTL* each drive a kit
-* sg13g2_inv_1 on VLOGIC (active-high enables in the logic domain), then a lvlshift to the VIN
-* domain with the turn-on edge delayed (dead time), then the ring's switch enables.
-* CTL order: G1 G2 G3 R1 R2 R3 INA INB LA LB H1 H2 H3 PRE (the controller's out[0..13]).
+* sg13g2_inv_1 on the cut logic rail VLC (active-high enables in the logic domain), then a
+* lvlshift to the VIN domain with the turn-on edge delayed (dead time), then the ring's switch
+* enables. CTL order: G1 G2 G3 R1 R2 R3 INA INB LA LB H1 H2 H3 PRE (the controller's out[0..13]).
+*
+* Power-down and supply order (architecture section 5; design review CR3, CR4, PC3):
+*   PD (0/VLOGIC) -> pdshift -> PDH (VIN domain, 1 = power-down);
+*   PDH at VIN turns the hv header (lheader) off: VLC, the supply of the controller, the 14 kit
+*   inverters and the shifters' LV input stages, is cut from the VLOGIC pin;
+*   vlcpor, on VLC and PDH, holds the controller's reset RST_N (0/VLC) low and the shifters'
+*   hold HOLD high until VLC is up, PDH is low, and ~0.3 us more: in the hold every enable is
+*   off and PRE is on inside the level shifters, with or without VLOGIC. So VIN may come first,
+*   and the controller always leaves power-down from reset.
+* Ports beyond the specification's VIN VLOGIC GND VOUT_H VOUT_L PD CTL[14]: the controller's
+* supply VLC and its reset RST_N, which the macro gives to the logic block beside it.
 .include ring.spice
 .include lvlshift.spice
-.subckt pitsplit VIN VLOGIC GND VOUT_H VOUT_L CTL_G1 CTL_G2 CTL_G3 CTL_R1 CTL_R2 CTL_R3
-+ CTL_INA CTL_INB CTL_LA CTL_LB CTL_H1 CTL_H2 CTL_H3 CTL_PRE
-XI_G1 L_G1 CTL_G1 VLOGIC GND sg13g2_inv_1
-XS_G1 L_G1 VLOGIC VIN GND EN_G1 lvlshift
-XI_G2 L_G2 CTL_G2 VLOGIC GND sg13g2_inv_1
-XS_G2 L_G2 VLOGIC VIN GND EN_G2 lvlshift
-XI_G3 L_G3 CTL_G3 VLOGIC GND sg13g2_inv_1
-XS_G3 L_G3 VLOGIC VIN GND EN_G3 lvlshift
-XI_R1 L_R1 CTL_R1 VLOGIC GND sg13g2_inv_1
-XS_R1 L_R1 VLOGIC VIN GND EN_R1 lvlshift
-XI_R2 L_R2 CTL_R2 VLOGIC GND sg13g2_inv_1
-XS_R2 L_R2 VLOGIC VIN GND EN_R2 lvlshift
-XI_R3 L_R3 CTL_R3 VLOGIC GND sg13g2_inv_1
-XS_R3 L_R3 VLOGIC VIN GND EN_R3 lvlshift
-XI_INA L_INA CTL_INA VLOGIC GND sg13g2_inv_1
-XS_INA L_INA VLOGIC VIN GND EN_INA lvlshift
-XI_INB L_INB CTL_INB VLOGIC GND sg13g2_inv_1
-XS_INB L_INB VLOGIC VIN GND EN_INB lvlshift
-XI_LA L_LA CTL_LA VLOGIC GND sg13g2_inv_1
-XS_LA L_LA VLOGIC VIN GND EN_LA lvlshift
-XI_LB L_LB CTL_LB VLOGIC GND sg13g2_inv_1
-XS_LB L_LB VLOGIC VIN GND EN_LB lvlshift
-XI_H1 L_H1 CTL_H1 VLOGIC GND sg13g2_inv_1
-XS_H1 L_H1 VLOGIC VIN GND EN_H1 lvlshift
-XI_H2 L_H2 CTL_H2 VLOGIC GND sg13g2_inv_1
-XS_H2 L_H2 VLOGIC VIN GND EN_H2 lvlshift
-XI_H3 L_H3 CTL_H3 VLOGIC GND sg13g2_inv_1
-XS_H3 L_H3 VLOGIC VIN GND EN_H3 lvlshift
-XI_PRE L_PRE CTL_PRE VLOGIC GND sg13g2_inv_1
-XS_PRE L_PRE VLOGIC VIN GND EN_PRE lvlshift
+.include pdshift.spice
+.include lheader.spice
+.include vlcpor.spice
+.subckt pitsplit VIN VLOGIC GND VOUT_H VOUT_L PD CTL_G1 CTL_G2 CTL_G3 CTL_R1 CTL_R2 CTL_R3
++ CTL_INA CTL_INB CTL_LA CTL_LB CTL_H1 CTL_H2 CTL_H3 CTL_PRE VLC RST_N
+* power-down path
+XPDS PD VLOGIC VIN GND PDH pdshift
+XHDR VLOGIC VLC PDH GND lheader
+XPOR VLC PDH VIN GND HOLD RST_N vlcpor
+* HOLD runs along the 14 shifters (~300 um, ~0.1 fF/um)
+XW_HOLD HOLD GND cparasitic c=30f
+* the 14 chains: kit inverter on VLC, level shifter (hold: HOFF for the enables, HON for PRE)
+XI_G1 L_G1 CTL_G1 VLC GND sg13g2_inv_1
+XS_G1 L_G1 VLC VIN GND EN_G1 HOLD GND lvlshift
+XI_G2 L_G2 CTL_G2 VLC GND sg13g2_inv_1
+XS_G2 L_G2 VLC VIN GND EN_G2 HOLD GND lvlshift
+XI_G3 L_G3 CTL_G3 VLC GND sg13g2_inv_1
+XS_G3 L_G3 VLC VIN GND EN_G3 HOLD GND lvlshift
+XI_R1 L_R1 CTL_R1 VLC GND sg13g2_inv_1
+XS_R1 L_R1 VLC VIN GND EN_R1 HOLD GND lvlshift
+XI_R2 L_R2 CTL_R2 VLC GND sg13g2_inv_1
+XS_R2 L_R2 VLC VIN GND EN_R2 HOLD GND lvlshift
+XI_R3 L_R3 CTL_R3 VLC GND sg13g2_inv_1
+XS_R3 L_R3 VLC VIN GND EN_R3 HOLD GND lvlshift
+XI_INA L_INA CTL_INA VLC GND sg13g2_inv_1
+XS_INA L_INA VLC VIN GND EN_INA HOLD GND lvlshift
+XI_INB L_INB CTL_INB VLC GND sg13g2_inv_1
+XS_INB L_INB VLC VIN GND EN_INB HOLD GND lvlshift
+XI_LA L_LA CTL_LA VLC GND sg13g2_inv_1
+XS_LA L_LA VLC VIN GND EN_LA HOLD GND lvlshift
+XI_LB L_LB CTL_LB VLC GND sg13g2_inv_1
+XS_LB L_LB VLC VIN GND EN_LB HOLD GND lvlshift
+XI_H1 L_H1 CTL_H1 VLC GND sg13g2_inv_1
+XS_H1 L_H1 VLC VIN GND EN_H1 HOLD GND lvlshift
+XI_H2 L_H2 CTL_H2 VLC GND sg13g2_inv_1
+XS_H2 L_H2 VLC VIN GND EN_H2 HOLD GND lvlshift
+XI_H3 L_H3 CTL_H3 VLC GND sg13g2_inv_1
+XS_H3 L_H3 VLC VIN GND EN_H3 HOLD GND lvlshift
+XI_PRE L_PRE CTL_PRE VLC GND sg13g2_inv_1
+XS_PRE L_PRE VLC VIN GND EN_PRE GND HOLD lvlshift
 * wire: each enable runs ~150 um from its shifter to its switch (~0.1 fF/um)
 XW_G1 EN_G1 GND cparasitic c=15f
 XW_G2 EN_G2 GND cparasitic c=15f

@@ -15,7 +15,10 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 9 | bsw | Gate drive of the 13 switches is ~41 uW at tt (bsw bench), against an 8 uW budget; the no-load and efficiency rows fail. | The off gate sits at GND, so each gate swings 0 -> Y + VIN, up to 3 VIN, and the bottom plate charged to Y is dumped to GND (design review DR1). Holding the off gate at min(X, Y) conflicts with the refill PMOS, the pass PMOS's n-well on CT and the hold of its gate. | Open: the next attempt is a driver whose off level follows min(X, Y) with its own wells on max(CT, G). |
 | 10 | core, lvlshift | The non-overlap bench gave 0.77 ns at tt and -0.22 ns at ff (row: at least 1 ns). | The in-class switches (66 um gates) let go ~3 ns after the others: a 1 um three-device pull-down stack. | Stack widths 3 um (in, l), 2 um (g, r, h), and the dead time from 8.6 to 9.7 ns at tt (starved PMOS 5.5 -> 6.5 um): 5.4 / 8.7 / 3.9 ns at tt / ss / ff. |
 | 11 | precharge | After the T1-B2 join was added, the hold drew 139 nA at ff and 295 nA from VIN while running. | A PMOS tying the join's well to VIN pushed charge through its selector into T1/B2 whenever both sat below VIN - Vtp. | No hold device on that well: neither of its inputs is VIN; 0.015 nA at ff. |
-| 12 | pitsplit_ctrl | The synthesised controller leaks ~191 nA at ff 70 C in power-down (its netlist in transistors), over the whole 150 nA row. | 44 kit cells at ff, 70 C; the architecture's 25 nA line assumed far less leakage a flop. | Open: the logic supply needs gating in power-down, with PRE held by another path. |
+| 12 | pitsplit_ctrl | The synthesised controller leaks ~191 nA at ff 70 C in power-down (its netlist in transistors), over the whole 150 nA row. | 44 kit cells at ff, 70 C; the architecture's 25 nA line assumed far less leakage a flop. | The controller, its 14 kit inverters and the shifters' LV input stages sit on a cut rail VLC behind an hv PMOS header (lheader) whose gate goes to VIN in power-down (0.14-0.39 V above its source); PD is held in the VIN domain (pdshift, vlcpor, the shifters' hold inputs). pdn at ff_1v65_70c with the netlist behind the header in the same run: 3.37 nA (VIN 3.36, VLOGIC 0.01), from 235. |
+| 13 | vlcpor | The first cut-rail detector (an inverter-sized Schmitt trigger from VIN) rose at 1.05 V at ss_1v40_0c and 1.23 V at ff_1v65_70c, against VLOGIC of 1.14 and 1.26 V there: no margin, and none at all for VLOGIC 5 % low. | Its feedback NMOS (0.3/0.45 um, VIN to the NMOS stack's midpoint) was as strong as the stack, so it lifted the rising trip close to VIN - Vtp. | Feedback NMOS 0.15/1 um, stack 0.3-0.6/0.45 um: rising trip 0.87-0.91 V at the three corners. |
+| 14 | vlcpor | With that Schmitt trigger the VIN pin drew ~20 nA at ff while running and 131 nA while the cut rail decayed in power-down (VLC 1.16 V). | The PMOS stack (0.3/0.4 um, gate on VLC) sees VIN - VLC = 0.4-0.5 V of gate drive, and while DETN is low its feedback PMOS grounds the stack's midpoint: a path VIN -> stack -> feedback PMOS -> GND. | PMOS stack 0.15/3 um and feedback PMOS 0.15/4 um: 0.2 nA while running at ff, 3.7 nA with VLC at 1.16 V; falling trip 0.44-0.52 V. |
+| 15 | vlcpor | The hold let go 7 ns before the controller's reset did (ss), against the order that design review PC3 asks. | RST_N's inverter (on VLC, threshold ~VLC/2) and HOLD's (on VIN, ~VIN/2) both took DONEN, the slow edge of the inverter on the delay node: the higher threshold tripped first. | DONEN squared by two inverters; RST_N from the squared edge, HOLD two inverters after it: HOLD falls 0.4 ns after RST_N rises at every corner. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
