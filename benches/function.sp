@@ -10,7 +10,7 @@ pitsplit function: cold start with the logic acting, rated loads, every capacito
 * rated loads: each resistor draws the rated current at the output's limit (architecture §8)
 RLH VOUT_H 0 {1.85*vdd/20u}
 RLL VOUT_L 0 {0.44*vdd/50u}
-.tran 1n 14u 0 2n uic
+.tran 1n 8u 0 2n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -105,12 +105,31 @@ RATED_LOADS = "RLH VOUT_H 0 {1.85*vdd/20u}\nRLL VOUT_L 0 {0.44*vdd/50u}\n"
 RUNNING = ".param pd_start=0 t_pd1=1 clk_stop=0 t_vlg=0\n"
 
 
-def deck(title, params, loads, tran, control, extra=""):
+# Where the no-load power goes: in the noload run the 14 level shifters' VIN pins and the ring's
+# VIN pin (the 13 switches' drivers, the precharge and the input switches) are each fed through a
+# 0 V meter inside the macro. A meter changes no node voltage; the row's figure is still the pins'.
+METERS = (("VM_LS", "VIN_LS", re.compile(r"^(XS_\w+ L_\w+ VLC) VIN (GND EN_\w+ )", re.M)),
+          ("VM_RING", "VIN_RING", re.compile(r"^(Xring) VIN (GND VOUT_H )", re.M)))
+
+
+def metered(text):
+    """The macro's netlist with each METERS instance's VIN moved behind its meter; a pattern that
+    matches nothing stops the bench (a meter that reads nothing is no zero)."""
+    for meter, net, pat in METERS:
+        text, n = pat.subn(rf"\1 {net} \2", text)
+        if n == 0:
+            sys.exit(f"whole.py: no instance for the meter {meter} in cells/pitsplit.spice")
+        text = re.sub(r"^(\.ends pitsplit)", rf"{meter} VIN {net} 0\n\1", text, count=1, flags=re.M)
+    return text
+
+
+def deck(title, params, loads, tran, control, extra="", meters=False):
     """The whole macro in its fixture (benches/fixture.inc), with the controller in d_cosim:
     params sets the fixture's power-down, clock and logic-supply start; loads, tran and extra
-    are SPICE lines; control is the .control block."""
+    are SPICE lines; control is the .control block; meters puts the METERS in the macro."""
+    macro = inline(ROOT / "cells/pitsplit.spice")
     return (f"pitsplit {title}\n{header()}"
-            + inline(ROOT / "cells/pitsplit.spice") + "\n"
+            + (metered(macro) if meters else macro) + "\n"
             + inline(ROOT / "benches/ctrl_cosim.inc").replace("$ROOT", str(ROOT)) + "\n"
             + params + inline(ROOT / "benches/fixture.inc") + "\n" + loads + extra + tran + control
             + ".end\n")
@@ -146,9 +165,12 @@ def whole(run, mode):
         params = RUNNING
         tran, t_end = ".tran 1n 7u 0 2n uic\n", 7e-6
     vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l) v(vlc)"
+    if mode == "noload":
+        vecs += "".join(f" i(v.xdut.{meter.lower()})" for meter, _, _ in METERS)
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
                + f"save {vecs}\nrun\nwrdata {mode}.txt {vecs}\n.endc\n")
-    ngspice(run, mode, deck(mode, params, loads, tran, control, extra), 3 * 3600)
+    ngspice(run, mode, deck(mode, params, loads, tran, control, extra, meters=mode == "noload"),
+            3 * 3600)
     w = read_wrdata(run / f"{mode}.txt")
     return w, t_end
 
@@ -185,6 +207,15 @@ def main():
     print(f"note: VIN and VLOGIC pins {p_pins * 1e6:.2f} uW, logic netlist {p_logic * 1e6:.2f} uW",
           file=sys.stderr)
     if mode == "noload":
+        # the meters' current flows from VIN into the instances (ngspice: into the + node)
+        p_ls, p_ring = (m.supply_power(t, vin, column(w, f"i(v.xdut.{meter.lower()})"), t0, t1)
+                        for meter, _, _ in METERS)
+        p_vin = m.supply_power(t, vin, i_in, t0, t1)
+        print(f"note: where the power goes: ring (13 switches' drivers, precharge, bottom plates "
+              f"and wells) {p_ring * 1e6:.2f} uW, 14 level shifters' VIN {p_ls * 1e6:.2f} uW, "
+              f"the rest of VIN (power-down path, wires) {(p_vin - p_ring - p_ls) * 1e6:.2f} uW, "
+              f"VLOGIC pin (kit inverters, shifters' LV stages) {(p_pins - p_vin) * 1e6:.2f} uW, "
+              f"logic netlist {p_logic * 1e6:.2f} uW", file=sys.stderr)
         print(f"p_in_uw = {p_in * 1e6:.4f}")
         return
     rh, rl = 1.85 * vdd / 20e-6, 0.44 * vdd / 50e-6
