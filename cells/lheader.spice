@@ -9,8 +9,13 @@
 * takes that within ~0.1 V and the header refills it in ~0.2 ns x a few.
 * At wake the header charges VLC (decap + logic, ~2.5 pF) in a few ns; the power-on reset on
 * VLC (vlcpor) then holds the controller until the rail is up.
+* In power-down MNX grounds VLC (~50 ns for the decap), so the rail does not hang half-way on
+* the logic's own leakage (at ss, 0 C that would take milliseconds), where the controller's
+* gates and the rail detector in vlcpor would draw crossing current from VLC and VIN. It leaks
+* only the header's own off current while running.
 .subckt lheader VLOGIC VLC OFF GND
 XMH VLC OFF VLOGIC VLOGIC sg13_hv_pmos w=40u l=0.45u ng=8
+XMNX VLC OFF GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 * decap: cap_cmim 36 x 36 um (~2 pF); its Metal5 plate is the GND side, so the plate's own
 * parasitic to the substrate is shorted
 XCD VLC GND cap_cmim w=36u l=36u
