@@ -23,6 +23,9 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 17 | vlcpor | The first cut-rail detector (an inverter-sized Schmitt trigger from VIN) rose at 1.05 V at ss_1v40_0c and 1.23 V at ff_1v65_70c, against VLOGIC of 1.14 and 1.26 V there: no margin, and none at all for VLOGIC 5 % low. | Its feedback NMOS (0.3/0.45 um, VIN to the NMOS stack's midpoint) was as strong as the stack, so it lifted the rising trip close to VIN - Vtp. | Feedback NMOS 0.15/1 um, stack 0.3-0.6/0.45 um: rising trip 0.87-0.91 V at the three corners. |
 | 18 | vlcpor | With that Schmitt trigger the VIN pin drew ~20 nA at ff while running and 131 nA while the cut rail decayed in power-down (VLC 1.16 V). | The PMOS stack (0.3/0.4 um, gate on VLC) sees VIN - VLC = 0.4-0.5 V of gate drive, and while DETN is low its feedback PMOS grounds the stack's midpoint: a path VIN -> stack -> feedback PMOS -> GND. | PMOS stack 0.15/3 um and feedback PMOS 0.15/4 um: 0.2 nA while running at ff, 3.7 nA with VLC at 1.16 V; falling trip 0.44-0.52 V. |
 | 19 | vlcpor | The hold let go 7 ns before the controller's reset did (ss), against the order that design review PC3 asks. | RST_N's inverter (on VLC, threshold ~VLC/2) and HOLD's (on VIN, ~VIN/2) both took DONEN, the slow edge of the inverter on the delay node: the higher threshold tripped first. | DONEN squared by two inverters; RST_N from the squared edge, HOLD two inverters after it: HOLD falls 0.4 ns after RST_N rises at every corner. |
+| 20 | bsw | Power split of the first-cut driver (bsw bench, tt): g 0.89 uW almost all from VIN at turn-off; h 4.81 uW, 3.57 of it from the terminals. Per-device probes: no current through the pass PMOS at turn-off in any class (the CR2 shoot-through is ruled out at tt); the g cycle is gate 88 fC, kick-cap node c 35 fC, local inverter 21 fC. | The gate parked at GND (swing 0 -> Y + VIN), the 4x4 um kick capacitor recharged from CT every cycle, and the bottom plate swung 0 <-> Y. | The new driver (row 15). |
+| 21 | bsw | New r and h drivers: the r switch never turned off (the kick moved c by 0.06 V), the h bottom plate sat at 1.3 V while off. | Kick capacitor 9 fF against ~11 fF on c and a strong keeper; the bottom-plate NMOS gated by G, which now parks at X (>= VIN), stayed on while off. | Keepers 0.3/4-6 um, kick 3-4 um square, pass PMOS 1 um; bottom-plate NMOS gated by the latch node S (= CT on, CB off). |
+| 22 | bsw, core | With the new driver the bsw bench runs at tt and ss but the whole macro (noload, tt) crawls at 1.485 us, just after the wake sequence hands over to RUN, and ngspice was stopped after 50 min. | Not found yet. With the power-down path of the macro, a rerun at tt (noload) stopped at 1.884 us with 'timestep too small' while the ring drew a steady 0.81 mA from VIN: a through path in the first RUN cycles (a driver left half on, or two switches on together). | Open: the driver is not adopted; the product keeps the first-cut switch. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -38,6 +41,17 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    left at X sits above CT = VIN, and the pass PMOS dumps it into Cb, so the swing stays about
    VIN -> Y + VIN; the bottom plate still swings 0 <-> Y. Next: a discharge device with a
    window-only gate, the pass PMOS shut until CT >= G, and PRE's clamp reconciled with the hold.
+
+3. A driver with the gate parked on its lower terminal (bsw bench, schematic; not adopted: the macro does not
+   converge with it): CB on GND for g, CB = X for r (refilled while the ground switch holds Bk), a latch
+   (c, S) in the CT..CB domain flipped by a kick for l, in, h, r and h in isolated p-wells (r
+   narrowed 46 -> 26 um, h 24 -> 8 um). Gate drive at tt g/l/in/r/h = 0.43/1.08/1.58/2.30/2.26 uW a
+   switch, ~17.7 uW for all 13 (from 43.3), against 10; the r and h figures count the terminal
+   sources at their own voltages (X of r moves 0 <-> level), the isolbox junction (~0.9 fF/um2)
+   and Cb's plate on X being most of r's 1.4 uW from the terminals. Every bsw row met at
+   ss_1v40_0c (R_on 171/90/90/136/458 ohm, cbq r/h 28.0/27.0, DR4 1.3475 V, DR6 0.007 nA). The
+   whole macro does not yet simulate past 1.485 us (failure 15): noload, loaded and stress not
+   measured with it.
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
