@@ -16,6 +16,9 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 10 | core, lvlshift | The non-overlap bench gave 0.77 ns at tt and -0.22 ns at ff (row: at least 1 ns). | The in-class switches (66 um gates) let go ~3 ns after the others: a 1 um three-device pull-down stack. | Stack widths 3 um (in, l), 2 um (g, r, h), and the dead time from 8.6 to 9.7 ns at tt (starved PMOS 5.5 -> 6.5 um): 5.4 / 8.7 / 3.9 ns at tt / ss / ff. |
 | 11 | precharge | After the T1-B2 join was added, the hold drew 139 nA at ff and 295 nA from VIN while running. | A PMOS tying the join's well to VIN pushed charge through its selector into T1/B2 whenever both sat below VIN - Vtp. | No hold device on that well: neither of its inputs is VIN; 0.015 nA at ff. |
 | 12 | pitsplit_ctrl | The synthesised controller leaks ~191 nA at ff 70 C in power-down (its netlist in transistors), over the whole 150 nA row. | 44 kit cells at ff, 70 C; the architecture's 25 nA line assumed far less leakage a flop. | Open: the logic supply needs gating in power-down, with PRE held by another path. |
+| 13 | bsw | Power split of the first-cut driver (bsw bench, tt): g 0.89 uW almost all from VIN at turn-off; h 4.81 uW, 3.57 of it from the terminals. Per-device probes: no current through the pass PMOS at turn-off in any class (the CR2 shoot-through is ruled out at tt); the g cycle is gate 88 fC, kick-cap node c 35 fC, local inverter 21 fC. | The gate parked at GND (swing 0 -> Y + VIN), the 4x4 um kick capacitor recharged from CT every cycle, and the bottom plate swung 0 <-> Y. | The new driver (row 15). |
+| 14 | bsw | New r and h drivers: the r switch never turned off (the kick moved c by 0.06 V), the h bottom plate sat at 1.3 V while off. | Kick capacitor 9 fF against ~11 fF on c and a strong keeper; the bottom-plate NMOS gated by G, which now parks at X (>= VIN), stayed on while off. | Keepers 0.3/4-6 um, kick 3-4 um square, pass PMOS 1 um; bottom-plate NMOS gated by the latch node S (= CT on, CB off). |
+| 15 | bsw, core | With the new driver the bsw bench runs at tt and ss but the whole macro (noload, tt) crawls at 1.485 us, just after the wake sequence hands over to RUN, and ngspice was stopped after 50 min. | Not found yet: a convergence trap in the first RUN cycle (isolated-well junctions or the latches starting from the power-down state are suspects). | Open. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -31,3 +34,14 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    left at X sits above CT = VIN, and the pass PMOS dumps it into Cb, so the swing stays about
    VIN -> Y + VIN; the bottom plate still swings 0 <-> Y. Next: a discharge device with a
    window-only gate, the pass PMOS shut until CT >= G, and PRE's clamp reconciled with the hold.
+3. A driver with the gate parked on its lower terminal (bsw bench, schematic, uncommitted to the
+   macro): CB on GND for g, CB = X for r (refilled while the ground switch holds Bk), a latch
+   (c, S) in the CT..CB domain flipped by a kick for l, in, h, r and h in isolated p-wells (r
+   narrowed 46 -> 26 um, h 24 -> 8 um). Gate drive at tt g/l/in/r/h = 0.43/1.08/1.58/2.30/2.26 uW a
+   switch, ~17.7 uW for all 13 (from 43.3), against 10; the r and h figures count the terminal
+   sources at their own voltages (X of r moves 0 <-> level), the isolbox junction (~0.9 fF/um2)
+   and Cb's plate on X being most of r's 1.4 uW from the terminals. Every bsw row met at
+   ss_1v40_0c (R_on 171/90/90/136/458 ohm, cbq r/h 28.0/27.0, DR4 1.3475 V, DR6 0.007 nA). The
+   whole macro does not yet simulate past 1.485 us (failure 15): noload, loaded and stress not
+   measured with it.
+
