@@ -20,6 +20,9 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 14 | layout (bsw_h_floor) | Kit DRC: 2 x M2.d (Metal2 area under 0.144 um2) at the X and G via pads of the isolated-well switch, in the floor unit where no wire lengthens them (hsw_iso was clean). | Pads 0.4 x 0.30 um and 0.35 x 0.32 um (0.12 and 0.11 um2). | iso_nmos draws both pads 0.5 um long (0.15 and 0.16 um2): 0 errors in both cells. |
 | 15 | layout (hsw_iso) | The kit's KLayout LVS deck (run by hand) reports the port NI missing: the isolbox's NWell terminal lands on an unnamed net of its own, not on the labelled contact ring; every device and net pairs otherwise. | Kit deck: nBuLay is connected only to the isolbox's terminal, and the ring's n+ under Recog.diode is not an ntap, so no metal reaches the isolation net. | Open, reported (kit deck; signoff's LVS will meet it once row 13 is mended). The schematic keeps NI on the isolbox alone so that the nets still pair; with --ignore_top_ports_mismatch the deck passes. |
 | 16 | layout (extract.py) | On a cell whose substrate carries no label (the h floor unit), the restored isolbox's bulk terminal went to `sub!` while Magic's capacitors to the substrate went to `sub`: two nets for one substrate. | The .ext file names the substrate `sub!`; ext2spice drops the '!' of a global name. | Each net of the isolbox is looked up as ext2spice writes it (with and without the '!'), and a name found in neither form stops the script. |
+| 17 | layout (core) | First kit DRC of the core: 168 x M1.d (Metal1 pads under 0.09 um2 on 0.3 um fingers), 117 x M2.e and 75 x M4.e (0.215 um between a gate's riser and the first strip's, 0.24 um needed beside lines over 1 um). | Strip via pads cut to the finger's width; the gate via placed for M2.b, not M2.e. | Strip pads 0.29 x 0.34 um whatever the finger; gate via 0.24 um from strip 0: 0 errors. |
+| 18 | layout (core) | Drawn with both device rows' risers on Metal2, the in and h classes had no top-row offset free of shorts between the rows (the script's own check). | A net's riser from one row crossed the other row's at the same x. | The top row's risers on Metal4 (Via2/Via3 stacks on their pads), the capacitor nets' rails lowest, each Metal5 via stack placed clear of the Metal4 risers. |
+| 19 | layout (core) | signoff's LVS of the core stops: "the schematic holds ideal elements, which can't be drawn: XG1/XWG, ..." (121 of them). | cells/bsw.spice and cells/core.spice keep their cparasitic wire-load estimates, which a drawn block's schematic drops (they are now extracted). | Open: the schematic's wire loads go once the core is drawn (the switch schematic's owner); the isolbox item (row 13) stays after that. The project's extraction matches the schematic (pex, 248 devices, 116 nets). |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
