@@ -165,3 +165,48 @@ not worked round:
   0.5 um long now.
 - The extraction script put an unlabelled substrate under two names (`sub!`, `sub`); it now
   takes ext2spice's.
+
+## The core (`layout/core.py`)
+
+![core layout](core_layout.png)
+
+*`core` (layout/core.py, drawn from build/gds/core.gds by layout/snapshot.py): the 13 switches in
+one column, bottom to top G1 G2 G3, R1 R2 R3, INA INB, LA LB, H1 H2 H3; the Metal4 trunks of the
+core nets on the left.*
+
+One KLayout cell a class (`bsw_g`, `bsw_r`, `bsw_in`, `bsw_l`, `bsw_h`), each drawn from a device
+table that repeats cells/bsw.spice device for device (w, l, ng; cap_cmim w x l), so a resize is
+one entry. A class cell has three bands: the NMOS row (on the substrate among p+ ties, or in the
+kit's isolbox with a p+ tie ring: r in one well on X with its isolation on CT; h in one well on W
+with its isolation on Y and a second on CB with its isolation on CT), a channel of Metal3 rails
+(one a net, X and Y 1 um wide and lowest, the capacitor nets next), and the PMOS row (one NWell a
+bulk net, each with its n+ tie). Every source/drain strip and every gate (a contacted poly bar on
+the channel side) reaches its rail on its own line: the NMOS row on Metal2, the PMOS row on Metal4
+from a Via2/Via3 stack, so the two rows never meet; the script checks that no two lines of
+different nets on one metal come within 0.24 um. Cb and the kick capacitor lie over the bands:
+the Metal5 plate by a via stack under it, the TopMetal1 plate by a stub, a TopVia1 and a via stack
+beside it. The class's ports are rails that end at its left edge; in the core each meets its
+net's Metal4 trunk with a Via3, and the enables run on Metal3 to the core's left edge. The three
+h cells (and the three r) are the same cell, in the same orientation, with the same trunks
+beside them. The h gate nets carry the labels G_H1, G_H2, G_H3 (Metal3).
+
+Size: 80.8 x 482.4 um in the script's outline, **37,646 um² as signoff measures it
+(core.area_um2), 0.038 mm²** against the 0.05 mm² budget. Class cells: g 26.9 x 22.8, r 56.3 x
+43.8, in 51.8 x 39.8, l 50.1 x 34.8, h 60.2 x 29.8 um. Drawn isolbox sizes (the schematic's XISO
+l, w should carry them; neither netgen nor the kit deck compares them, the extraction carries
+the drawn size): r l=29.71u w=10.81u; h well l=23.44u w=10.21u; h CB well l=18.11u w=9.21u.
+
+What signoff did on it (`signoff run signoff/core.toml --only drc` and `--only lvs,pex`, signoff
+1.6c, with the switch schematic of the bsw branch as it stood at 09:44 on the day of the drawing):
+
+| check | result |
+|---|---|
+| drc | **0 errors**, the kit's KLayout deck (5 s), after one fix (notes/failures.md 17) |
+| lvs | **fails**: the schematic still holds its cparasitic wire-load estimates ("ideal elements, which can't be drawn", 121 of them; failures 19); after that, the isolbox item (row 13, tool) |
+| pex | **passes** with build/pex/core.spice (make pex): netgen matches it to the schematic uniquely, 248 devices, 116 nets; 2400 fF of wiring capacitance (Magic's, couplings included) |
+
+`drive` at tt on that extraction (`signoff sim signoff/core.toml drive --corner tt`):
+**vgs_h_ratio = -0.022** (row: >= 0.90), missed: over 4-7 us the three h gates stay within
+-0.06..0.12 V and VOUT_H stays at 2-3 mV, so no h switch ever turns on; T3 swings 1.5-3.1 V. The
+layout matches the schematic it was drawn from, so the cause is in that (then uncommitted)
+switch schematic or in its fit with the macro's other blocks on this branch; not yet found.
