@@ -22,3 +22,22 @@ block is drawn yet). "pitsplit.toml" rows run in CI through `signoff run`.
 | case 3 | non-overlap left out L->H and IN->H edges | `pmeas.schedule.edge_pairs` takes every opening/closing pair at each edge | `tests/test_measure.py::test_edge_pairs_cover_output_edges`; `nonoverlap` rows | fixed |
 | case 4 | no bench holds the output rows on the extracted core | the core is not drawn yet | - | not built yet (`layout_core`, `extracted_rows`) |
 | case 5 | power-down current left out the logic's leakage | `pdn` adds the synthesised controller's own leakage (`i_ctrl_pd_na`, its netlist in transistors at the corner) to the pins' current | `benches/whole.py pdn` | fixed |
+
+## Review of the first cut (CR1-CR5) and of the plan change (PC1-PC5)
+
+Each finding of "Review of the first cut" and "Review of the plan change after the first cut"
+(the design review), with what shows it handled or what is still open. Figures are from the
+schematic; the run that made each is named.
+
+| id | finding | how the design handles it | shown by | status |
+|---|---|---|---|---|
+| CR1 | the non-overlap bench biased R1-R3 and INa at their conducting level | each switch sits at the lowest level that it sees at either of its edges (R1-R3 and INa at 0, H1 at VIN, H2 and H3 at VIN/2), over at least 6 RUN cycles after `ready` (the post-processor refuses fewer) | `nonoverlap`, `nonoverlap_mismatch` rows on the mended bench | handled: 3.668 ns at ff_1v65_70c (`signoff sim ... nonoverlap --corner ff_1v65_70c --samples 0`, this bench; the review's own rerun gave 3.67) |
+| CR2 | DR1's planned fix alone cannot close no-load power | the bsw bench splits the drive by source and time window; per-device probes found no current through the pass PMOS at turn-off (the suspected shoot-through is ruled out at tt); a driver with the gate parked on the lower terminal and r, h in isolated wells cut the 13 switches' drive from ~43 to ~17.7 uW on the bsw bench, but the macro does not converge with it | `noload` prints where the power goes (ring, level shifters, VLOGIC, logic); notes/failures.md rows 20-22 and attempt 3 | open: noload_power and efficiency stay pending with the first-cut switch (signoff/pending) |
+| CR3 | power-down current was LV leakage on VLOGIC | PD level-shifted into the VIN domain (pdshift); an hv PMOS header (lheader) cuts the controller, the 14 kit inverters and the shifters' LV stages from VLOGIC; the shifters' hold inputs force every enable off and PRE on | `pdn_current` row (the controller's netlist behind the header in the same run) | handled: 3.37 nA at ff_1v65_70c (pdn bench, schematic), from 235 |
+| CR4 | enables undefined without VLOGIC | the VIN-domain hold also holds while the cut rail is below its working level (vlcpor's detector watches the rail, with no bias current) | `supply_order` bench and its rows `supply_order_off`, `supply_order_iin`, `supply_order_start`, `supply_order_vout_h`, `supply_order_vout_l` at every corner | handled: no switch conducts while VLOGIC is absent; 1.7-69 nA from VIN in the last microsecond before VLOGIC rises |
+| CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); a core drawn from the attempt-3 driver (0.038 mm2, DRC clean) is kept in history, not in the product | `stress`, `stress_wake` rows; doc/layout.md | open: the product's switches sit on the substrate (stress rows pending), the core is not drawn from the product's switch (`layout_core`) |
+| PC1 | "off gate at the lower terminal" fails where terminals swap | attempt 3 parks the h gate on its well at min(X, Y) and overrides it with PRE; its DR6 case held (0.007 nA) on the bsw bench | `bsw_dr6` row; notes/failures.md attempt 3 | open with the driver (not adopted) |
+| PC2 | one well for the switch and its drivers forward-biases | attempt 3 keeps every driver n+ at or above its well (a second isolated well for the h bottom-plate NMOS) | - | open: no isolated well is in the product; the well-junction row is not built (`well_fwd`) |
+| PC3 | the controller could restart from an unknown state | the detector watches the header's output (VLC), a VIN-domain power-on reset holds the controller's rst_n until the rail is up and ~0.3-0.5 us more, and the hold lets go ~0.4 ns after rst_n rises | `supply_order_start`; `wake` row (2.36-2.92 us with the reset delay); `function` | handled |
+| PC4 | the locked core row was unmeasurable as first written | the `drive` measurement windows from 20 ns after each enable rises to its fall, source = the lower terminal (written with the core drawn from attempt 3, kept in history) | - | open with the drawn core (`layout_core`) |
+| PC5 | a budget lever that saves nothing (the Metal5 plate's orientation) | dropped: the flying capacitors keep their plates; the ring is budgeted at ~20 uW and the switches at 10 | `noload` notes (ring 60.7 uW at tt with the first-cut switches' drive inside it) | handled in the plan; the switches' share is open (CR2) |

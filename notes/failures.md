@@ -26,6 +26,9 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 20 | bsw | Power split of the first-cut driver (bsw bench, tt): g 0.89 uW almost all from VIN at turn-off; h 4.81 uW, 3.57 of it from the terminals. Per-device probes: no current through the pass PMOS at turn-off in any class (the CR2 shoot-through is ruled out at tt); the g cycle is gate 88 fC, kick-cap node c 35 fC, local inverter 21 fC. | The gate parked at GND (swing 0 -> Y + VIN), the 4x4 um kick capacitor recharged from CT every cycle, and the bottom plate swung 0 <-> Y. | The new driver (row 15). |
 | 21 | bsw | New r and h drivers: the r switch never turned off (the kick moved c by 0.06 V), the h bottom plate sat at 1.3 V while off. | Kick capacitor 9 fF against ~11 fF on c and a strong keeper; the bottom-plate NMOS gated by G, which now parks at X (>= VIN), stayed on while off. | Keepers 0.3/4-6 um, kick 3-4 um square, pass PMOS 1 um; bottom-plate NMOS gated by the latch node S (= CT on, CB off). |
 | 22 | bsw, core | With the new driver the bsw bench runs at tt and ss but the whole macro (noload, tt) crawls at 1.485 us, just after the wake sequence hands over to RUN, and ngspice was stopped after 50 min. | Not found yet. With the power-down path of the macro, a rerun at tt (noload) stopped at 1.884 us with 'timestep too small' while the ring drew a steady 0.81 mA from VIN: a through path in the first RUN cycles (a driver left half on, or two switches on together). | Open: the driver is not adopted; the product keeps the first-cut switch. |
+| 23 | layout (core) | The core drawn from the attempt-3 driver (commit b7507d4, not in the product): first kit DRC 168 x M1.d, 117 x M2.e, 75 x M4.e. | Strip via pads cut to the finger's width; the gate via placed for M2.b, not M2.e. | Strip pads 0.29 x 0.34 um, gate via 0.24 um from strip 0: 0 errors; 0.038 mm2; the project's extraction matches its schematic (248 devices, 116 nets). |
+| 24 | layout (core) | On that core, gate_drive_h read -0.022 x VIN at tt: no h switch turned on in the macro run and VOUT_H stayed at ~0. | Not found: the attempt-3 driver it was drawn from does not run in the macro (row 22). | Open with that driver; the core is redrawn from whichever driver the macro adopts. |
+| 25 | layout (core) | signoff's LVS of that core stopped at the schematic's 121 cparasitic wire-load estimates (ideal elements that can't be drawn). | A drawn block's schematic drops its wire loads (they are extracted). | Open: the loads leave bsw.spice and core.spice with the drawn core; the isolbox item (row 13) stays after that. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
