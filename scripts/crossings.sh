@@ -30,8 +30,10 @@ for b in $BENCHES; do
   dir=build/crossings/$b
   log=$dir.log
   mkdir -p build/crossings
-  if signoff sim $CFG $b --corner "$CORNERS" --samples 0 -j "$JOBS" --out "$dir" > "$log" 2>&1 \
-     && [ -s "$dir/spec/table.md" ]; then
+  # signoff sim exits non-zero when a row misses: the bench ran if it wrote its table and its
+  # closing line
+  signoff sim $CFG $b --corner "$CORNERS" --samples 0 -j "$JOBS" --out "$dir" > "$log" 2>&1
+  if [ -s "$dir/spec/table.md" ] && tail -n 1 "$log" | grep -q "^Not a sign-off"; then
     { echo "## $b"; echo; cat "$dir/spec/table.md"; echo; } >> $OUT.tmp
     if grep -q "| missed |\|| failed |\|| no figure |" "$dir/spec/table.md"; then
       echo "crossings: $b misses a row at a crossing (see $OUT)"
