@@ -78,7 +78,8 @@ lines the outputs, grey their running means over one 4 MHz period. Drawn by
 | `rtl/` | `pitsplit_ctrl.sv` (phases and wake order) and its one-vector d_cosim wrapper |
 | `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
-| `scripts/` | synthesis of the controller and its SPICE netlist |
+| `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
+| `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
 | `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases); `notes/failures.md` the design failures met |
 
@@ -88,7 +89,7 @@ The project needs the machine's sign-off command, **`signoff`** (`signoff help`)
 benches at the locked corners and judges every row. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list. It also needs ngspice 45 with XSPICE d_cosim, Verilator, Yosys (with read_slang), Icarus
-and the IHP SG13G2 kit under `$PDK_ROOT`.
+KLayout and Magic (layout and extraction), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Use
 
