@@ -199,7 +199,8 @@ def main():
         print(f"i_total_na = {(i_vin + i_vlg) * 1e9:.4f}")
         return
     t0, t1 = m.whole_periods(t_end, PERIOD, 4)
-    p_pins = m.supply_power(t, vin, i_in, t0, t1) + m.supply_power(t, vlg, i_lg, t0, t1)
+    p_vin = m.supply_power(t, vin, i_in, t0, t1)
+    p_pins = p_vin + m.supply_power(t, vlg, i_lg, t0, t1)
     p_logic = logic_figures(run)[0]
     p_in = p_pins + p_logic
     vin_mean = m.mean(t, vin, t0, t1)
@@ -210,7 +211,6 @@ def main():
         # the meters' current flows from VIN into the instances (ngspice: into the + node)
         p_ls, p_ring = (m.supply_power(t, vin, column(w, f"i(v.xdut.{meter.lower()})"), t0, t1)
                         for meter, _, _ in METERS)
-        p_vin = m.supply_power(t, vin, i_in, t0, t1)
         print(f"note: where the power goes: ring (13 switches' drivers, precharge, bottom plates "
               f"and wells) {p_ring * 1e6:.2f} uW, 14 level shifters' VIN {p_ls * 1e6:.2f} uW, "
               f"the rest of VIN (power-down path, wires) {(p_vin - p_ring - p_ls) * 1e6:.2f} uW, "

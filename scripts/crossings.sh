@@ -23,7 +23,9 @@ status=0
   echo
   echo "| crossing | process | VIN | temp | res | cap |"
   echo "|---|---|---|---|---|---|"
-  awk '/^\[\[corner\]\]/{n=""} /^name/{gsub(/"/,"",$3); n=$3} /^process/{gsub(/"/,"",$3); p=$3} /^vdd/{v=$3} /^temp/{t=$3} /^res/{gsub(/"/,"",$3); r=$3} /^cap/{gsub(/"/,"",$3); c=$3; if (n ~ /^x_/) print "| " n " | " p " | " v " | " t " | " (r?r:"typ") " | " (c?c:"typ") " |"}' $CFG
+  # one line a crossing, written at its params line (the last key of every corner); a corner
+  # without res or cap takes the kit's typical
+  awk '/^\[\[corner\]\]/{n=""; r=""; c=""} /^name/{gsub(/"/,"",$3); n=$3} /^process/{gsub(/"/,"",$3); p=$3} /^vdd/{v=$3} /^temp/{t=$3} /^res/{gsub(/"/,"",$3); r=$3} /^cap/{gsub(/"/,"",$3); c=$3} /^params/{if (n ~ /^x_/) print "| " n " | " p " | " v " | " t " | " (r?r:"typ") " | " (c?c:"typ") " |"}' $CFG
   echo
 } > $OUT.tmp
 for b in $BENCHES; do

@@ -12,6 +12,8 @@ rows' own corners replaced by the crossings.
 | x_ss_1v40_70c | ss | 1.40 | 70 | wcs | bcs |
 | x_ss_1v65_70c | ss | 1.65 | 70 | wcs | bcs |
 | x_ff_1v40_0c | ff | 1.40 | 0 | bcs | wcs |
+| x_tt_0c | tt | 1.55 | 0 | typ | typ |
+| x_tt_70c | tt | 1.55 | 70 | typ | typ |
 | x_ss_capw_resb | ss | 1.40 | 0 | bcs | wcs |
 | x_ff_capb_resw | ff | 1.65 | 70 | wcs | bcs |
 
