@@ -23,7 +23,8 @@
 *                  enable's rising edge; r: 145 ns)
 *   vgx_C_v        V(G) - V(Y) there (the source is Y at the level; Y = X within I*R_on)
 *   vth_C_v        the kit's hv NMOS threshold at the class's level (constant current 100 nA*W/L,
-*                  Vds 0.1 V, bulk GND), from a replica whose gate is ramped during the run
+*                  Vds 0.1 V), from a replica whose gate is ramped during the run; its bulk is
+*                  GND for g, l, in (substrate) and its source for r, h (their isolated wells)
 *   vov_C_v        vgx_C_v - vth_C_v: the overdrive after droop, with body effect
 *   droop_C_mv     [V(CT) - V(CB)] 2 ns before the enable rises  -  [V(G) - V(CB)] at the R_on point:
 *                  what Cb loses to the gate and the driver while on
@@ -39,6 +40,8 @@
 *                  V(G) - V(X) late in the on window, to hold >= VIN - 55 mV
 *   ioff_swap_h_na an h switch held off (EN = 0, PRE released) with X = 1.5 VIN and Y = 0
 *                  (design review DR6): current through the switch into Y's source, averaged over the last 200 ns
+*   vgx_move_r_ratio  an r switch whose terminals fall from 1.5 to 0.5 VIN inside its on window
+*                  (as R2's at the phase edge): (V(G) - V(X)) / VIN late in the window, after the fall
 *   vin_v          the level that the VIN pins see (after 20 ohm), for reference
 
 .include ../cells/bsw.spice
@@ -92,9 +95,21 @@ RENr en_r ENr 1k
 VYr y_r 0 PWL(0 0 200n {1.5*vdd})
 RYr y_r Yr 1
 VXr x_r xs_r PULSE(0 2 {t0+15n} 2n 2n {tonr-25n} {tper})
-VXLr xs_r 0 PWL(0 0 200n {1.5*vdd})
+VXLr xs_r 0 PULSE(0 {1.5*vdd} {t0} 2n 2n {tonr+6n} {tper})
 RXr x_r Xr {rsx}
 Xr Xr Yr ENr PRE VINr 0 bsw_r
+
+* ---- r with its terminals moving inside the on window (R2 at the phase edge: 1.5 -> 0.5 VIN
+* in 5 ns, 80 ns after the enable rises); X to GND through 5 kohm, so it sits at 0 while off,
+* as the ground switch holds it in the ring ----
+VSm vin_m 0 PWL(0 0 200n {vdd})
+RSm vin_m VINm 20
+VENm en_m 0 PULSE(0 {vdd} {t0} 2n 2n {tonr} {tper})
+RENm en_m ENm 1k
+VYm y_m 0 PULSE({0.5*vdd} {1.5*vdd} {t0-20n} 2n 5n 98n {tper})
+RYm y_m Ym 1
+RXm Xm 0 5k
+Xm Xm Ym ENm PRE VINm 0 bsw_r
 
 * ---- h: level 2.0, 0.4 mA ----
 VSh vin_h 0 PWL(0 0 200n {vdd})
@@ -129,10 +144,11 @@ VXw x_w 0 PWL(0 0 200n {1.5*vdd})
 RXw x_w Xw 1
 Xw Xw Yw ENw PRE VINw 0 bsw_h
 
-* ---- threshold replicas: one hv NMOS (10u/0.45u, bulk GND) per class level, source at the level,
-*      drain at level + 0.1 V, gate ramped slowly (1.3 V over 2.2 us, displacement current
-*      ~10 nA, far below the threshold current): the constant-current threshold (100 nA * W/L)
-*      with body effect, to turn V(G) - V(source) into overdrive ----
+* ---- threshold replicas: one hv NMOS (10u/0.45u) per class level, source at the level, bulk as
+*      the class is built (GND; the r and h wells on their source), drain at level + 0.1 V, gate
+*      ramped slowly (1.3 V over 2.2 us, displacement current ~10 nA, far below the threshold
+*      current): the constant-current threshold (100 nA * W/L) with the body effect that each
+*      class has, to turn V(G) - V(source) into overdrive ----
 VTSg vts_g 0 PWL(0 0 200n {0*vdd})
 VTDg vtd_g 0 PWL(0 0 200n {0*vdd+0.1})
 VTGg vtg_g 0 PWL(0 0 300n {0*vdd+0.3} 2500n {0*vdd+1.6})
@@ -148,11 +164,11 @@ XMVTi vtd_i vtg_i vts_i 0 sg13_hv_nmos w=10u l=0.45u ng=1
 VTSr vts_r 0 PWL(0 0 200n {1.5*vdd})
 VTDr vtd_r 0 PWL(0 0 200n {1.5*vdd+0.1})
 VTGr vtg_r 0 PWL(0 0 300n {1.5*vdd+0.3} 2500n {1.5*vdd+1.6})
-XMVTr vtd_r vtg_r vts_r 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XMVTr vtd_r vtg_r vts_r vts_r sg13_hv_nmos w=10u l=0.45u ng=1
 VTSh vts_h 0 PWL(0 0 200n {2.0*vdd})
 VTDh vtd_h 0 PWL(0 0 200n {2.0*vdd+0.1})
 VTGh vtg_h 0 PWL(0 0 300n {2.0*vdd+0.3} 2500n {2.0*vdd+1.6})
-XMVTh vtd_h vtg_h vts_h 0 sg13_hv_nmos w=10u l=0.45u ng=1
+XMVTh vtd_h vtg_h vts_h vts_h sg13_hv_nmos w=10u l=0.45u ng=1
 
 * ---- shared PRE: high through the supply ramp, released at 400 ns ----
 VPRE pre_s 0 PWL(0 0 200n {vdd} 400n {vdd} 402n 0)
@@ -176,31 +192,31 @@ meas tran vsup find v(vin_h) at=$&tp
 meas tran vxg find v(Xg) at=$&tm
 meas tran vyg find v(Yg) at=$&tm
 meas tran iyg find i(VYg) at=$&tm
-meas tran vgg find v(xg.xd.g) at=$&tm
+meas tran vgg find v(xg.g) at=$&tm
 let ron_g_ohm = (vxg - vyg) / iyg
 let vgx_g_v = vgg - vyg
 meas tran vxl find v(Xl) at=$&tm
 meas tran vyl find v(Yl) at=$&tm
 meas tran iyl find i(VYl) at=$&tm
-meas tran vgl find v(xl.xd.g) at=$&tm
+meas tran vgl find v(xl.g) at=$&tm
 let ron_l_ohm = (vxl - vyl) / iyl
 let vgx_l_v = vgl - vyl
 meas tran vxi find v(Xi) at=$&tm
 meas tran vyi find v(Yi) at=$&tm
 meas tran iyi find i(VYi) at=$&tm
-meas tran vgi find v(xi.xd.g) at=$&tm
+meas tran vgi find v(xi.g) at=$&tm
 let ron_in_ohm = (vxi - vyi) / iyi
 let vgx_in_v = vgi - vyi
 meas tran vxr find v(Xr) at=$&tmr
 meas tran vyr find v(Yr) at=$&tmr
 meas tran iyr find i(VYr) at=$&tmr
-meas tran vgr find v(xr.xd.g) at=$&tmr
+meas tran vgr find v(xr.g) at=$&tmr
 let ron_r_ohm = (vxr - vyr) / iyr
 let vgx_r_v = vgr - vyr
 meas tran vxh find v(Xh) at=$&tm
 meas tran vyh find v(Yh) at=$&tm
 meas tran iyh find i(VYh) at=$&tm
-meas tran vgh find v(xh.xd.g) at=$&tm
+meas tran vgh find v(xh.g) at=$&tm
 let ron_h_ohm = (vxh - vyh) / iyh
 let vgx_h_v = vgh - vyh
 * ---- switching times of the last cycle: enable at VIN/2 to the gate's 90 % (on) and to
@@ -208,32 +224,32 @@ let vgx_h_v = vgh - vyh
 let half = vsup / 2
 let thon = vyg + 0.9 * vgx_g_v
 let thoff = vyg + 0.5
-meas tran mton_g trig v(ENg) val=$&half rise=8 targ v(xg.xd.g) val=$&thon rise=8
-meas tran mtoff_g trig v(ENg) val=$&half fall=8 targ v(xg.xd.g) val=$&thoff fall=8
+meas tran mton_g trig v(ENg) val=$&half rise=8 targ v(xg.g) val=$&thon rise=8
+meas tran mtoff_g trig v(ENg) val=$&half fall=8 targ v(xg.g) val=$&thoff fall=8
 let ton_g_ns = mton_g * 1e9
 let toff_g_ns = mtoff_g * 1e9
 let thon = vyl + 0.9 * vgx_l_v
 let thoff = vyl + 0.5
-meas tran mton_l trig v(ENl) val=$&half rise=8 targ v(xl.xd.g) val=$&thon rise=8
-meas tran mtoff_l trig v(ENl) val=$&half fall=8 targ v(xl.xd.g) val=$&thoff fall=8
+meas tran mton_l trig v(ENl) val=$&half rise=8 targ v(xl.g) val=$&thon rise=8
+meas tran mtoff_l trig v(ENl) val=$&half fall=8 targ v(xl.g) val=$&thoff fall=8
 let ton_l_ns = mton_l * 1e9
 let toff_l_ns = mtoff_l * 1e9
 let thon = vyi + 0.9 * vgx_in_v
 let thoff = vyi + 0.5
-meas tran mton_in trig v(ENi) val=$&half rise=8 targ v(xi.xd.g) val=$&thon rise=8
-meas tran mtoff_in trig v(ENi) val=$&half fall=8 targ v(xi.xd.g) val=$&thoff fall=8
+meas tran mton_in trig v(ENi) val=$&half rise=8 targ v(xi.g) val=$&thon rise=8
+meas tran mtoff_in trig v(ENi) val=$&half fall=8 targ v(xi.g) val=$&thoff fall=8
 let ton_in_ns = mton_in * 1e9
 let toff_in_ns = mtoff_in * 1e9
 let thon = vyr + 0.9 * vgx_r_v
 let thoff = vyr + 0.5
-meas tran mton_r trig v(ENr) val=$&half rise=8 targ v(xr.xd.g) val=$&thon rise=8
-meas tran mtoff_r trig v(ENr) val=$&half fall=8 targ v(xr.xd.g) val=$&thoff fall=8
+meas tran mton_r trig v(ENr) val=$&half rise=8 targ v(xr.g) val=$&thon rise=8
+meas tran mtoff_r trig v(ENr) val=$&half fall=8 targ v(xr.g) val=$&thoff fall=8
 let ton_r_ns = mton_r * 1e9
 let toff_r_ns = mtoff_r * 1e9
 let thon = vyh + 0.9 * vgx_h_v
 let thoff = vyh + 0.5
-meas tran mton_h trig v(ENh) val=$&half rise=8 targ v(xh.xd.g) val=$&thon rise=8
-meas tran mtoff_h trig v(ENh) val=$&half fall=8 targ v(xh.xd.g) val=$&thoff fall=8
+meas tran mton_h trig v(ENh) val=$&half rise=8 targ v(xh.g) val=$&thon rise=8
+meas tran mtoff_h trig v(ENh) val=$&half fall=8 targ v(xh.g) val=$&thoff fall=8
 let ton_h_ns = mton_h * 1e9
 let toff_h_ns = mtoff_h * 1e9
 * ---- thresholds and overdrive (vgx minus the threshold at the class's level) ----
@@ -263,43 +279,43 @@ meas tran mvtsh find v(vts_h) when idvth=2.222e-6 rise=1
 let vth_h_v = mvtgh - mvtsh
 let vov_h_v = vgx_h_v - vth_h_v
 * ---- droop: Cb voltage before turn-on minus gate-to-bottom-plate voltage late in the on window ----
-meas tran cbg0a find v(xg.xd.ct) at=$&tp
-meas tran cbg0b find v(xg.xd.cb) at=$&tp
+meas tran cbg0a find v(xg.ct) at=$&tp
+let cbg0b = 0
 let cbg0 = cbg0a - cbg0b
-meas tran cbg1a find v(xg.xd.g) at=$&tm
-meas tran cbg1b find v(xg.xd.cb) at=$&tm
+meas tran cbg1a find v(xg.g) at=$&tm
+let cbg1b = 0
 let cbg1 = cbg1a - cbg1b
 let droop_g_mv = 1000 * (cbg0 - cbg1)
 let cbq_g = cbg0 / (cbg0 - cbg1)
-meas tran cbl0a find v(xl.xd.ct) at=$&tp
-meas tran cbl0b find v(xl.xd.cb) at=$&tp
+meas tran cbl0a find v(xl.ct) at=$&tp
+meas tran cbl0b find v(xl.cb) at=$&tp
 let cbl0 = cbl0a - cbl0b
-meas tran cbl1a find v(xl.xd.g) at=$&tm
-meas tran cbl1b find v(xl.xd.cb) at=$&tm
+meas tran cbl1a find v(xl.g) at=$&tm
+meas tran cbl1b find v(xl.cb) at=$&tm
 let cbl1 = cbl1a - cbl1b
 let droop_l_mv = 1000 * (cbl0 - cbl1)
 let cbq_l = cbl0 / (cbl0 - cbl1)
-meas tran cbi0a find v(xi.xd.ct) at=$&tp
-meas tran cbi0b find v(xi.xd.cb) at=$&tp
+meas tran cbi0a find v(xi.ct) at=$&tp
+meas tran cbi0b find v(xi.cb) at=$&tp
 let cbi0 = cbi0a - cbi0b
-meas tran cbi1a find v(xi.xd.g) at=$&tm
-meas tran cbi1b find v(xi.xd.cb) at=$&tm
+meas tran cbi1a find v(xi.g) at=$&tm
+meas tran cbi1b find v(xi.cb) at=$&tm
 let cbi1 = cbi1a - cbi1b
 let droop_in_mv = 1000 * (cbi0 - cbi1)
 let cbq_in = cbi0 / (cbi0 - cbi1)
-meas tran cbr0a find v(xr.xd.ct) at=$&tp
-meas tran cbr0b find v(xr.xd.cb) at=$&tp
+meas tran cbr0a find v(xr.ct) at=$&tp
+meas tran cbr0b find v(Xr) at=$&tp
 let cbr0 = cbr0a - cbr0b
-meas tran cbr1a find v(xr.xd.g) at=$&tmr
-meas tran cbr1b find v(xr.xd.cb) at=$&tmr
+meas tran cbr1a find v(xr.g) at=$&tmr
+meas tran cbr1b find v(Xr) at=$&tmr
 let cbr1 = cbr1a - cbr1b
 let droop_r_mv = 1000 * (cbr0 - cbr1)
 let cbq_r = cbr0 / (cbr0 - cbr1)
-meas tran cbh0a find v(xh.xd.ct) at=$&tp
-meas tran cbh0b find v(xh.xd.cb) at=$&tp
+meas tran cbh0a find v(xh.ct) at=$&tp
+meas tran cbh0b find v(xh.cb) at=$&tp
 let cbh0 = cbh0a - cbh0b
-meas tran cbh1a find v(xh.xd.g) at=$&tm
-meas tran cbh1b find v(xh.xd.cb) at=$&tm
+meas tran cbh1a find v(xh.g) at=$&tm
+meas tran cbh1b find v(xh.cb) at=$&tm
 let cbh1 = cbh1a - cbh1b
 let droop_h_mv = 1000 * (cbh0 - cbh1)
 let cbq_h = cbh0 / (cbh0 - cbh1)
@@ -308,29 +324,131 @@ meas tran qvg integ i(VSg) from=$&tq1 to=$&tq2
 meas tran qyg integ i(VYg) from=$&tq1 to=$&tq2
 meas tran qxg integ i(VXLg) from=$&tq1 to=$&tq2
 let qg_g_pc = -1e12 * (qvg + qyg + qxg)
-let pgd_g_uw = -1e6 * 4e6 * (qvg * vsup + (qyg + qxg) * vyg)
+let pving = -i(VSg) * v(vin_g)
+let ptg = -(i(VYg) * v(y_g) + i(VXLg) * v(xs_g))
+let pvg = pving + ptg
+meas tran evg integ pvg from=$&tq1 to=$&tq2
+let pgd_g_uw = 1e6 * 4e6 * evg
 meas tran qvl integ i(VSl) from=$&tq1 to=$&tq2
 meas tran qyl integ i(VYl) from=$&tq1 to=$&tq2
 meas tran qxl integ i(VXLl) from=$&tq1 to=$&tq2
 let qg_l_pc = -1e12 * (qvl + qyl + qxl)
-let pgd_l_uw = -1e6 * 4e6 * (qvl * vsup + (qyl + qxl) * vyl)
+let pvinl = -i(VSl) * v(vin_l)
+let ptl = -(i(VYl) * v(y_l) + i(VXLl) * v(xs_l))
+let pvl = pvinl + ptl
+meas tran evl integ pvl from=$&tq1 to=$&tq2
+let pgd_l_uw = 1e6 * 4e6 * evl
 meas tran qvi integ i(VSi) from=$&tq1 to=$&tq2
 meas tran qyi integ i(VYi) from=$&tq1 to=$&tq2
 meas tran qxi integ i(VXLi) from=$&tq1 to=$&tq2
 let qg_in_pc = -1e12 * (qvi + qyi + qxi)
-let pgd_in_uw = -1e6 * 4e6 * (qvi * vsup + (qyi + qxi) * vyi)
+let pvini = -i(VSi) * v(vin_i)
+let pti = -(i(VYi) * v(y_i) + i(VXLi) * v(xs_i))
+let pvi = pvini + pti
+meas tran evi integ pvi from=$&tq1 to=$&tq2
+let pgd_in_uw = 1e6 * 4e6 * evi
 meas tran qvr integ i(VSr) from=$&tq1 to=$&tq2
 meas tran qyr integ i(VYr) from=$&tq1 to=$&tq2
 meas tran qxr integ i(VXLr) from=$&tq1 to=$&tq2
 let qg_r_pc = -1e12 * (qvr + qyr + qxr)
-let pgd_r_uw = -1e6 * 4e6 * (qvr * vsup + (qyr + qxr) * vyr)
+let pvinr = -i(VSr) * v(vin_r)
+let ptr = -(i(VYr) * v(y_r) + i(VXLr) * v(xs_r))
+let pvr = pvinr + ptr
+meas tran evr integ pvr from=$&tq1 to=$&tq2
+let pgd_r_uw = 1e6 * 4e6 * evr
 meas tran qvh integ i(VSh) from=$&tq1 to=$&tq2
 meas tran qyh integ i(VYh) from=$&tq1 to=$&tq2
 meas tran qxh integ i(VXLh) from=$&tq1 to=$&tq2
 let qg_h_pc = -1e12 * (qvh + qyh + qxh)
-let pgd_h_uw = -1e6 * 4e6 * (qvh * vsup + (qyh + qxh) * vyh)
+let pvinh = -i(VSh) * v(vin_h)
+let pth = -(i(VYh) * v(y_h) + i(VXLh) * v(xs_h))
+let pvh = pvinh + pth
+meas tran evh integ pvh from=$&tq1 to=$&tq2
+let pgd_h_uw = 1e6 * 4e6 * evh
+* ---- the gate-drive power split of the same cycle, by source and by window: rise (enable
+*      edge -5 to +13 ns), on (to 3 ns before the falling edge), fall (to 22 ns after it), off
+*      (to the next rise -5 ns). Source: vin = the class's VIN pin, y = the two terminals'
+*      sources, each at its own voltage (the load current enters at X and leaves at Y at the
+*      same level, so it cancels) ----
+let tw0 = tl - 5e-9
+let tw1 = tl + 13e-9
+let tw4 = tl + per - 5e-9
+let tw2 = tl + 72e-9
+let tw3 = tl + 97e-9
+meas tran egrise integ pvg from=$&tw0 to=$&tw1
+let pgd_g_rise_uw = 1e6 * 4e6 * egrise
+meas tran egon integ pvg from=$&tw1 to=$&tw2
+let pgd_g_on_uw = 1e6 * 4e6 * egon
+meas tran egfall integ pvg from=$&tw2 to=$&tw3
+let pgd_g_fall_uw = 1e6 * 4e6 * egfall
+meas tran egoff integ pvg from=$&tw3 to=$&tw4
+let pgd_g_off_uw = 1e6 * 4e6 * egoff
+meas tran eving integ pving from=$&tw0 to=$&tw4
+meas tran etg integ ptg from=$&tw0 to=$&tw4
+let pgd_g_vin_uw = 1e6 * 4e6 * eving
+let pgd_g_y_uw = 1e6 * 4e6 * etg
+let tw2 = tl + 72e-9
+let tw3 = tl + 97e-9
+meas tran elrise integ pvl from=$&tw0 to=$&tw1
+let pgd_l_rise_uw = 1e6 * 4e6 * elrise
+meas tran elon integ pvl from=$&tw1 to=$&tw2
+let pgd_l_on_uw = 1e6 * 4e6 * elon
+meas tran elfall integ pvl from=$&tw2 to=$&tw3
+let pgd_l_fall_uw = 1e6 * 4e6 * elfall
+meas tran eloff integ pvl from=$&tw3 to=$&tw4
+let pgd_l_off_uw = 1e6 * 4e6 * eloff
+meas tran evinl integ pvinl from=$&tw0 to=$&tw4
+meas tran etl integ ptl from=$&tw0 to=$&tw4
+let pgd_l_vin_uw = 1e6 * 4e6 * evinl
+let pgd_l_y_uw = 1e6 * 4e6 * etl
+let tw2 = tl + 72e-9
+let tw3 = tl + 97e-9
+meas tran eirise integ pvi from=$&tw0 to=$&tw1
+let pgd_in_rise_uw = 1e6 * 4e6 * eirise
+meas tran eion integ pvi from=$&tw1 to=$&tw2
+let pgd_in_on_uw = 1e6 * 4e6 * eion
+meas tran eifall integ pvi from=$&tw2 to=$&tw3
+let pgd_in_fall_uw = 1e6 * 4e6 * eifall
+meas tran eioff integ pvi from=$&tw3 to=$&tw4
+let pgd_in_off_uw = 1e6 * 4e6 * eioff
+meas tran evini integ pvini from=$&tw0 to=$&tw4
+meas tran eti integ pti from=$&tw0 to=$&tw4
+let pgd_in_vin_uw = 1e6 * 4e6 * evini
+let pgd_in_y_uw = 1e6 * 4e6 * eti
+let tw2 = tl + 157e-9
+let tw3 = tl + 182e-9
+meas tran errise integ pvr from=$&tw0 to=$&tw1
+let pgd_r_rise_uw = 1e6 * 4e6 * errise
+meas tran eron integ pvr from=$&tw1 to=$&tw2
+let pgd_r_on_uw = 1e6 * 4e6 * eron
+meas tran erfall integ pvr from=$&tw2 to=$&tw3
+let pgd_r_fall_uw = 1e6 * 4e6 * erfall
+meas tran eroff integ pvr from=$&tw3 to=$&tw4
+let pgd_r_off_uw = 1e6 * 4e6 * eroff
+meas tran evinr integ pvinr from=$&tw0 to=$&tw4
+meas tran etr integ ptr from=$&tw0 to=$&tw4
+let pgd_r_vin_uw = 1e6 * 4e6 * evinr
+let pgd_r_y_uw = 1e6 * 4e6 * etr
+let tw2 = tl + 72e-9
+let tw3 = tl + 97e-9
+meas tran ehrise integ pvh from=$&tw0 to=$&tw1
+let pgd_h_rise_uw = 1e6 * 4e6 * ehrise
+meas tran ehon integ pvh from=$&tw1 to=$&tw2
+let pgd_h_on_uw = 1e6 * 4e6 * ehon
+meas tran ehfall integ pvh from=$&tw2 to=$&tw3
+let pgd_h_fall_uw = 1e6 * 4e6 * ehfall
+meas tran ehoff integ pvh from=$&tw3 to=$&tw4
+let pgd_h_off_uw = 1e6 * 4e6 * ehoff
+meas tran evinh integ pvinh from=$&tw0 to=$&tw4
+meas tran eth integ pth from=$&tw0 to=$&tw4
+let pgd_h_vin_uw = 1e6 * 4e6 * evinh
+let pgd_h_y_uw = 1e6 * 4e6 * eth
+* ---- r: gate drive kept after its terminals fall by VIN inside the on window ----
+meas tran vgm find v(xm.g) at=$&tmr
+meas tran vxm find v(Xm) at=$&tmr
+let vgx_move_r_ratio = (vgm - vxm) / vin_v
 * ---- DR4: closing onto equal terminals ----
-meas tran vge find v(xe.xd.g) at=$&tm
+meas tran vge find v(xe.g) at=$&tm
 meas tran vxe find v(Xe) at=$&tm
 let vgx_equal_h_v = vge - vxe
 * ---- DR6: off with X and Y swapped ----
@@ -376,6 +494,36 @@ echo "pgd_l_uw = $&pgd_l_uw"
 echo "pgd_in_uw = $&pgd_in_uw"
 echo "pgd_r_uw = $&pgd_r_uw"
 echo "pgd_h_uw = $&pgd_h_uw"
+echo "pgd_g_vin_uw = $&pgd_g_vin_uw"
+echo "pgd_g_y_uw = $&pgd_g_y_uw"
+echo "pgd_g_rise_uw = $&pgd_g_rise_uw"
+echo "pgd_g_on_uw = $&pgd_g_on_uw"
+echo "pgd_g_fall_uw = $&pgd_g_fall_uw"
+echo "pgd_g_off_uw = $&pgd_g_off_uw"
+echo "pgd_l_vin_uw = $&pgd_l_vin_uw"
+echo "pgd_l_y_uw = $&pgd_l_y_uw"
+echo "pgd_l_rise_uw = $&pgd_l_rise_uw"
+echo "pgd_l_on_uw = $&pgd_l_on_uw"
+echo "pgd_l_fall_uw = $&pgd_l_fall_uw"
+echo "pgd_l_off_uw = $&pgd_l_off_uw"
+echo "pgd_in_vin_uw = $&pgd_in_vin_uw"
+echo "pgd_in_y_uw = $&pgd_in_y_uw"
+echo "pgd_in_rise_uw = $&pgd_in_rise_uw"
+echo "pgd_in_on_uw = $&pgd_in_on_uw"
+echo "pgd_in_fall_uw = $&pgd_in_fall_uw"
+echo "pgd_in_off_uw = $&pgd_in_off_uw"
+echo "pgd_r_vin_uw = $&pgd_r_vin_uw"
+echo "pgd_r_y_uw = $&pgd_r_y_uw"
+echo "pgd_r_rise_uw = $&pgd_r_rise_uw"
+echo "pgd_r_on_uw = $&pgd_r_on_uw"
+echo "pgd_r_fall_uw = $&pgd_r_fall_uw"
+echo "pgd_r_off_uw = $&pgd_r_off_uw"
+echo "pgd_h_vin_uw = $&pgd_h_vin_uw"
+echo "pgd_h_y_uw = $&pgd_h_y_uw"
+echo "pgd_h_rise_uw = $&pgd_h_rise_uw"
+echo "pgd_h_on_uw = $&pgd_h_on_uw"
+echo "pgd_h_fall_uw = $&pgd_h_fall_uw"
+echo "pgd_h_off_uw = $&pgd_h_off_uw"
 echo "ton_g_ns = $&ton_g_ns"
 echo "toff_g_ns = $&toff_g_ns"
 echo "ton_l_ns = $&ton_l_ns"
@@ -388,5 +536,6 @@ echo "ton_h_ns = $&ton_h_ns"
 echo "toff_h_ns = $&toff_h_ns"
 echo "vgx_equal_h_v = $&vgx_equal_h_v"
 echo "ioff_swap_h_na = $&ioff_swap_h_na"
+echo "vgx_move_r_ratio = $&vgx_move_r_ratio"
 .endc
 .end

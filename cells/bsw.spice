@@ -1,113 +1,232 @@
-* bsw: bootstrapped HV NMOS power switch of pitsplit, five size classes (g, l, in, r, h).
+* bsw: bootstrapped HV NMOS power switch of pitsplit, five classes (g, l, in, r, h), one
+* subcircuit a class (architecture.md sections 3 and 4).
 *
 * Ports: X Y EN PRE VIN GND
 *   X, Y  the switch terminals; X is the lower one while the switch is off in steady state
 *   EN    enable from the level shifter, 0/VIN, 1 = conduct
-*   PRE   power-down clamp, 0/VIN, 1 = power gate held at GND
+*   PRE   power-down clamp, 0/VIN, 1 = power gate clamped off
 *   VIN   input supply (1.40-1.65 V), GND substrate
 *
-* Topology (the same for every class; only the sizes differ):
-*   MS      power NMOS, drain Y, source X, gate G, bulk GND.
-*   XCB     bootstrap cap Cb (cap_cmim), top plate CT, bottom plate CB; its Metal5 bottom plate
-*           to substrate is the kit's cparasitic (7.136 aF/um2, 27.5 aF/um).
-*   Off (EN=0): MNcb grounds CB and the PMOS MPct (VIN->CT, gate G, n-well on CT) charges CT to
-*           VIN while G is low, so Cb holds VIN. G sits at GND, held by the pull-down stack
-*           MNd1-MNd3 (gates CT, VIN, ENB: no device sees more than about 2 VIN with G at
-*           3 VIN). PRE adds MNd4 in parallel with the stack's bottom device.
-*   On (EN=1): MNc0 (gate EN, cascode MNc0a at VIN) pulls c, the gate of the pass PMOS MPpass
-*           (CT->G, n-well on CT), to CB; G rises from CT, MNbm (Y->CB, gate G) lifts CB to Y,
-*           so G = Y + VIN - droop, and MPct turns off (its gate G follows CT). The bottom
-*           plate is referred to Y, not to max(X,Y): G - Y stays VIN - droop when X = Y
-*           (design review DR4) and when X and Y are swapped at wake. MNc (gate G, weak)
-*           then holds c at CB; MPc (gate G) holds c at CT while G is low.
-*   Turn-off: ENB rises. The kick cap XCK (ENB -> c) lifts c towards CT and MNcu (VIN -> c,
-*           gate ENB) pulls c up where CB is low (g class), so MPpass lets go of G and the
-*           stack pulls G to GND. Without them G hung half-way at the slow corner, with MPpass
-*           and the stack both on (a DC path VIN -> MPct -> MPpass -> stack). MNcb's gate is
-*           ENBD, a copy of ENB that rises slowly (weak long PMOS), so CB is grounded only
-*           once G is low and MNbm is off: no path Y -> MNbm -> CB -> MNcb -> GND.
-* While off, G sits at GND, not at min(X,Y) (design review DR1 not met): each turn-on lifts G
-* from 0 to Y + VIN, drawing that charge from VIN and from Y; the bsw bench prints it per class
-* (qg_*_pc, pgd_*_uw). Device stress: |Vgs|, |Vgd|, |Vds| <= 2 VIN (3.3 V at 1.65 V) in the
-* steady state of every class; at turn-on MNbm's |Vds| reaches 3.39 V and MNcb's |Vgd| 3.36 V for about
-* 1 ns at the fast corner (CB dips
-* to -0.1 V while Cb feeds G before MNbm conducts; ENBD dips below GND).
-* Wire loads: the kit's cparasitic on each internal net (estimates before layout); CT's also
-* counts the n-well of the three PMOS that sit on it.
+* Every class: a bootstrap capacitor Cb (cap_cmim, top plate CT, Metal5 bottom plate CB with the
+* kit's cparasitic to substrate, 7.136 aF/um2 and 27.5 aF/um) is charged to VIN while the switch
+* is off, and while it is on its bottom plate sits on the level at which the switch conducts, so
+* the gate G = that level + VIN - droop. The gate swings about VIN: it is parked while off on the
+* switch's lower terminal (design review DR1, PC1), so the charge that a turn-on puts on the gate
+* goes back into the ring at turn-off, not to GND.
+*
+* Turn-on and turn-off inside the CT..CB domain use a latch of two inverters supplied from CT
+* and CB (nodes c and S, or c and G) with weak keepers, flipped by a kick capacitor XCK from the
+* local inverted enable ENB onto c: ENB's edge moves c by >= 1.1 V (design review CR2), which
+* outruns the keepers, and the latch's own feedback completes the edge. No device bridges CT (up
+* to 3 VIN) and a ground-referenced node (architecture section 6).
+*
+* Classes:
+*   g  X = GND, Y = Bk; conducts at 0. CB is GND (the level at which it conducts), so CT stays
+*      at VIN and the gate driver is an inverter supplied from CT; the gate parks at X = GND.
+*   r  X = Bk (GND throughout the off phase: the ground switch holds it), Y = Tj; conducts at
+*      0.5-1.5 VIN. CB is X itself: Cb refills from VIN while Bk is grounded and lifts G with X
+*      when the ring charges Bk, so gate - X = VIN - droop; the latch is (c, G) in the X..CT
+*      domain, so G parks at X. Power NMOS and the X-domain NMOS in an isolated p-well on X
+*      (kit isolbox), its isolation NWell on Y (Y >= X in run, hold, wake and cold start).
+*   l  X = VOUT_L (static 0.5 VIN), Y = T1/T2. CB switched GND <-> X (MNcb, MNbm); G parks at X
+*      through a PMOS gated by the latch node S (S = CB while off); substrate bulk (every node
+*      <= 1.5 VIN except the switch's drain).
+*   in X = B3 / VIN, Y = VIN / T3; conducts at VIN. CB switched GND <-> VIN by a local inverter
+*      (the level is VIN itself); G parks at X through a PMOS (gate S) and an NMOS (gate ENB):
+*      INa's X falls to 0 in its off phase, INb's X is VIN. Substrate bulk (nodes <= 2 VIN).
+*   h  X = T1/T2/T3, Y = VOUT_H; conducts at 2 VIN; the terminals swap after a power-down
+*      (VOUT_H drained below T). Power NMOS in an isolated p-well W = min(X, Y) (cross-coupled
+*      NMOS, tied to X by the gate while on), isolation NWell on Y; G parks at W. The NMOS on
+*      CB (bottom-plate switch, latch) sit in a second isolated p-well on CB, since CB reaches
+*      2 VIN and G, CT, c 3 VIN.
+* Sizes: each power NMOS at what its R_on row needs at ss, 0 C, 1.40 V (g, l, in on the
+* substrate with body effect; r and h without, in their wells); Cb at >= 15x (25x r, h) the
+* charge it gives up a cycle over VIN (design review DR5); driver devices near the kit minimum.
+* Wire loads: the kit's cparasitic on each internal net (estimates before layout); CT's counts
+* the n-wells of the PMOS that sit on it.
 
-.subckt bsw_drv X Y EN PRE VIN GND wms=22u ngms=8 cbw=19u cbl=19u
-+ wpass=2u wbm=1.5u wcb=2u wct=1u wstk=1u wc0=2u wc=0.3u wpc=0.5u
-+ wcu=1u wck=4u cwg=3f cwct=8f cwcb=3f
-* power switch
-XMS Y G X GND sg13_hv_nmos w={wms} l=0.45u ng={ngms}
-* bootstrap capacitor and its bottom-plate parasitic (Metal5 over substrate)
-XCB CT CB cap_cmim w={cbw} l={cbl}
-XCBP CB GND cparasitic c={7.136e-18*cbw*cbl*1e12 + 27.5e-18*2*(cbw+cbl)*1e6}
-* bottom plate: ground while off, Y while on
-XMNcb CB ENBD GND GND sg13_hv_nmos w={wcb} l=0.45u ng=1
-XMNbm CB G Y GND sg13_hv_nmos w={wbm} l=0.45u ng=1
-* top plate refill from VIN while G is low
-XMPct CT G VIN CT sg13_hv_pmos w={wct} l=0.4u ng=1
-* pass PMOS and its gate
-XMPpass G c CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
-XMNc0a c VIN c0 GND sg13_hv_nmos w={wc0} l=0.45u ng=1
-XMNc0 c0 EN CB GND sg13_hv_nmos w={wc0} l=0.45u ng=1
-XMNc c G CB GND sg13_hv_nmos w={wc} l=2u ng=1
-XMPc c G CT CT sg13_hv_pmos w={wpc} l=0.4u ng=1
-XMNcu c ENB VIN GND sg13_hv_nmos w={wcu} l=0.45u ng=1
-* kick cap ENB -> c: at turn-off ENB's rise lifts c towards CT so MPpass lets go of G before
-* the stack pulls it down (without it G can hang half-way with MPpass and the stack both on);
-* at turn-on ENB's fall pulls c down and speeds MPpass up. Metal5 plate on ENB.
-XCK c ENB cap_cmim w={wck} l={wck}
-XCKP ENB GND cparasitic c={7.136e-18*wck*wck*1e12 + 27.5e-18*4*wck*1e6}
-* gate pull-down stack and PRE clamp
-XMNd1 G CT n1 GND sg13_hv_nmos w={wstk} l=0.45u ng=1
-XMNd2 n1 VIN n2 GND sg13_hv_nmos w={wstk} l=0.45u ng=1
-XMNd3 n2 ENB GND GND sg13_hv_nmos w={wstk} l=0.45u ng=1
-XMNd4 n2 PRE GND GND sg13_hv_nmos w={wstk} l=0.45u ng=1
-* local inverter EN -> ENB, and the slow-rising copy ENBD for the bottom-plate switch
-XMPi ENB EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMNi ENB EN GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMPj ENBD EN VIN VIN sg13_hv_pmos w=0.3u l=2u ng=1
-XMNj ENBD EN GND GND sg13_hv_nmos w=0.3u l=0.9u ng=1
-* estimated wire loads
-XWG G GND cparasitic c={cwg}
-XWCT CT GND cparasitic c={cwct}
-XWCB CB GND cparasitic c={cwcb}
-XWC c GND cparasitic c=1f
-XWN1 n1 GND cparasitic c=0.5f
-XWN2 n2 GND cparasitic c=0.5f
-XWC0 c0 GND cparasitic c=0.5f
-XWENB ENB GND cparasitic c=1f
-XWENBD ENBD GND cparasitic c=1f
-.ends bsw_drv
-
-* ground switches G1-G3: level 0, R_on <= 200 ohm
+* ============================== g ==============================
 .subckt bsw_g X Y EN PRE VIN GND
-* gate pull-down stack 2 um: the 22 um gate off within ~2 ns of ENB
-Xd X Y EN PRE VIN GND bsw_drv wms=22u ngms=8 cbw=24u cbl=24u wck=4u wstk=2u
+* power switch: R_on <= 200 ohm at level 0 (ss, 0 C, 1.40 V)
+XMS Y G X GND sg13_hv_nmos w=22u l=0.45u ng=8
+* Cb: reservoir from CT to GND (the level at which a g switch conducts), refilled from VIN while
+* the switch is off; 15x the ~75 fC that the gate and driver take
+XCB CT GND cap_cmim w=21u l=21u
+* refill PMOS, on while EN = 0
+XMPct CT EN VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
+* gate inverter supplied from CT: 1 um each moves the 22 um gate in < 1 ns
+XMPpass G ENB CT CT sg13_hv_pmos w=1u l=0.4u ng=1
+XMNoff G ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+* PRE clamp: G <= VIN, one device
+XMNpre G PRE GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+* local inverter EN -> ENB, minimum
+XMPi ENB EN VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMNi ENB EN GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XWG G GND cparasitic c=3f
+XWCT CT GND cparasitic c=2f
+XWENB ENB GND cparasitic c=1f
 .ends bsw_g
 
-* VOUT_L switches La, Lb: level 0.5*VIN, R_on <= 100 ohm
-.subckt bsw_l X Y EN PRE VIN GND
-* stack 3 um: the largest gates turn off as fast as the g class (non-overlap bench)
-Xd X Y EN PRE VIN GND bsw_drv wms=50u ngms=20 cbw=35u cbl=35u wck=4u wstk=3u
-.ends bsw_l
-
-* input switches INa, INb: level 1.0*VIN, R_on <= 100 ohm
-.subckt bsw_in X Y EN PRE VIN GND
-* stack 3 um: with 1 um this class let go ~3 ns after the others at tt (non-overlap bench)
-Xd X Y EN PRE VIN GND bsw_drv wms=66u ngms=24 cbw=42u cbl=42u wck=3u wstk=3u
-.ends bsw_in
-
-* ring switches R1-R3: levels 0.5-1.5*VIN, R_on <= 200 ohm
+* ============================== r ==============================
 .subckt bsw_r X Y EN PRE VIN GND
-* stack 2 um (46 um gate)
-Xd X Y EN PRE VIN GND bsw_drv wms=46u ngms=18 cbw=52u cbl=52u wct=2u wck=2u wstk=2u
+* power switch in its own p-well on X: no body effect, R_on <= 200 ohm at 1.5 VIN
+XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
+XISO X CT GND isolbox w=14u l=6u
+* Cb from CT to X (CB = X): 25x the charge it gives up
+XCB CT X cap_cmim w=52u l=52u
+XCBP X GND cparasitic c={7.136e-18*2704 + 27.5e-18*208}
+* refill from VIN while G = X = 0 (n-well on CT >= VIN)
+XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
+* G from c: MPpass (CT -> G) and MNoff (G -> X), both gated by c (c low = conduct)
+XMPpass G c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
+XMNoff G c X X sg13_hv_nmos w=2u l=0.45u ng=1
+* latch (c, d) in the X..CT domain, flipped by two kicks in opposite directions: ENB -> c and
+* ENA (= EN) -> d. X moves by up to VIN inside the on window (R2: 1.5 -> 0.5 VIN at the phase
+* edge) and drags both kicked nodes the same way (common mode): a latch with strong
+* cross-coupled NMOS (each held by a gate at a full VIN) rides that out, while the two kicks at
+* an enable edge move c and d apart and flip it (a single kick and a weak keeper lost c to the
+* move, notes/failures.md)
+XMPc c d CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMNc c d X X sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMPd d c CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMNd d c X X sg13_hv_nmos w=0.5u l=0.45u ng=1
+* kicks: 4x4 um each, ~2x the rest of their node's capacitance
+XCK c ENB cap_cmim w=4u l=4u
+XCKP ENB GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
+XCK2 d ENA cap_cmim w=4u l=4u
+XCKP2 ENA GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
+* PRE clamp: G -> X through two stacked NMOS in the well (upper gate VIN: G - VIN <= 1.5 VIN)
+XMNpa G VIN pa X sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNpb pa PRE X X sg13_hv_nmos w=0.3u l=0.45u ng=1
+* local inverter EN -> ENB: it drives the kick capacitor
+XMPi ENB EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNi ENB EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+* second local inverter ENB -> ENA: drives the second kick, so the enable line sees one gate
+XMPa ENA ENB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNa ENA ENB GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XWG G GND cparasitic c=3f
+XWCT CT GND cparasitic c=3f
+XWC c GND cparasitic c=0.5f
+XWD d GND cparasitic c=0.5f
+XWPA pa GND cparasitic c=0.2f
+XWENB ENB GND cparasitic c=1f
+XWENA ENA GND cparasitic c=1f
 .ends bsw_r
 
-* VOUT_H switches H1-H3: level 2.0*VIN, R_on <= 600 ohm
+* ========== l and in: switched bottom plate, latch (c, S), gate parked on X ==========
+* Shared by l and in. CB: 0 while off, the conducting level REF while on. Latch in CT..CB:
+* c = CT, S = CB while off; c = CB, S = CT while on. S gates the refill (MPct) and the park
+* PMOS; c gates the pass PMOS. The kick on c flips the latch.
+.subckt bsw_sw X Y EN PRE VIN GND CT CB G ENB S wms=50u ngms=20 cbw=30u cbl=30u wpass=1u
++ wck=3.5u wpk=2u
+XMS Y G X GND sg13_hv_nmos w={wms} l=0.45u ng={ngms}
+XCB CT CB cap_cmim w={cbw} l={cbl}
+XCBP CB GND cparasitic c={7.136e-18*cbw*cbl*1e12 + 27.5e-18*2*(cbw+cbl)*1e6}
+* refill while S = CB = 0
+XMPct CT S VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
+* pass PMOS CT -> G
+XMPpass G c CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
+* latch: S = inverter(c), c = inverter(S) with weak keepers
+XMPs S c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
+XMNs S c CB GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMPc c S CT CT sg13_hv_pmos w=0.3u l=4u ng=1
+XMNc c S CB GND sg13_hv_nmos w=0.3u l=4u ng=1
+* turn-on aid: EN pulls c to CB while CB is still 0
+XMNc0 c EN CB GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+* kick ENB -> c
+XCK c ENB cap_cmim w={wck} l={wck}
+XCKP ENB GND cparasitic c={7.136e-18*wck*wck*1e12 + 27.5e-18*4*wck*1e6}
+* park G on X: PMOS gated by S (0 while off), NMOS gated by ENB (reaches X near 0)
+XMPk G S X CT sg13_hv_pmos w={wpk} l=0.4u ng=1
+XMNk G ENB X GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+* PRE clamp G -> X, stacked (G up to 2 VIN)
+XMNpa G VIN pa GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNpb pa PRE X GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XWG G GND cparasitic c=3f
+XWCT CT GND cparasitic c=3f
+XWCB CB GND cparasitic c=1f
+XWC c GND cparasitic c=0.5f
+XWS S GND cparasitic c=0.5f
+XWPA pa GND cparasitic c=0.2f
+.ends bsw_sw
+
+* local inverter EN -> ENB and the slow-rising copy ENBD (CB is grounded once G is parked)
+.subckt bsw_inv EN VIN GND ENB ENBD
+XMPi ENB EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNi ENB EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XMPj ENBD EN VIN VIN sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMNj ENBD EN GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XWENB ENB GND cparasitic c=1f
+XWENBD ENBD GND cparasitic c=0.5f
+.ends bsw_inv
+
+* ============================== l ==============================
+.subckt bsw_l X Y EN PRE VIN GND
+* 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10)
+Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=33u cbl=33u
+Xinv EN VIN GND enb enbd bsw_inv
+* bottom plate: GND while off (ENBD), X while on: gate S (= CT while on, CB while off; G
+* parked on X would leave it half on)
+XMNcb cb enbd GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMNbm cb s X GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+.ends bsw_l
+
+* ============================== in ==============================
+.subckt bsw_in X Y EN PRE VIN GND
+* 66 um: R_on <= 100 ohm at VIN with body effect (design review DR10)
+Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=66u ngms=24 cbw=38u cbl=38u
+Xinv EN VIN GND enb enbd bsw_inv
+* bottom plate: an inverter from ENBD, so CB = VIN (the level) while on, 0 while off
+XMPcb cb enbd VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMNcb cb enbd GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+.ends bsw_in
+
+* ============================== h ==============================
 .subckt bsw_h X Y EN PRE VIN GND
-* stack 2 um (24 um gate at up to 3 VIN)
-Xd X Y EN PRE VIN GND bsw_drv wms=24u ngms=10 cbw=50u cbl=50u wck=2u wstk=2u
+* power switch in its own p-well W = min(X, Y): no body effect, R_on <= 600 ohm at 2 VIN
+XMS Y g X w sg13_hv_nmos w=8u l=0.45u ng=4
+XISO w Y GND isolbox w=10u l=8u
+* well selector: W to the lower terminal (cross-coupled), and to X while G is high
+XMW1 w Y X w sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMW2 w X Y w sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMWt2 w g Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
+XCB ct cb cap_cmim w=32u l=32u
+XCBP cb GND cparasitic c={7.136e-18*1024 + 27.5e-18*128}
+* refill while S = CB = 0
+XMPct ct s VIN ct sg13_hv_pmos w=0.5u l=0.4u ng=1
+* pass CT -> G; the second PMOS (gate W) blocks G -> CT while off, when G = W > CT = VIN
+XMPpass k c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
+XMPpass2 g w k g sg13_hv_pmos w=1u l=0.4u ng=1
+* latch (c, S) in CT..CB; its NMOS in the CB well
+XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
+XMNs s c cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
+XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
+XCK c enb cap_cmim w=4u l=4u
+XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
+* gate park on W: NMOS gated by c (fast, at turn-off c = CT), PMOS gated by S (hold)
+XMNoff g c w w sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMPk g s w g sg13_hv_pmos w=0.3u l=0.4u ng=1
+* PRE clamp G -> W, stacked, in the well
+XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNpb pa PRE w w sg13_hv_nmos w=0.3u l=0.45u ng=1
+* bottom plate: to Y through two stacked NMOS gated by S (CB well), to GND through two
+* stacked NMOS on the substrate (upper gate VIN)
+XMNbm1 Y s m cb sg13_hv_nmos w=1u l=0.45u ng=1
+XMNbm2 m s cb cb sg13_hv_nmos w=1u l=0.45u ng=1
+XISOB cb ct GND isolbox w=6u l=5u
+XMNcb1 cb VIN n1 GND sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMNcb2 n1 enbd GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1
+Xinv EN VIN GND enb enbd bsw_inv
+XWG g GND cparasitic c=2f
+XWCT ct GND cparasitic c=2f
+XWCB cb GND cparasitic c=1f
+XWC c GND cparasitic c=0.5f
+XWS s GND cparasitic c=0.5f
+XWK k GND cparasitic c=0.2f
+XWM m GND cparasitic c=0.2f
+XWN1 n1 GND cparasitic c=0.2f
+XWPA pa GND cparasitic c=0.2f
+XWW w GND cparasitic c=0.5f
 .ends bsw_h
