@@ -5,7 +5,16 @@ The devices come from ngspice's expanded listing (`listing e`): the kit's sg13_h
 sg13_hv_pmos subcircuits each hold one OSDI device, named n.<instance>.nsg13_hv_nmos (or _pmos),
 whose four nodes are the subcircuit's d g s b and whose model is <instance>:sg13g2_hv_nmos_psp.
 The waveforms come from a binary ngspice rawfile of those nodes. Anything missing or garbled
-raises StressError: an unread device or node is never a zero stress."""
+raises StressError: an unread device or node is never a zero stress.
+
+Well junctions (architecture section 4, second review PC2): the forward bias of every junction
+between a well and what sits in it, over the same run. Each HV MOS has two: an NMOS its p bulk to
+its n+ source and drain, a PMOS its p+ source and drain to its n-well. Each instance of the kit's
+isolbox (diodes.lib: `isolbox isosub NWell bn`, the p-well, its isolation and the substrate) has
+two more, p-well to isolation and substrate to isolation. ngspice's `listing e` flattens an
+isolbox into the kit's primitive diodes, d.<instance>.xdpwdnw.<diode> and
+d.<instance>.xdnwpsub.<diode>, each with its anode and cathode and a model
+<instance>.xdpwdnw:<model>; isolboxes() reads them back into the instance's three nodes."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +30,25 @@ _LINENO = re.compile(r"^\s*\d+\s*:\s?")
 _HV = re.compile(r"sg13g?2?_hv_", re.I)
 _MODEL = re.compile(r"(?:^|:)sg13g2_hv_(nmos|pmos)_psp(?:_rf)?$")
 _NAME = re.compile(r"^n\.(.+)\.nsg13_hv_(nmos|pmos)$")
+
+
+# Forward bias of each MOS well junction: (junction, p terminal, n terminal), V(p) - V(n)
+MOS_JUNCTIONS = {"nmos": (("bulk-source", "b", "s"), ("bulk-drain", "b", "d")),
+                 "pmos": (("source-bulk", "s", "b"), ("drain-bulk", "d", "b"))}
+# and of each isolbox junction, on its terminals isosub, nwell, bn
+ISOLBOX_JUNCTIONS = (("pwell-isolation", "isosub", "nwell"), ("substrate-isolation", "bn", "nwell"))
+
+# The kit's isolbox, as diodes.lib builds it: xdpwdnw (isosub NWell) and xdnwpsub (NWell bn), each
+# a set of primitive diodes. For each diode: True where its anode is the junction's p side
+# (isosub, or bn), False where the kit draws it the other way (the reverse-leakage diodes).
+ISOLBOX_DIODES = {
+    "xdpwdnw": {"dinner": True, "dinneredge": True, "dincaparea": True,
+                "dinrevl": False, "dinrevlside": False, "dinrevh": False},
+    "xdnwpsub": {"douter": True, "douteredge0": True, "douteredgexds": True,
+                 "doutcapcorner": True, "doutcaparea": True},
+}
+_ISO = re.compile(r"xdpwdnw|xdnwpsub", re.I)
+_ISO_NAME = re.compile(r"^d\.(.+)\.(xdpwdnw|xdnwpsub)\.(\w+)$")
 
 
 class StressError(ValueError):
@@ -69,6 +97,91 @@ def hv_devices(listing):
     if not devices:
         raise StressError("the listing holds no sg13_hv device")
     return devices
+
+
+@dataclass(frozen=True)
+class Isolbox:
+    name: str     # the isolbox instance, e.g. xdut.xring.xcore.xh1.xiso
+    isosub: str   # its p-well
+    nwell: str    # its isolation (NWell ring and nBuLay)
+    bn: str       # the substrate
+
+
+@dataclass(frozen=True)
+class Forward:
+    value: float      # V, the largest forward bias V(p) - V(n) over the run (negative: reverse throughout)
+    time: float       # s, where it occurs
+    device: str       # the MOS or isolbox instance
+    junction: str     # one of MOS_JUNCTIONS or ISOLBOX_JUNCTIONS, named p side first
+
+
+def isolboxes(listing):
+    """Every isolbox instance in the text of ngspice's `listing e`, from its flattened diodes. A
+    line that names xdpwdnw or xdnwpsub must be one of ISOLBOX_DIODES with two nodes and its
+    model; a diode listed twice, diodes of one junction on different nodes, a junction missing,
+    or the two junctions on different isolation nodes raise StressError. None at all is an
+    empty list."""
+    found = {}   # instance -> {sub: {(p, n)}}, in order of first appearance
+    seen = set()
+    for n, raw in enumerate(listing.splitlines(), start=1):
+        ln = _LINENO.sub("", raw).strip()
+        if not ln or ln[0] in ".*" or not _ISO.search(ln):
+            continue
+        tok = ln.lower().split()
+        named = _ISO_NAME.match(tok[0])
+        if named is None or len(tok) < 4:
+            raise StressError(f"listing line {n}: not an isolbox diode with two nodes and its model: {raw!r}")
+        inst, sub, diode = named.groups()
+        model = re.match(rf"^{re.escape(inst)}\.{sub}:\w+$", tok[3])
+        if model is None or diode not in ISOLBOX_DIODES[sub]:
+            raise StressError(f"listing line {n}: not an isolbox diode with two nodes and its model: {raw!r}")
+        if tok[0] in seen:
+            raise StressError(f"listing line {n}: {tok[0]} listed twice")
+        seen.add(tok[0])
+        pn = (tok[1], tok[2]) if ISOLBOX_DIODES[sub][diode] else (tok[2], tok[1])
+        found.setdefault(inst, {s: set() for s in ISOLBOX_DIODES})[sub].add(pn)
+    boxes = []
+    for inst, subs in found.items():
+        for sub, pairs in subs.items():
+            if len(pairs) != 1:
+                raise StressError(f"isolbox {inst}: its {sub} diodes are on {len(pairs)} node pairs")
+        (isosub, nw1), = subs["xdpwdnw"]
+        (bn, nw2), = subs["xdnwpsub"]
+        if nw1 != nw2:
+            raise StressError(f"isolbox {inst}: isolation on {nw1} and on {nw2}")
+        boxes.append(Isolbox(inst, isosub, nw1, bn))
+    return boxes
+
+
+def well_junctions(devices, boxes):
+    """[(device, junction, p node, n node)]: the two junctions of each MOS, then of each
+    isolbox. No MOS at all raises (an unread listing is never a zero bias)."""
+    if not devices:
+        raise StressError("no MOS to judge the wells of")
+    out = []
+    for dev in devices:
+        for junction, p, n in MOS_JUNCTIONS[dev.kind]:
+            out.append((dev.name, junction, getattr(dev, p), getattr(dev, n)))
+    for box in boxes:
+        for junction, p, n in ISOLBOX_JUNCTIONS:
+            out.append((box.name, junction, getattr(box, p), getattr(box, n)))
+    return out
+
+
+def well_forward(devices, boxes, wave):
+    """The worst forward bias of any well junction over the whole record: Forward. Signed, so a
+    reverse-biased junction never counts as its magnitude; the first junction listed wins a
+    tie. A node not in the waveforms raises."""
+    if "time" not in wave:
+        raise StressError("the waveforms have no time")
+    t = wave["time"]
+    best = None
+    for device, junction, p, n in well_junctions(devices, boxes):
+        x = node_voltage(wave, p) - node_voltage(wave, n)
+        k = int(np.argmax(x))
+        if best is None or x[k] > best.value:
+            best = Forward(float(x[k]), float(t[k]), device, junction)
+    return best
 
 
 def read_raw(path):

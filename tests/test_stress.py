@@ -155,3 +155,136 @@ def test_worst_over_devices_picks_the_larger_in_either_order(order):
     assert [(pair, pk.device, pk.value) for pair, pk in top] == [
         ("vdb", "hi", pytest.approx(3.4)), ("vdb", "lo", pytest.approx(3.0))]
     assert len(st.most_stressed(per, 1)) == 1
+
+
+# ---- well junctions ----
+# an isolbox as ngspice 45 prints it in `listing e`: the kit's diodes flattened, parameters shortened
+ISO_LISTING = """\
+   600 : d.xdut.xh1.xiso.xdpwdnw.dinner xdut.w xdut.ni xdut.xh1.xiso.xdpwdnw:dinner_mod area=    6.6696e+01     pj=0
+   602 : d.xdut.xh1.xiso.xdpwdnw.dinrevl xdut.ni xdut.w xdut.xh1.xiso.xdpwdnw:dinrevl_mod area=    6.6696e+01     pj=0
+   605 : d.xdut.xh1.xiso.xdpwdnw.dincaparea xdut.w xdut.ni xdut.xh1.xiso.xdpwdnw:dincaparea_mod area=    6.6696e+01     pj=    2.968e+01
+   606 : .model xdut.xh1.xiso.xdpwdnw:dinner_mod d tnom=27 level=1 tlevc=0 tlev=2 is=1.5e-19 n=1.02
+   626 : d.xdut.xh1.xiso.xdnwpsub.douter 0 xdut.ni xdut.xh1.xiso.xdnwpsub:dsub_mod area=    1.0542e+02     pj=0
+   628 : d.xdut.xh1.xiso.xdnwpsub.douteredge0 0 xdut.ni xdut.xh1.xiso.xdnwpsub:dsubedge0_mod area=    4.108e+01     pj=    4.108e+01
+"""
+
+
+def test_listing_gives_each_isolbox_with_its_three_nodes():
+    assert st.isolboxes(LISTING + ISO_LISTING) == [st.Isolbox("xdut.xh1.xiso", "xdut.w", "xdut.ni", "0")]
+    # the MOS reader does not take the diodes, and a listing without isolbox has none
+    assert len(st.hv_devices(LISTING + ISO_LISTING)) == 2
+    assert st.isolboxes(LISTING) == []
+
+
+@pytest.mark.parametrize("line", [
+    # three nodes: a node stands where the model should
+    "d.xdut.xh1.xiso.xdpwdnw.dinneredge xdut.w xdut.ni 0 xdut.xh1.xiso.xdpwdnw:dinneredge_mod area=1",
+    # one node
+    "d.xdut.xh1.xiso.xdnwpsub.doutcaparea 0 xdut.xh1.xiso.xdnwpsub:doutcaparea_mod area=1",
+    # cut short before the model
+    "d.xdut.xh1.xiso.xdpwdnw.dinneredge xdut.w xdut.ni",
+    # the model of another instance
+    "d.xdut.xh1.xiso.xdpwdnw.dinneredge xdut.w xdut.ni xdut.xh2.xiso.xdpwdnw:dinneredge_mod area=1",
+    # a diode that the kit's isolbox does not hold
+    "d.xdut.xh1.xiso.xdpwdnw.dfoo xdut.w xdut.ni xdut.xh1.xiso.xdpwdnw:dfoo_mod area=1",
+    # not a diode
+    "r.xdut.xh1.xiso.xdpwdnw.r1 xdut.w xdut.ni 1k",
+    # a reverse diode drawn the forward way: the junction on two node pairs
+    "d.xdut.xh1.xiso.xdpwdnw.dinrevh xdut.w xdut.ni xdut.xh1.xiso.xdpwdnw:dinrevh_mod area=1",
+    # the substrate junction on another isolation node
+    "d.xdut.xh1.xiso.xdnwpsub.doutcaparea 0 xdut.nj xdut.xh1.xiso.xdnwpsub:doutcaparea_mod area=1",
+    # a diode listed twice
+    "d.xdut.xh1.xiso.xdpwdnw.dinner xdut.w xdut.ni xdut.xh1.xiso.xdpwdnw:dinner_mod area=1",
+])
+def test_garbled_isolbox_line_raises(line):
+    with pytest.raises(st.StressError):
+        st.isolboxes(ISO_LISTING + f"   700 : {line}\n")
+
+
+def test_isolbox_with_one_junction_or_two_isolations_raises():
+    pwell_only = "".join(ln + "\n" for ln in ISO_LISTING.splitlines() if "xdnwpsub" not in ln)
+    with pytest.raises(st.StressError):
+        st.isolboxes(pwell_only)
+    with pytest.raises(st.StressError):
+        st.isolboxes(ISO_LISTING.replace("0 xdut.ni", "0 xdut.nj"))
+
+
+
+TW = np.arange(8) * 1e-9
+# w over x by 0.35 V at 3 ns and by 0.3 V at 4 ns, x over w by 1.5 V at 5 ns; y 3 V above and z 3 V
+# below every other node (reverse biases that |V| would take); the isolation n 0.2 V under w at
+# 4 ns and 0.45 V under u, a substrate, at 6 ns; q 0.1 V over x at 2 ns
+WWAVE = {
+    "time": TW,
+    "v(w)": np.array([0, 0, 0, 0.35, 0.3, 0, 0, 0]),
+    "v(x)": np.array([0, 0, 0, 0, 0, 1.5, 0, 0]),
+    "v(y)": np.array([0, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0, 0]),
+    "v(z)": np.array([0, -3.0, -3.0, -3.0, -3.0, -3.0, -3.0, 0]),
+    "v(n)": np.array([0, 1.0, 1.0, 1.0, 0.1, 1.0, 1.0, 0]),
+    "v(u)": np.array([0, 0, 0, 0, 0, 0, 1.45, 0]),
+    "v(q)": np.array([0, 0, 0.1, 0, 0, 0, 0, 0]),
+}
+QUIET = st.Device("q0", "nmos", "y", "g", "y", "0")   # no forward bias: 0 V at 0 ns, reverse after
+
+
+@pytest.mark.parametrize("dev, known", [
+    # NMOS, bulk w: the source x forward 0.35 V at 3 ns; the drain y, 3 V reverse, never counts
+    (st.Device("m", "nmos", "y", "g", "x", "w"), (0.35, 3, "bulk-source")),
+    (st.Device("m", "nmos", "x", "g", "y", "w"), (0.35, 3, "bulk-drain")),
+    # PMOS, n-well w: the sign turns, x over w by 1.5 V at 5 ns; the drain z, 3 V reverse
+    (st.Device("m", "pmos", "z", "g", "x", "w"), (1.5, 5, "source-bulk")),
+    (st.Device("m", "pmos", "x", "g", "z", "w"), (1.5, 5, "drain-bulk")),
+])
+def test_each_mos_junction_has_its_known_forward_bias_and_sign(dev, known):
+    fw = st.well_forward([dev], [], WWAVE)
+    assert (fw.value, fw.time, fw.device, fw.junction) == (
+        pytest.approx(known[0], abs=1e-12), TW[known[1]], "m", known[2])
+
+
+@pytest.mark.parametrize("box, known", [
+    (st.Isolbox("iso", "w", "n", "u"), (0.45, 6, "substrate-isolation")),
+    (st.Isolbox("iso", "w", "n", "0"), (0.2, 4, "pwell-isolation")),
+    # turned round, the isolation w under the well x: 1.5 V at 5 ns
+    (st.Isolbox("iso", "x", "w", "0"), (1.5, 5, "pwell-isolation")),
+])
+def test_each_isolbox_junction_has_its_known_forward_bias_and_sign(box, known):
+    fw = st.well_forward([QUIET], [box], WWAVE)
+    assert (fw.value, fw.time, fw.device, fw.junction) == (
+        pytest.approx(known[0], abs=1e-12), TW[known[1]], "iso", known[2])
+
+
+def test_reverse_bias_never_counts_as_its_magnitude():
+    # isolation on y, 3 V over its well and substrate: the worst is 0 V at 0 ns, not 3 V
+    fw = st.well_forward([QUIET], [st.Isolbox("iso", "w", "y", "n")], WWAVE)
+    assert (fw.value, fw.time) == (pytest.approx(0.0, abs=1e-12), 0.0)
+    # reverse throughout: the figure is the least reverse bias, negative
+    wave = {"time": TW[:3], "v(a)": np.array([-1.0, -1.2, -1.1]), "v(b)": np.array([2.0, 2.0, 2.0])}
+    fw = st.well_forward([st.Device("r", "nmos", "b", "b", "b", "a")], [], wave)
+    assert (fw.value, fw.time, fw.junction) == (pytest.approx(-3.0, abs=1e-12), 0.0, "bulk-source")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_well_junction_is_the_larger_in_either_order(order):
+    devs = [st.Device("lo", "nmos", "y", "g", "x", "q"),     # 0.1 V at 2 ns
+            st.Device("hi", "nmos", "y", "g", "x", "w")]     # 0.35 V at 3 ns
+    fw = st.well_forward([devs[k] for k in order], [], WWAVE)
+    assert (fw.device, fw.value, fw.time) == ("hi", pytest.approx(0.35, abs=1e-12), TW[3])
+    boxes = [st.Isolbox("lo", "w", "n", "0"),                # p-well 0.2 V at 4 ns
+             st.Isolbox("hi", "q", "n", "u")]                # substrate 0.45 V at 6 ns
+    fw = st.well_forward([QUIET], [boxes[k] for k in order], WWAVE)
+    assert (fw.device, fw.value, fw.time, fw.junction) == (
+        "hi", pytest.approx(0.45, abs=1e-12), TW[6], "substrate-isolation")
+    # a MOS junction against an isolbox one
+    fw = st.well_forward([devs[1]], [boxes[0]], WWAVE)
+    assert (fw.device, fw.value) == ("hi", pytest.approx(0.35, abs=1e-12))
+
+
+def test_missing_node_or_no_mos_raises():
+    with pytest.raises(st.StressError):
+        st.well_forward([st.Device("m", "nmos", "y", "g", "x", "pw")], [], WWAVE)
+    with pytest.raises(st.StressError):
+        st.well_forward([QUIET], [st.Isolbox("iso", "w", "nw", "0")], WWAVE)
+    with pytest.raises(st.StressError):
+        st.well_forward([], [st.Isolbox("iso", "w", "n", "0")], WWAVE)
+    with pytest.raises(st.StressError):
+        st.well_forward([QUIET], [], {k: v for k, v in WWAVE.items() if k != "time"})

@@ -57,7 +57,13 @@ droop 0.20 V for h, bootstrap ratio 30 and 26 for h and r), for the level shifte
 (7.8-14.3 ns) and the precharge (C3 to 90 % in 1.37 us at ss, 0.015 nA hold at ff). The device
 stress check over a cold start and over a wake at ff (`stress`, `stress_wake`) finds the h and r
 power gates at about 3·VIN = 4.8 V over their grounded bulk, beyond the kit's 3.3 V, and ~1 ns
-turn-on spikes of 3.33-3.40 V: pending, with the reasons in `signoff/pending`.
+turn-on spikes of 3.33-3.40 V: pending, with the reasons in `signoff/pending`. The same runs judge
+every well junction (each hv NMOS bulk to its source and drain, each hv PMOS source and drain to
+its n-well, each isolbox's p-well and substrate to its isolation) against 0.3 V of forward bias
+(`well_fwd`, `well_fwd_wake`): 0.723 V over a cold start and 0.735 V over a wake at ff
+(`signoff sim`, schematic, no mismatch samples), from the refill PMOS's well lagging VIN in the
+supply ramp and C1 kicking its bottom plate 0.7 V below ground at the ring's first phase:
+pending.
 
 Where the power goes (no-load, tt, `noload` bench): 66.9 uW at the VIN and VLOGIC pins and 2.9 uW
 in the controller's own netlist; the 13 switches' gate drive is about 41 uW of it (bsw bench:

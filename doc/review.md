@@ -37,7 +37,7 @@ schematic; the run that made each is named.
 | CR4 | enables undefined without VLOGIC | the VIN-domain hold also holds while the cut rail is below its working level (vlcpor's detector watches the rail, with no bias current) | `supply_order` bench and its rows `supply_order_off`, `supply_order_iin`, `supply_order_start`, `supply_order_vout_h`, `supply_order_vout_l` at every corner | handled: no switch conducts while VLOGIC is absent; 1.7-69 nA from VIN in the last microsecond before VLOGIC rises |
 | CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); a core drawn from the attempt-3 driver (0.038 mm2, DRC clean) is kept in history, not in the product | `stress`, `stress_wake` rows; doc/layout.md | open: the product's switches sit on the substrate (stress rows pending), the core is not drawn from the product's switch (`layout_core`) |
 | PC1 | "off gate at the lower terminal" fails where terminals swap | attempt 3 parks the h gate on its well at min(X, Y) and overrides it with PRE; its DR6 case held (0.007 nA) on the bsw bench | `bsw_dr6` row; notes/failures.md attempt 3 | open with the driver (not adopted) |
-| PC2 | one well for the switch and its drivers forward-biases | attempt 3 keeps every driver n+ at or above its well (a second isolated well for the h bottom-plate NMOS) | - | open: no isolated well is in the product; the well-junction row is not built (`well_fwd`) |
+| PC2 | one well for the switch and its drivers forward-biases | attempt 3 keeps every driver n+ at or above its well (a second isolated well for the h bottom-plate NMOS) | `well_fwd`, `well_fwd_wake` rows (every hv MOS and isolbox junction, `stress` and `stress_wake` benches) | open: no isolated well is in the product; 0.723 V over a cold start and 0.735 V over a wake at ff_1v65_70c (schematic), against 0.3 V: the refill PMOS's well lags VIN in the supply ramp and C1 kicks B1 below ground at the first phase (Design failures, row 26) |
 | PC3 | the controller could restart from an unknown state | the detector watches the header's output (VLC), a VIN-domain power-on reset holds the controller's rst_n until the rail is up and ~0.3-0.5 us more, and the hold lets go ~0.4 ns after rst_n rises | `supply_order_start`; `wake` row (2.36-2.92 us with the reset delay); `function` | handled |
 | PC4 | the locked core row was unmeasurable as first written | the `drive` measurement windows from 20 ns after each enable rises to its fall, source = the lower terminal (written with the core drawn from attempt 3, kept in history) | - | open with the drawn core (`layout_core`) |
 | PC5 | a budget lever that saves nothing (the Metal5 plate's orientation) | dropped: the flying capacitors keep their plates; the ring is budgeted at ~20 uW and the switches at 10 | `noload` notes (ring 60.7 uW at tt with the first-cut switches' drive inside it) | handled in the plan; the switches' share is open (CR2) |

@@ -29,6 +29,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 23 | layout (core) | The core drawn from the attempt-3 driver (commit b7507d4, not in the product): first kit DRC 168 x M1.d, 117 x M2.e, 75 x M4.e. | Strip via pads cut to the finger's width; the gate via placed for M2.b, not M2.e. | Strip pads 0.29 x 0.34 um, gate via 0.24 um from strip 0: 0 errors; 0.038 mm2; the project's extraction matches its schematic (248 devices, 116 nets). |
 | 24 | layout (core) | On that core, gate_drive_h read -0.022 x VIN at tt: no h switch turned on in the macro run and VOUT_H stayed at ~0. | Not found: the attempt-3 driver it was drawn from does not run in the macro (row 22). | Open with that driver; the core is redrawn from whichever driver the macro adopts. |
 | 25 | layout (core) | signoff's LVS of that core stopped at the schematic's 121 cparasitic wire-load estimates (ideal elements that can't be drawn). | A drawn block's schematic drops its wire loads (they are extracted). | Open: the loads leave bsw.spice and core.spice with the drawn core; the isolbox item (row 13) stays after that. |
+| 26 | bsw, ring, lvlshift, precharge | The well-junction row (stress benches at ff_1v65_70c, schematic) reads 0.723 V over a cold start and 0.735 V over a wake, against 0.3 V: 71 of the 1012 junctions of the 506 HV MOS forward-bias. | Four causes. (a) MPct's source is VIN and its n-well is CT: during the supply ramp CT lags VIN and charges through that p+/n-well junction (0.53-0.72 V, ~130 ns, every class). (b) At the first phase after the precharge or the hold, La pulls T1 into the empty VOUT_L before G1 conducts, and C1 kicks its bottom plate B1 to -0.70 V (-0.73 V at wake): the n+ of G1, R1 and the precharge's MNb1 on B1 forward-bias to the grounded bulk, and so do G1's driver nodes CB, c, c0 by capacitive coupling (0.59-0.64 V for ~5 ns). (c) The level shifters' node d dips to -0.62 V for ~23 ns at each edge. (d) The precharge's maxsel and T-side PMOS wells lag their sources by 0.43-0.54 V. | Open. Directions: MPct's well on max(VIN, CT), as design review PC1 asks of the driver's PMOS wells; G1 (and G2, G3) conducting before the first phase's other switches, or La held off for the first phase; the level shifter's d node and the precharge wells to be found on their own benches. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
