@@ -25,18 +25,20 @@
 *      at VIN and the gate driver is an inverter supplied from CT; the gate parks at X = GND.
 *   r  X = Bk (GND throughout the off phase: the ground switch holds it), Y = Tj; conducts at
 *      0.5-1.5 VIN. CB is X itself: Cb refills from VIN while Bk is grounded and lifts G with X
-*      when the ring charges Bk, so gate - X = VIN - droop; the latch is (c, G) in the X..CT
-*      domain, so G parks at X. Power NMOS and the X-domain NMOS in an isolated p-well on X
-*      (kit isolbox), its isolation NWell on Y (Y >= X in run, hold, wake and cold start).
+*      when the ring charges Bk, so gate - X = VIN - droop; G is driven from a latch (c, d) in
+*      the X..CT domain, kicked from both enable polarities (X falls by up to VIN inside the on
+*      window, a common-mode move for the two kicked nodes), so G parks at X. Power NMOS and the
+*      X-domain NMOS in an isolated p-well on X (kit isolbox), its isolation NWell on CT
+*      (X + VIN while Cb holds, never below X).
 *   l  X = VOUT_L (static 0.5 VIN), Y = T1/T2. CB switched GND <-> X (MNcb, MNbm); G parks at X
 *      through a PMOS gated by the latch node S (S = CB while off); substrate bulk (every node
 *      <= 1.5 VIN except the switch's drain).
 *   in X = B3 / VIN, Y = VIN / T3; conducts at VIN. CB switched GND <-> VIN by a local inverter
-*      (the level is VIN itself); G parks at X through a PMOS (gate S) and an NMOS (gate ENB):
+*      from the slow copy ENBD (the level is VIN itself; CB falls only once G is parked); G parks at X through a PMOS (gate S) and an NMOS (gate ENB):
 *      INa's X falls to 0 in its off phase, INb's X is VIN. Substrate bulk (nodes <= 2 VIN).
 *   h  X = T1/T2/T3, Y = VOUT_H; conducts at 2 VIN; the terminals swap after a power-down
 *      (VOUT_H drained below T). Power NMOS in an isolated p-well W = min(X, Y) (cross-coupled
-*      NMOS, tied to X by the gate while on), isolation NWell on Y; G parks at W. The NMOS on
+*      NMOS, tied to X and Y by the gate while on), isolation NWell on Y; G parks at W. The NMOS on
 *      CB (bottom-plate switch, latch) sit in a second isolated p-well on CB, since CB reaches
 *      2 VIN and G, CT, c 3 VIN.
 * Sizes: each power NMOS at what its R_on row needs at ss, 0 C, 1.40 V (g, l, in on the
@@ -176,7 +178,8 @@ XMNbm cb s X GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 * 66 um: R_on <= 100 ohm at VIN with body effect (design review DR10)
 Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=66u ngms=24 cbw=38u cbl=38u
 Xinv EN VIN GND enb enbd bsw_inv
-* bottom plate: an inverter from ENBD, so CB = VIN (the level) while on, 0 while off
+* bottom plate: an inverter from ENBD, so CB = VIN (the level) while on, 0 while off; from ENB
+* it fell before G was parked, G sat above CT and the pass PMOS's drain junction conducted
 XMPcb cb enbd VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMNcb cb enbd GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 .ends bsw_in
@@ -186,7 +189,9 @@ XMNcb cb enbd GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 * power switch in its own p-well W = min(X, Y): no body effect, R_on <= 600 ohm at 2 VIN
 XMS Y g X w sg13_hv_nmos w=8u l=0.45u ng=4
 XISO w Y GND isolbox w=10u l=8u
-* well selector: W to the lower terminal (cross-coupled), and to X while G is high
+* well selector: W to the lower terminal (cross-coupled), and to both X and Y while G is high
+* (tied to X alone it fought MW2 when the terminals were swapped at start-up, and the simulation
+* stopped on the well node at ss)
 XMW1 w Y X w sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMW2 w X Y w sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
