@@ -1,7 +1,9 @@
 pitsplit nonoverlap: logic edge -> kit inverter -> lvlshift -> bootstrapped switch, 13 switches
 * Each of the 13 switches of the core's switch table sits with X at the lowest level that it
 * sees at either of its edges (the least body effect: its earliest turn-on and latest turn-off)
-* and Y 50 mV above, so its channel current, read at X, shows when it conducts. The levels
+* and Y 50 mV above, so its channel current shows when it conducts: read at Y for g, r, in and l
+* (their X also feeds the driver: r's Cb and latch, the parked gates of l and in), at X for h
+* (its Y also feeds the bottom-plate switch and the well). The levels
 * (x VIN, architecture section 2; design review CR1):
 *   G1-G3 0; R1-R3 0 (each closes onto a B node that the opening G switch has just held at 0);
 *   INa 0 (closes onto B3, held at 0 by G3 in Φ3); INb 1.0 (T3 = VIN at both of its edges);
@@ -117,8 +119,8 @@ XH3 X_H3 Y_H3 EN_H3 EN_PRE VIN 0 bsw_h
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(ready) i(vx_g1) i(vx_g2) i(vx_g3) i(vx_r1) i(vx_r2) i(vx_r3) i(vx_ina) i(vx_inb) i(vx_la) i(vx_lb) i(vx_h1) i(vx_h2) i(vx_h3)
+save v(vin) v(ready) i(vy_g1) i(vy_g2) i(vy_g3) i(vy_r1) i(vy_r2) i(vy_r3) i(vy_ina) i(vy_inb) i(vy_la) i(vy_lb) i(vx_h1) i(vx_h2) i(vx_h3)
 run
-wrdata nonoverlap.txt v(vin) v(ready) i(vx_g1) i(vx_g2) i(vx_g3) i(vx_r1) i(vx_r2) i(vx_r3) i(vx_ina) i(vx_inb) i(vx_la) i(vx_lb) i(vx_h1) i(vx_h2) i(vx_h3)
+wrdata nonoverlap.txt v(vin) v(ready) i(vy_g1) i(vy_g2) i(vy_g3) i(vy_r1) i(vy_r2) i(vy_r3) i(vy_ina) i(vy_inb) i(vy_la) i(vy_lb) i(vx_h1) i(vx_h2) i(vx_h3)
 .endc
 .end

@@ -13,6 +13,10 @@ from pmeas.wave import column, read_wrdata          # noqa: E402
 THRESHOLD = 1e-6
 MIN_OFF = 5e-9     # a current passing through zero for less than this is not an opening
 RUN_CYCLES = 6     # whole RUN cycles that the run must hold (design review CR1)
+# the source whose current is the channel's, by class (the first letter of the switch's name):
+# Y for g, r, in and l, where X also feeds the driver (r: Cb's bottom plate and the latch sit on
+# X; l, in: the gate parks on X); X for h, where Y also feeds the bottom-plate switch and the well
+METER = {"G": "vy", "R": "vy", "I": "vy", "L": "vy", "H": "vx"}
 
 
 def main():
@@ -21,9 +25,8 @@ def main():
     ready = m.crossings(t, column(w, "v(ready)"), 0.5, "rise")      # the logic's 0/1.2 V output
     if not ready:
         sys.exit("nonoverlap_post: ready never rose")
-    # the X terminal's current: the channel and the power gate's overlap only (the bootstrap
-    # bottom plate charges from Y)
-    cur = {s: column(w, f"i(vx_{s.lower()})") for s in SWITCHES}
+    # each switch's channel current, at the terminal that carries nothing else (METER)
+    cur = {s: column(w, f"i({METER[s[0]]}_{s.lower()})") for s in SWITCHES}
     gap, a, b, when = m.min_gap(cur, edge_pairs(), THRESHOLD, t, t_from=ready[0], min_off=MIN_OFF)
     # at least RUN_CYCLES whole 4 MHz cycles after RUN began (design review CR1)
     ends = [e for _, e in m.conduction_intervals(t, cur["G1"], THRESHOLD, MIN_OFF) if e and e > ready[0]]

@@ -75,22 +75,22 @@ XWENB ENB GND cparasitic c=1f
 XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
 XISO X CT GND isolbox w=14u l=6u
 * Cb from CT to X (CB = X): 25x the charge it gives up
-XCB CT X cap_cmim w=52u l=52u
-XCBP X GND cparasitic c={7.136e-18*2704 + 27.5e-18*208}
+XCB CT X cap_cmim w=55u l=55u
+XCBP X GND cparasitic c={7.136e-18*3025 + 27.5e-18*220}
 * refill from VIN while G = X = 0 (n-well on CT >= VIN)
 XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * G from c: MPpass (CT -> G) and MNoff (G -> X), both gated by c (c low = conduct)
 XMPpass G c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
-XMNoff G c X X sg13_hv_nmos w=2u l=0.45u ng=1
+XMNoff G c X X sg13_hv_nmos w=3u l=0.45u ng=1
 * latch (c, d) in the X..CT domain, flipped by two kicks in opposite directions: ENB -> c and
 * ENA (= EN) -> d. X moves by up to VIN inside the on window (R2: 1.5 -> 0.5 VIN at the phase
 * edge) and drags both kicked nodes the same way (common mode): a latch with strong
 * cross-coupled NMOS (each held by a gate at a full VIN) rides that out, while the two kicks at
 * an enable edge move c and d apart and flip it (a single kick and a weak keeper lost c to the
 * move, notes/failures.md)
-XMPc c d CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMPc c d CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMNc c d X X sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMPd d c CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMPd d c CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMNd d c X X sg13_hv_nmos w=0.5u l=0.45u ng=1
 * kicks: 4x4 um each, ~2x the rest of their node's capacitance
 XCK c ENB cap_cmim w=4u l=4u
@@ -101,11 +101,11 @@ XCKP2 ENA GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
 XMNpa G VIN pa X sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMNpb pa PRE X X sg13_hv_nmos w=0.3u l=0.45u ng=1
 * local inverter EN -> ENB: it drives the kick capacitor
-XMPi ENB EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMPi ENB EN VIN VIN sg13_hv_pmos w=1.2u l=0.4u ng=1
 XMNi ENB EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
 * second local inverter ENB -> ENA: drives the second kick, so the enable line sees one gate
 XMPa ENA ENB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
-XMNa ENA ENB GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XMNa ENA ENB GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
 XWG G GND cparasitic c=3f
 XWCT CT GND cparasitic c=3f
 XWC c GND cparasitic c=0.5f
@@ -140,7 +140,7 @@ XCK c ENB cap_cmim w={wck} l={wck}
 XCKP ENB GND cparasitic c={7.136e-18*wck*wck*1e12 + 27.5e-18*4*wck*1e6}
 * park G on X: PMOS gated by S (0 while off), NMOS gated by ENB (reaches X near 0)
 XMPk G S X CT sg13_hv_pmos w={wpk} l=0.4u ng=1
-XMNk G ENB X GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNk G ENB X GND sg13_hv_nmos w=1u l=0.45u ng=1
 * PRE clamp G -> X, stacked (G up to 2 VIN)
 XMNpa G VIN pa GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMNpb pa PRE X GND sg13_hv_nmos w=0.3u l=0.45u ng=1

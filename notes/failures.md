@@ -25,11 +25,15 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 19 | vlcpor | The hold let go 7 ns before the controller's reset did (ss), against the order that design review PC3 asks. | RST_N's inverter (on VLC, threshold ~VLC/2) and HOLD's (on VIN, ~VIN/2) both took DONEN, the slow edge of the inverter on the delay node: the higher threshold tripped first. | DONEN squared by two inverters; RST_N from the squared edge, HOLD two inverters after it: HOLD falls 0.4 ns after RST_N rises at every corner. |
 | 20 | bsw | Power split of the first-cut driver (bsw bench, tt): g 0.89 uW almost all from VIN at turn-off; h 4.81 uW, 3.57 of it from the terminals. Per-device probes: no current through the pass PMOS at turn-off in any class (the CR2 shoot-through is ruled out at tt); the g cycle is gate 88 fC, kick-cap node c 35 fC, local inverter 21 fC. | The gate parked at GND (swing 0 -> Y + VIN), the 4x4 um kick capacitor recharged from CT every cycle, and the bottom plate swung 0 <-> Y. | The new driver (row 15). |
 | 21 | bsw | New r and h drivers: the r switch never turned off (the kick moved c by 0.06 V), the h bottom plate sat at 1.3 V while off. | Kick capacitor 9 fF against ~11 fF on c and a strong keeper; the bottom-plate NMOS gated by G, which now parks at X (>= VIN), stayed on while off. | Keepers 0.3/4-6 um, kick 3-4 um square, pass PMOS 1 um; bottom-plate NMOS gated by the latch node S (= CT on, CB off). |
-| 22 | bsw, core | With the new driver the bsw bench runs at tt and ss but the whole macro (noload, tt) crawls at 1.485 us, just after the wake sequence hands over to RUN, and ngspice was stopped after 50 min. | Not found yet. With the power-down path of the macro, a rerun at tt (noload) stopped at 1.884 us with 'timestep too small' while the ring drew a steady 0.81 mA from VIN: a through path in the first RUN cycles (a driver left half on, or two switches on together). | Open: the driver is not adopted; the product keeps the first-cut switch. |
+| 22 | bsw, core | With the new driver the bsw bench runs at tt and ss but the whole macro (noload, tt) crawls at 1.485 us, just after the wake sequence hands over to RUN, and ngspice was stopped after 50 min. | Not found yet. With the power-down path of the macro, a rerun at tt (noload) stopped at 1.884 us with 'timestep too small' while the ring drew a steady 0.81 mA from VIN: a through path in the first RUN cycles (a driver left half on, or two switches on together). | Found with a ring bench of ideal enables (scratch): rows 27-29. |
 | 23 | layout (core) | The core drawn from the attempt-3 driver (commit b7507d4, not in the product): first kit DRC 168 x M1.d, 117 x M2.e, 75 x M4.e. | Strip via pads cut to the finger's width; the gate via placed for M2.b, not M2.e. | Strip pads 0.29 x 0.34 um, gate via 0.24 um from strip 0: 0 errors; 0.038 mm2; the project's extraction matches its schematic (248 devices, 116 nets). |
 | 24 | layout (core) | On that core, gate_drive_h read -0.022 x VIN at tt: no h switch turned on in the macro run and VOUT_H stayed at ~0. | Not found: the attempt-3 driver it was drawn from does not run in the macro (row 22). | Open with that driver; the core is redrawn from whichever driver the macro adopts. |
 | 25 | layout (core) | signoff's LVS of that core stopped at the schematic's 121 cparasitic wire-load estimates (ideal elements that can't be drawn). | A drawn block's schematic drops its wire loads (they are extracted). | Open: the loads leave bsw.spice and core.spice with the drawn core; the isolbox item (row 13) stays after that. |
 | 26 | bsw, ring, lvlshift, precharge | The well-junction row (stress benches at ff_1v65_70c, schematic) reads 0.723 V over a cold start and 0.735 V over a wake, against 0.3 V: 71 of the 1012 junctions of the 506 HV MOS forward-bias. | Four causes. (a) MPct's source is VIN and its n-well is CT: during the supply ramp CT lags VIN and charges through that p+/n-well junction (0.53-0.72 V, ~130 ns, every class). (b) At the first phase after the precharge or the hold, La pulls T1 into the empty VOUT_L before G1 conducts, and C1 kicks its bottom plate B1 to -0.70 V (-0.73 V at wake): the n+ of G1, R1 and the precharge's MNb1 on B1 forward-bias to the grounded bulk, and so do G1's driver nodes CB, c, c0 by capacitive coupling (0.59-0.64 V for ~5 ns). (c) The level shifters' node d dips to -0.62 V for ~23 ns at each edge. (d) The precharge's maxsel and T-side PMOS wells lag their sources by 0.43-0.54 V. | Open. Directions: MPct's well on max(VIN, CT), as design review PC1 asks of the driver's PMOS wells; G1 (and G2, G3) conducting before the first phase's other switches, or La held off for the first phase; the level shifter's d node and the precharge wells to be found on their own benches. |
+| 27 | bsw (in) | Ring with ideal enables, tt: the run crawled at the end of the first RUN cycle's Phi1 (1.333 us) and never reached 1.335 us; with the first-cut in or h switch in its place it ran through. | The in class's bottom-plate inverter took ENB, so CB fell to 0 at the enable's edge while G still sat at X + VIN: G stood ~1.5 V above CT, and the pass PMOS's drain-to-well junction (well on CT) and its reversed channel carried the gate's charge into Cb. The cell's own comment said ENBD. | The inverter takes ENBD (slow-rising): CB falls once G is parked; 2 us of the ring in 16 s. |
+| 28 | bsw (r) | Ring with ideal enables, tt, rated loads: VOUT_L 0.397 x VIN (row 0.44); B2 stood 0.3 V above T1 through Phi1. | R2 turned off at the Phi3 -> Phi1 edge, inside its on window: X (B2) falls by VIN there, and the latch node c, held by a 24 fF kick capacitor to the static ENB and a weak keeper (0.3/6 um), stayed behind, so c rose by ~k VIN against X, as a turn-off kick does. A strong keeper (0.5/0.45 um) held it but then no kick turned the switch off (2.3 mA through the ring); 0.3/1.5 um worked at tt and ff and failed at ss, 0.3/2.5 um failed at ff. | The r latch became (c, d), a cross-coupled pair of 0.5/0.45 um NMOS and 0.3/0.4 um PMOS, kicked from both enable polarities (ENB -> c, ENA -> d, 4x4 um each): the move is common mode to the two nodes, the enable edge differential. Ring at tt/ss/ff: 65.6/67.7/63.0 % (ring alone). The bsw bench gained the case (row bsw_r_move: 0.960 at ss_1v40_0c; the single-kick latch reads 0.000003). |
+| 29 | bsw (h) | Ring with ideal enables, ss_1v40_0c: 'timestep too small' at 1.084 us, trouble with node h1.w (the h switch's well). | The well was tied to X alone while the gate was high; with VOUT_H still below T3 at start-up (terminals swapped), that tie fought the cross-coupled selector's tie to Y and left the well between them (0.84 V, X 1.48 V, Y 0.46 V); the node carried nothing else but junctions and stopped the integration. | A second tie, w to Y gated by G (XMWt2, 0.5/0.45 um): the well sits on both terminals while the switch conducts. 6 us at ss in 2.5 min. |
+| 30 | bsw (r) | The r class's Cb ratio fell to 21.6 at ss_1v40_0c (row 25) with the (c, d) latch. | The second kick and the cross-coupled pair take ~25 % more charge from Cb at each edge. | Cb 46 -> 52 um square: 27.3. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -54,8 +58,19 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    sources at their own voltages (X of r moves 0 <-> level), the isolbox junction (~0.9 fF/um2)
    and Cb's plate on X being most of r's 1.4 uW from the terminals. Every bsw row met at
    ss_1v40_0c (R_on 171/90/90/136/458 ohm, cbq r/h 28.0/27.0, DR4 1.3475 V, DR6 0.007 nA). The
-   whole macro does not yet simulate past 1.485 us (failure 15): noload, loaded and stress not
+   whole macro does not yet simulate past 1.485 us (failure 22): noload, loaded and stress not
    measured with it.
+4. Attempt 3 mended (rows 27-30): the in bottom plate on ENBD, the r latch (c, d) kicked from
+   both enable polarities with Cb 52 um square, the h well tied to both terminals while on.
+   Gate drive at tt g/l/in/r/h = 0.43/1.08/1.58/2.74/2.42 uW a switch, ~22 uW for all 13 (bsw
+   bench). The whole macro (schematic, loaded bench): efficiency 62.1 % tt, 64.3 % ss_1v40_0c,
+   59.2 % ff_1v65_70c; VOUT_H 1.902-1.929 x VIN, VOUT_L 0.460-0.473 x VIN; no-load 57.3 uW at
+   tt, of which the ring (13 switches' drivers, precharge, plates and wells) 48.7, level
+   shifters 5.1, VLOGIC 0.7, logic 2.9. Adopted: every figure above is better than the first
+   cut's; efficiency at ff and no-load still miss. What remains is the ring's 48.7 uW against
+   the architecture's 20 (plates) + 10 (drivers): the drivers' 22 uW (r 8.2, h 7.3 for three
+   each: Cb's bottom plate and the isolbox junction on X swing with the ring, and the kicks,
+   ~0.23 uW each) and ~27 uW of plates, wells and precharge.
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
