@@ -7,7 +7,7 @@ block is drawn yet). "pitsplit.toml" rows run in CI through `signoff run`.
 
 | id | finding | how the design handles it | shown by | status |
 |---|---|---|---|---|
-| DR1 | gate drive swung 0 -> 2.5-3 VIN | not as planned: the off gate sits at GND, not at min(X, Y), so each gate swings 0 -> Y + VIN. Holding it at min(X, Y) breaks the driver's refill and pass devices (see notes/failures.md). | `bsw` bench `qg_*_pc`, `pgd_*_uw` per class; `noload` row | open: gate drive ~41 uW at tt (bsw bench), no-load power over its row (signoff/pending) |
+| DR1 | gate drive swung 0 -> 2.5-3 VIN | the off gate is parked on the switch's lower terminal (fourth attempt, adopted): g at GND, r at X = Bk, l and in on X, h on its well at min(X, Y), so each gate swings about VIN; the first cut's 0 -> Y + VIN swing is gone | `bsw` bench `qg_*_pc`, `pgd_*_uw` per class; `noload` row | open: the 13 switches' drive is ~22 uW at tt on the bsw bench (from ~41), no-load 57.3 uW at tt against 40 (signoff/pending) |
 | DR2 | dead time shorter than the switches' edges | non-overlap measured at the power switches' channel currents, logic edge -> kit inverter -> lvlshift -> bsw, over every pair of one opening and one closing switch at each phase edge; dead time 7.8-14.3 ns | `nonoverlap` and `nonoverlap_mismatch` rows (locked); project row `lvlshift_dead_time`; planted fault `short_dead_time`; `tests/test_measure.py` (min_gap, edge pairs) | handled: at least 3.88 ns over the corners, 4.99 ns over 20 mismatch samples |
 | DR3 | precharge PMOS conducts while running | each T-side PMOS has n-well and off-gate on its own maxsel of max(VIN, Tn); PRE pulls the gate down through stacked HV NMOS | `precharge` bench `i_run_t3_na`, `i_run_t2_na` (T2, T3 forced to 2 VIN with PRE off); `loaded` rows | handled |
 | DR4 | max selector's dead zone at turn-on onto equal terminals | the switch's Cb is referred to Y by the NMOS gated by the boosted gate, with no selector in the switch, so there is no dead zone to fall into | `bsw` bench `vgx_equal_h_v` (h class closing onto X = Y = 2 VIN at ss, 0 C: G - X >= VIN - 55 mV); project row `bsw_dr4` | handled (1.352 V against 1.345 V at ss: 7 mV of margin) |
@@ -32,11 +32,11 @@ schematic; the run that made each is named.
 | id | finding | how the design handles it | shown by | status |
 |---|---|---|---|---|
 | CR1 | the non-overlap bench biased R1-R3 and INa at their conducting level | each switch sits at the lowest level that it sees at either of its edges (R1-R3 and INa at 0, H1 at VIN, H2 and H3 at VIN/2), over at least 6 RUN cycles after `ready` (the post-processor refuses fewer) | `nonoverlap`, `nonoverlap_mismatch` rows on the mended bench | handled: 3.668 ns at ff_1v65_70c (`signoff sim ... nonoverlap --corner ff_1v65_70c --samples 0`, this bench; the review's own rerun gave 3.67) |
-| CR2 | DR1's planned fix alone cannot close no-load power | the bsw bench splits the drive by source and time window; per-device probes found no current through the pass PMOS at turn-off (the suspected shoot-through is ruled out at tt); a driver with the gate parked on the lower terminal and r, h in isolated wells cut the 13 switches' drive from ~43 to ~17.7 uW on the bsw bench, but the macro does not converge with it | `noload` prints where the power goes (ring, level shifters, VLOGIC, logic); notes/failures.md rows 20-22 and attempt 3 | open: noload_power and efficiency stay pending with the first-cut switch (signoff/pending) |
+| CR2 | DR1's planned fix alone cannot close no-load power | the bsw bench splits the drive by source and time window; no current through the pass PMOS at turn-off (the suspected shoot-through is ruled out at tt); the adopted driver parks each gate on its lower terminal, puts r and h in isolated wells (r 46 -> 26 um, h 24 -> 8 um) and kicks every latch by >= 1.1 V; the macro converges with it once three faults found on a ring bench of ideal enables were mended (design failures, rows 27-29) | `noload` prints where the power goes (ring, level shifters, VLOGIC, logic); notes/failures.md rows 20-22 and attempt 3 | open: efficiency 62.1 / 64.3 / 59.2 % at tt / ss / ff (from 57.7 / 60.5 / 54.6), no-load 57.3 uW at tt (from 69.9), both pending |
 | CR3 | power-down current was LV leakage on VLOGIC | PD level-shifted into the VIN domain (pdshift); an hv PMOS header (lheader) cuts the controller, the 14 kit inverters and the shifters' LV stages from VLOGIC; the shifters' hold inputs force every enable off and PRE on | `pdn_current` row (the controller's netlist behind the header in the same run) | handled: 3.37 nA at ff_1v65_70c (pdn bench, schematic), from 235 |
 | CR4 | enables undefined without VLOGIC | the VIN-domain hold also holds while the cut rail is below its working level (vlcpor's detector watches the rail, with no bias current) | `supply_order` bench and its rows `supply_order_off`, `supply_order_iin`, `supply_order_start`, `supply_order_vout_h`, `supply_order_vout_l` at every corner | handled: no switch conducts while VLOGIC is absent; 1.7-69 nA from VIN in the last microsecond before VLOGIC rises |
-| CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); a core drawn from the attempt-3 driver (0.038 mm2, DRC clean) is kept in history, not in the product | `stress`, `stress_wake` rows; doc/layout.md | open: the product's switches sit on the substrate (stress rows pending), the core is not drawn from the product's switch (`layout_core`) |
-| PC1 | "off gate at the lower terminal" fails where terminals swap | attempt 3 parks the h gate on its well at min(X, Y) and overrides it with PRE; its DR6 case held (0.007 nA) on the bsw bench | `bsw_dr6` row; notes/failures.md attempt 3 | open with the driver (not adopted) |
+| CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); a core drawn from the attempt-3 driver (0.038 mm2, DRC clean) is kept in history, not in the product | `stress`, `stress_wake` rows; doc/layout.md | partly: r and h sit in isolated wells in the schematic; the core is not yet redrawn to the adopted switch (`layout_core`); the stress rows stay pending |
+| PC1 | "off gate at the lower terminal" fails where terminals swap | attempt 3 parks the h gate on its well at min(X, Y) and overrides it with PRE; its DR6 case held (0.007 nA) on the bsw bench | `bsw_dr6` row; notes/failures.md attempt 3 | handled on the bsw bench (bsw_dr6 met at every corner, 0.008 nA at tt); the adopted driver overrides the park with PRE |
 | PC2 | one well for the switch and its drivers forward-biases | attempt 3 keeps every driver n+ at or above its well (a second isolated well for the h bottom-plate NMOS) | `well_fwd`, `well_fwd_wake` rows (every hv MOS and isolbox junction, `stress` and `stress_wake` benches) | open: no isolated well is in the product; 0.723 V over a cold start and 0.735 V over a wake at ff_1v65_70c (schematic), against 0.3 V: the refill PMOS's well lags VIN in the supply ramp and C1 kicks B1 below ground at the first phase (Design failures, row 26) |
 | PC3 | the controller could restart from an unknown state | the detector watches the header's output (VLC), a VIN-domain power-on reset holds the controller's rst_n until the rail is up and ~0.3-0.5 us more, and the hold lets go ~0.4 ns after rst_n rises | `supply_order_start`; `wake` row (2.36-2.92 us with the reset delay); `function` | handled |
 | PC4 | the locked core row was unmeasurable as first written | the `drive` measurement windows from 20 ns after each enable rises to its fall, source = the lower terminal (written with the core drawn from attempt 3, kept in history) | - | open with the drawn core (`layout_core`) |
