@@ -69,7 +69,9 @@ def ngspice(run, name, text, timeout_s):
         r = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=f, stderr=subprocess.STDOUT,
                            timeout=timeout_s)
     body = log.read_text()
-    if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", body,
+    # ngspice goes on without the controller when d_cosim can't load its library: never a run
+    if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|"
+                                      r"d_cosim failed to load|Cannot open shared library", body,
                                       re.M | re.I):
         sys.exit(f"whole.py: ngspice failed in {deck} (see {log})")
     return body
