@@ -11,6 +11,7 @@ windows from 4.0 to 7.0 us, after the outputs have settled (cold start to 95 % i
 and at least 6 steady 4 MHz cycles. The gate nets are labelled G_H1..G_H3 in the layout
 (architecture PC4). Any failed simulation or measurement exits non-zero."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,8 +38,12 @@ def main():
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
                f"save {vl}\nrun\nwrdata drive.txt {vl}\n.endc\n")
     tran = f".tran 1n {T_END * 1e6:g}u 0 1n uic\n"
-    whole.ngspice(run, "drive", whole.deck("drive", whole.RUNNING, whole.RATED_LOADS, tran, control),
-                  3 * 3600)
+    log = whole.ngspice(run, "drive", whole.deck("drive", whole.RUNNING, whole.RATED_LOADS, tran, control),
+                        3 * 3600)
+    # ngspice goes on without the controller when d_cosim can't load it, and the ring then never
+    # switches: no figure of that run means anything
+    if re.search(r"d_cosim failed to load|Cannot open shared library", log):
+        sys.exit("drive.py: the controller's d_cosim library did not load (make cosim); see drive.log")
     w = read_wrdata(run / "drive.txt")
     t = w["time"]
     if t[-1] < T_END * (1 - 1e-6):

@@ -9,7 +9,7 @@
 #   channel     one Metal3 rail a net, the power terminals X and Y lowest and widest;
 #   top row     the PMOS, one NWell a bulk net with its n+ tie.
 # Every source/drain strip and every gate (a contacted poly bar on the channel side) rises or falls
-# on its own Metal2 line to its net's rail, with a Via2 there. The bootstrap capacitor Cb (and the
+# on its own Metal2 line to its net's rail, with a Via2 there. The bootstrap capacitor Cb (and each
 # kick capacitor of the latch) is a cap_cmim over the bands: its Metal5 plate reaches its rail by a
 # via stack under the plate; its TopMetal1 plate reaches its rail through a TopMetal1 stub, a
 # TopVia1 and a via stack beside the plate. The class's ports (X Y EN PRE VIN GND) are rails that
@@ -62,20 +62,24 @@ def bsw_g(wms=22, ngms=8, cb=21):
         caps=[("CB", cb, cb, "CT", "GND")])
 
 
-def bsw_r(wms=26, ngms=10, cb=42, ck=4):
+def bsw_r(wms=26, ngms=10, cb=52, ck=4):
+    # latch (c, d) kicked from ENB and ENA: each kick's top-plate rail just above its bottom
+    # plate's (ENB, C and ENA, D), where the capacitor's TopMetal1 stub lands inside its plate
     return dict(
         name="bsw_r",
-        rails=["X", "Y", "CT", "ENB", "C", "G", "PA", "PRE", "GND", "EN", "VIN"],
+        rails=["X", "Y", "CT", "ENB", "C", "ENA", "D", "G", "PA", "PRE", "GND", "EN", "VIN"],
         bottom=[("iso", "X", "CT", [
             N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "C", "X", 2.0),
-            N("MNc", "C", "G", "X", 0.3, l=6.0), N("MNpa", "G", "VIN", "PA", 0.3),
-            N("MNpb", "PA", "PRE", "X", 0.3)]),
-                ("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4)])],
+            N("MNc", "C", "D", "X", 0.5), N("MNd", "D", "C", "X", 0.5),
+            N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3)]),
+                ("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
+                                      N("MNa", "ENA", "ENB", "GND", 0.4)])],
         top=[("nw", "CT", None, [
             TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5), P("MPpass", "G", "C", "CT", 1.0),
-            P("MPc", "C", "G", "CT", 0.3, l=3.0)]),
-             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6)])],
-        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB")])
+            P("MPc", "C", "D", "CT", 0.3), P("MPd", "D", "C", "CT", 0.3)]),
+             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
+                                  P("MPa", "ENA", "ENB", "VIN", 0.6)])],
+        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB"), ("CK2", ck, ck, "D", "ENA")])
 
 
 def _sw_devices(wms, ngms, wpass, wpk):
@@ -106,8 +110,8 @@ def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0):
 
 def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0):
     nmos, ct, vin = _sw_devices(wms, ngms, wpass, wpk)
-    nmos += [N("MNcb", "CB", "ENB", "GND", 1.0), TAP("GND")]
-    vin += [P("MPcb", "CB", "ENB", "VIN", 2.0)]
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0), TAP("GND")]
+    vin += [P("MPcb", "CB", "ENBD", "VIN", 2.0)]
     return dict(
         name="bsw_in",
         rails=["X", "Y", "CT", "CB", "ENB", "C", "G", "PA", "PRE", "GND", "ENBD", "EN", "S", "VIN"],
@@ -116,7 +120,7 @@ def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0):
         caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
 
 
-def bsw_h(wms=8, ngms=4, cb=28, ck=4):
+def bsw_h(wms=8, ngms=4, cb=32, ck=4):
     return dict(
         name="bsw_h",
         rails=["X", "Y", "CT", "CB", "ENB", "C", "W", "G", "PA", "PRE", "M", "N1", "GND",
@@ -124,6 +128,7 @@ def bsw_h(wms=8, ngms=4, cb=28, ck=4):
         bottom=[("iso", "W", "Y", [
             N("MS", "Y", "G", "X", wms, ng=ngms), N("MW1", "W", "Y", "X", 0.3),
             N("MW2", "W", "X", "Y", 0.3), N("MWt", "W", "G", "X", 0.5),
+            N("MWt2", "W", "G", "Y", 0.5),
             N("MNoff", "G", "C", "W", 0.5), N("MNpa", "G", "VIN", "PA", 0.3),
             N("MNpb", "PA", "PRE", "W", 0.3)]),
                 ("iso", "CB", "CT", [
