@@ -85,7 +85,7 @@ lines the outputs, grey their running means over one 4 MHz period. Drawn by
 | `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
 | `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
-| `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
+| `layout/` | KLayout scripts (the power core `core`, the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
 | `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases); `notes/failures.md` the design failures met |
 

@@ -30,6 +30,10 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 24 | layout (core) | On that core, gate_drive_h read -0.022 x VIN at tt: no h switch turned on in the macro run and VOUT_H stayed at ~0. | Not found: the attempt-3 driver it was drawn from does not run in the macro (row 22). | Open with that driver; the core is redrawn from whichever driver the macro adopts. |
 | 25 | layout (core) | signoff's LVS of that core stopped at the schematic's 121 cparasitic wire-load estimates (ideal elements that can't be drawn). | A drawn block's schematic drops its wire loads (they are extracted). | Open: the loads leave bsw.spice and core.spice with the drawn core; the isolbox item (row 13) stays after that. |
 | 26 | bsw, ring, lvlshift, precharge | The well-junction row (stress benches at ff_1v65_70c, schematic) reads 0.723 V over a cold start and 0.735 V over a wake, against 0.3 V: 71 of the 1012 junctions of the 506 HV MOS forward-bias. | Four causes. (a) MPct's source is VIN and its n-well is CT: during the supply ramp CT lags VIN and charges through that p+/n-well junction (0.53-0.72 V, ~130 ns, every class). (b) At the first phase after the precharge or the hold, La pulls T1 into the empty VOUT_L before G1 conducts, and C1 kicks its bottom plate B1 to -0.70 V (-0.73 V at wake): the n+ of G1, R1 and the precharge's MNb1 on B1 forward-bias to the grounded bulk, and so do G1's driver nodes CB, c, c0 by capacitive coupling (0.59-0.64 V for ~5 ns). (c) The level shifters' node d dips to -0.62 V for ~23 ns at each edge. (d) The precharge's maxsel and T-side PMOS wells lag their sources by 0.43-0.54 V. | Open. Directions: MPct's well on max(VIN, CT), as design review PC1 asks of the driver's PMOS wells; G1 (and G2, G3) conducting before the first phase's other switches, or La held off for the first phase; the level shifter's d node and the precharge wells to be found on their own benches. |
+| 27 | layout (core) | `make layout` stopped in the core's script: "AttributeError: 'Layout' object has no attribute 'cell'". | The core's script came back into the tree without the drawing pieces it uses (draw.py's `via`, `cell`, `place`, `label` and the Via3 to TopMetal1 layers), which had left with the earlier core. | The pieces restored in draw.py (additions only: hsw_iso and the h floor unit draw as before). |
+| 28 | layout (core) | Redrawing the r class with its second kick capacitor XCK2 (d to ENA), the script's own check stopped it: "bsw_r CK2: its rails miss its plates". | A kick capacitor is placed 0.6 um above the midpoint of its two rails (the PCell's Metal5 rim), so its TopMetal1 stub lands inside the plate only when the top plate's rail is the upper of the two; D's rail was below ENA's. | Rail order ENA, D (as ENB, C for the first kick): kit DRC 0 errors at the first run; the project's extraction matches the schematic (266 devices, 122 nets). |
+| 29 | core, bsw | gate_drive_h on the extracted core (drive at tt): -0.0175 x VIN against 0.90. No h gate rises at any enable and VOUT_H stays at 2 mV while T3 swings 1.54-3.09 V. The same bench on the schematic core: 0.960. | The drawn wiring on the h latch nodes, 30.2 fF on c and 29.5 fF on S (Magic), against the schematic's 0.5 fF each: ENB's fall through the 4x4 um kick capacitor (~25 fF) moves c by 0.60 V instead of 1.20 V, MPs never lifts S and the latch never flips. Shown on the schematic with only those two loads raised (drive at tt): -0.0002; with 10 fF on each, still -0.0003 (c falls 0.93 V). c joins the CT NWell, the W well, the CB well and the kick capacitor, so no drawing holds it under ~5 fF; every kicked node of this core carries 23-30 fF (c, d of r; c of in, l, h). Row 24's symptom on the earlier drawing was the same. | Open: the switch schematic needs a turn-on that holds with 30 fF on its kicked nodes (a larger kick, or a path that needs no kick) and wire loads from this extraction; the drawing then keeps those nodes short. |
+| 30 | core (drive bench) | The first drive run at tt read no enable window: every h enable sat at VIN from 1 us and the ring never switched. | The controller's d_cosim library was not built (only `make layout` and `make pex` had run); ngspice printed "d_cosim failed to load simulation binary" and went on without the controller, and the macro's runner (whole.py) does not stop on that message. | `make` before the bench; drive.py now exits on that message. The macro's runner keeps the gap (open, for its benches). |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
