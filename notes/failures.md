@@ -34,6 +34,8 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 28 | bsw (r) | Ring with ideal enables, tt, rated loads: VOUT_L 0.397 x VIN (row 0.44); B2 stood 0.3 V above T1 through Phi1. | R2 turned off at the Phi3 -> Phi1 edge, inside its on window: X (B2) falls by VIN there, and the latch node c, held by a 24 fF kick capacitor to the static ENB and a weak keeper (0.3/6 um), stayed behind, so c rose by ~k VIN against X, as a turn-off kick does. A strong keeper (0.5/0.45 um) held it but then no kick turned the switch off (2.3 mA through the ring); 0.3/1.5 um worked at tt and ff and failed at ss, 0.3/2.5 um failed at ff. | The r latch became (c, d), a cross-coupled pair of 0.5/0.45 um NMOS and 0.3/0.4 um PMOS, kicked from both enable polarities (ENB -> c, ENA -> d, 4x4 um each): the move is common mode to the two nodes, the enable edge differential. Ring at tt/ss/ff: 65.6/67.7/63.0 % (ring alone). The bsw bench gained the case (row bsw_r_move: 0.960 at ss_1v40_0c; the single-kick latch reads 0.000003). |
 | 29 | bsw (h) | Ring with ideal enables, ss_1v40_0c: 'timestep too small' at 1.084 us, trouble with node h1.w (the h switch's well). | The well was tied to X alone while the gate was high; with VOUT_H still below T3 at start-up (terminals swapped), that tie fought the cross-coupled selector's tie to Y and left the well between them (0.84 V, X 1.48 V, Y 0.46 V); the node carried nothing else but junctions and stopped the integration. | A second tie, w to Y gated by G (XMWt2, 0.5/0.45 um): the well sits on both terminals while the switch conducts. 6 us at ss in 2.5 min. |
 | 30 | bsw (r) | The r class's Cb ratio fell to 21.6 at ss_1v40_0c (row 25) with the (c, d) latch. | The second kick and the cross-coupled pair take ~25 % more charge from Cb at each edge. | Cb 46 -> 52 um square: 27.3. |
+| 31 | core, bsw | The core redrawn to the adopted switch (commits c2c2e1f, c29200c, not in the product: kit DRC clean, 48,927 um2, the project's extraction matches the schematic, 266 devices, 122 nets) read gate_drive_h -0.0175 x VIN at tt on its extraction (drive bench; 0.960 on the schematic core): no h gate rose and VOUT_H stayed at 2 mV. | The drawn wiring on the h latch nodes, 30.2 fF on c and 29.5 fF on S (Magic), against the schematic's 0.5 fF each: the 4x4 um kick capacitor (~25 fF) moved c by 0.60 V instead of 1.20 V and the latch never flipped. With only those two loads raised in the schematic the row reads -0.0002, with 10 fF each -0.0003. c joins the CT n-well, the W well, the CB well and the kick capacitor; every kicked node of that drawing carries 23-30 fF (c, d of r; c of in, l, h). The schematic's wire-load estimates on the kicked nodes are far too small, so its figures for the kicked latches are optimistic. | Open: a turn-on that holds with ~30 fF on its kicked nodes (a kick in proportion to the node, or a path that needs no kick), the schematic's loads taken from the extraction, then the drawing keeps those nodes short. |
+| 32 | benches (whole.py) | A drive run read no enable window: every h enable sat at VIN and the ring never switched, and the bench still printed a figure. | The controller's d_cosim library was not built; ngspice printed "d_cosim failed to load simulation binary" and went on without the controller, and whole.py did not stop on that message. | whole.py treats that message (and "Cannot open shared library") as a failed run. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
