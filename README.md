@@ -4,8 +4,10 @@ pitsplit is a dual-output switched-capacitor converter macro on IHP SG13G2 for a
 biosensing patch powered by one silver-oxide button cell (VIN 1.40-1.65 V, typical 1.55 V). From
 the cell it makes **VOUT_H = 2·VIN** for the electrode-bias and sensor domain (20 uA) and
 **VOUT_L = VIN/2** for always-on timekeeping (50 uA), from one three-capacitor ring switched at
-4 MHz. Every NMOS power switch is driven from its own bootstrap capacitor, charged to VIN and
-referred to the switch's higher terminal, so a switch sitting at 2·VIN keeps its overdrive.
+4 MHz. Every NMOS power switch is driven from its own bootstrap capacitor, charged to VIN while
+the switch is off and referred to the level at which it conducts, so a switch sitting at 2·VIN
+keeps its overdrive; its gate is parked on its lower terminal while off, so it swings about VIN,
+and the r and h switches sit in isolated p-wells (the kit's isolbox).
 
 ```
  VLOGIC ─┐                     VIN ──┬──────────────┬──────────────┐
@@ -19,61 +21,82 @@ referred to the switch's higher terminal, so a switch sitting at 2·VIN keeps it
                                  │          └─────────────────────────────────────────┘
 ```
 
+## Pins
+
+| pin | level | what |
+|---|---|---|
+| VIN | 1.40-1.65 V | the cell; every power switch, driver and level shifter, and the power-down hold |
+| VLOGIC | 1.14-1.26 V | the logic supply; reaches the controller only through the macro's header (VLC) |
+| GND | 0 | substrate and return |
+| VOUT_H | 2·VIN | sensor domain, 20 uA rated, 100 pF off chip |
+| VOUT_L | VIN/2 | timekeeping domain, 50 uA rated, 100 pF off chip |
+| PD | 0/VLOGIC | 1 = power-down: every switch off, the precharge holds the ring, the logic rail cut |
+| CTL[14] | 0/VLC | the controller's active-low outputs (G1 G2 G3 R1 R2 R3 INA INB LA LB H1 H2 H3 PRE), each into a kit inverter in the macro |
+| VLC | 0/VLOGIC | the cut logic rail: the controller's supply, off in power-down |
+| RST_N | 0/VLC | the controller's reset from the macro's power-on reset on VLC: low until VLC is up and PD is low, and ~0.3 us more |
+
+Power-down and supply order: PD is level-shifted into the VIN domain (pdshift); in power-down an
+hv PMOS header (lheader) cuts VLC from VLOGIC, and a detector on VLC with no bias current
+(vlcpor) holds RST_N low and every level shifter in its safe state (enables off, PRE on) until VLC
+is back and ~0.3 us after RST_N rises. The same hold stands while VLOGIC is absent, so VIN may
+come first; the controller always leaves power-down from reset (design review CR3, CR4, PC3).
+
 ## Results
 
-All figures are from the **schematic** (no block is drawn yet): `signoff run
-signoff/pitsplit.toml` in CI on a clean clone of commit de58b4a, ngspice with the kit's models at
-the three locked corners, the logic acting through d_cosim and the synthesised controller's own
-supply power from its sg13g2 netlist in transistors. The worst of each row is over the corners
-(and samples) that the row names; a row that is not met stands in `signoff/pending` with its
-figure. The run's own table is `build/signoff/pitsplit/spec/table.md`. Settling (cold start, wake) is
-that of each output's level, its running mean over one 4 MHz period, since the ripple has a
-row of its own.
+All figures are from the **schematic** (the drawn core is not in the product yet): `signoff run
+signoff/pitsplit.toml` by `.ci/run` on a clean clone of commit 99cca29, ngspice with the kit's
+models at the three locked corners, the logic acting through d_cosim and the synthesised
+controller's own supply power from its sg13g2 netlist in transistors. The worst of each row is
+over the corners (and samples) that the row names; a row that is not met stands in
+`signoff/pending` with its figure. The run's own table is `build/signoff/pitsplit/spec/table.md`.
+Settling (cold start, wake) is that of each output's level, its running mean over one 4 MHz
+period, since the ripple has a row of its own.
 
 | row (specification) | limit | worst | where | range over corners | status |
 |---|---|---|---|---|---|
-| VOUT_H / VIN at 20 uA, VOUT_L at 50 uA | >= 1.85 | 1.901 | ss_1v40_0c | 1.901-1.933 | met |
-| VOUT_L / VIN at 50 uA, VOUT_H at 20 uA | >= 0.44 | 0.4577 | ss_1v40_0c | 0.458-0.472 | met |
-| efficiency, both outputs at rated load | >= 60 % | 54.6 % | ff_1v65_70c | 54.6-60.5 % | **missed** (pending) |
-| no-load input power | <= 40 uW | 69.8 uW | tt | - | **missed** (pending) |
-| wake from power-down to 95 % | <= 10 us | 2.43 us | ss_1v40_0c | 2.03-2.43 us | met |
-| power-down current, ff 1.65 V 70 C | <= 150 nA | 235 nA | ff_1v65_70c | - | **missed** (pending) |
+| VOUT_H / VIN at 20 uA, VOUT_L at 50 uA | >= 1.85 | 1.902 | ss_1v40_0c | 1.902-1.928 | met |
+| VOUT_L / VIN at 50 uA, VOUT_H at 20 uA | >= 0.44 | 0.4596 | ss_1v40_0c | 0.460-0.473 | met |
+| efficiency, both outputs at rated load | >= 60 % | 58.9 % | ff_1v65_70c | 58.9-64.2 % | **missed** (pending) |
+| no-load input power | <= 40 uW | 58.0 uW | tt | - | **missed** (pending) |
+| wake from power-down to 95 % | <= 10 us | 3.14 us | ss_1v40_0c | 2.52-3.14 us | met |
+| power-down current, ff 1.65 V 70 C | <= 150 nA | 2.96 nA | ff_1v65_70c | - | met |
 | model VOUT_H against transistors | <= 2 % | - | - | - | not built (pending) |
-| VOUT_L ripple (stretch) | <= 40 mV | 61.8 mV | tt | 60.2-61.8 mV | missed, stretch |
-| efficiency at typical (stretch) | >= 75 % | 57.7 % | tt | - | missed, stretch |
+| VOUT_L ripple (stretch) | <= 40 mV | 59.4 mV | tt | 58.4-59.4 mV | missed, stretch |
+| efficiency at typical (stretch) | >= 75 % | 61.8 % | tt | - | missed, stretch |
 | function at typical (cold start, outputs above limits, phases in order) | 1 | 1 | tt | - | met |
 | function at every corner | 1 | 1 | all | - | met |
-| cold start to 95 % | <= 20 us | 2.70 us | ss_1v40_0c | 2.29-2.70 us | met |
-| non-overlap at the power switches | >= 1 ns | 3.88 ns | ff_1v65_70c | 3.88-8.73 ns | met |
-| non-overlap, 20 mismatch samples at tt | >= 1 ns | 4.99 ns | tt | 4.99-5.29 ns | met |
-| VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.924 | tt | - | met |
-| VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.468 | tt | - | met |
-| efficiency, 4 mismatch samples | >= 60 % | 57.7 % | tt | - | **missed** (pending) |
+| cold start to 95 % | <= 20 us | 3.33 us | ss_1v40_0c | 2.70-3.33 us | met |
+| non-overlap at the power switches | >= 1 ns | 2.07 ns | ff_1v65_70c | 2.07-5.63 ns | met |
+| non-overlap, 20 mismatch samples at tt | >= 1 ns | 2.96 ns | tt | 2.96-3.51 ns | met |
+| VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.921 | tt | - | met |
+| VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.469 | tt | - | met |
+| efficiency, 4 mismatch samples | >= 60 % | 61.8 % | tt | 61.8-61.9 % | met |
 | logic bench, reset test, flow (5 rows) | - | - | - | - | not built (pending) |
 
-The project's own rows (architecture budgets) hold at the slow corner for the switches (R_on
-173/97/97/178/520 ohm for g/l/in/r/h against 200/100/100/200/600, overdrive after the bootstrap
-droop 0.20 V for h, bootstrap ratio 30 and 26 for h and r), for the level shifter's dead time
-(7.8-14.3 ns) and the precharge (C3 to 90 % in 1.37 us at ss, 0.015 nA hold at ff). The device
-stress check over a cold start and over a wake at ff (`stress`, `stress_wake`) finds the h and r
-power gates at about 3·VIN = 4.8 V over their grounded bulk, beyond the kit's 3.3 V, and ~1 ns
-turn-on spikes of 3.33-3.40 V: pending, with the reasons in `signoff/pending`. The same runs judge
-every well junction (each hv NMOS bulk to its source and drain, each hv PMOS source and drain to
-its n-well, each isolbox's p-well and substrate to its isolation) against 0.3 V of forward bias
-(`well_fwd`, `well_fwd_wake`): 0.723 V over a cold start and 0.735 V over a wake at ff
-(`signoff sim`, schematic, no mismatch samples), from the refill PMOS's well lagging VIN in the
-supply ramp and C1 kicking its bottom plate 0.7 V below ground at the ring's first phase:
-pending.
+The switches park each gate on their lower terminal while off and put the r and h power NMOS in
+isolated p-wells (the fourth attempt of the design failures' efficiency section): against the first
+cut (CI run of de58b4a) efficiency rose from 54.6-60.5 % to 58.9-64.2 % and no-load power fell
+from 69.8 to 58.0 uW, both still short of their rows. Where the no-load power goes (tt, `noload`
+bench of the same run): the ring 49.4 uW (the 13 switches' drivers ~22 uW of it on the bsw bench,
+the rest the flying capacitors' plates, the wells and the precharge), the 14 level shifters 5.1,
+the VLOGIC pin 0.7 and the controller's netlist 2.9.
 
-Where the power goes (no-load, tt, `noload` bench): 66.9 uW at the VIN and VLOGIC pins and 2.9 uW
-in the controller's own netlist; the 13 switches' gate drive is about 41 uW of it (bsw bench:
-the off gate sits at GND, so each gate swings 0 -> Y + VIN), which is the first cut's open item
-(design review DR1, `notes/failures.md`).
+The project's own rows (architecture budgets) hold at the slow corner for the switches (R_on
+171/90/90/142/449 ohm for g/l/in/r/h against 200/100/100/200/600, bootstrap ratio 29 and 28.5 for
+r and h at tt, an r switch keeps 0.96 VIN of gate drive when its terminals fall by VIN inside its
+window), for the level shifter's dead time and hold, and for the precharge. The device stress
+check over a cold start and a wake at ff (`stress`, `stress_wake`) finds R1's power NMOS at
+3.47-3.56 V across its open 2·VIN span (from 4.82 V over grounded bulks in the first cut) and the h
+switches' PRE clamp at 3.37 V gate to source; the well-junction rows (`well_fwd`, `well_fwd_wake`,
+every hv MOS and isolbox junction against 0.3 V of forward bias) read 1.41 V, the h latch's kicked
+node above its n-well: all pending, with their reasons in `signoff/pending`. The supply-order rows
+hold at every corner (no switch conducts while VLOGIC is absent; 48-74 nA from VIN in the last
+microsecond before it rises).
 
 ![Cold start at tt](doc/startup_tt.png)
 
 *Cold start at tt with rated loads, from the function bench of the same run (schematic); thin
-lines the outputs, grey their running means over one 4 MHz period. Drawn by
+lines the outputs, grey their running means over one 4 MHz period (CI run of 99cca29). Drawn by
 `scripts/plot_startup.py` from the run's `function.txt`.*
 
 ## Layout of the project
