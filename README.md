@@ -110,7 +110,8 @@ lines the outputs, grey their running means over one 4 MHz period (CI run of 99c
 | `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
 | `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
-| `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases); `notes/failures.md` the design failures met |
+| `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases), `layout.md` (the layout flow) |
+| `notes/` | `failures.md`, the design failures met, with cause and fix; `crossings.md`, the crossings run; `attempts/`, the records of a row's three attempts where it stands out of reach |
 
 ## Tools
 
