@@ -219,37 +219,39 @@ meas tran iyh find i(VYh) at=$&tm
 meas tran vgh find v(xh.g) at=$&tm
 let ron_h_ohm = (vxh - vyh) / iyh
 let vgx_h_v = vgh - vyh
-* ---- switching times of the last cycle: enable at VIN/2 to the gate's 90 % (on) and to
-*      Y + 0.5 V (off: below every class's threshold, so the switch has stopped conducting) ----
+* ---- switching times of the last cycle (edges after tq1, 20 ns before its enable rises):
+*      enable at VIN/2 to the gate's 90 % (on) and to Y + 0.5 V (off: below every class's
+*      threshold, so the switch has stopped conducting). Counted from tq1, not as the 8th
+*      crossing: a first cycle whose gate stays under 90 % (Cb still filling) would shift the count ----
 let half = vsup / 2
 let thon = vyg + 0.9 * vgx_g_v
 let thoff = vyg + 0.5
-meas tran mton_g trig v(ENg) val=$&half rise=8 targ v(xg.g) val=$&thon rise=8
-meas tran mtoff_g trig v(ENg) val=$&half fall=8 targ v(xg.g) val=$&thoff fall=8
+meas tran mton_g trig v(ENg) val=$&half td=$&tq1 rise=1 targ v(xg.g) val=$&thon td=$&tq1 rise=1
+meas tran mtoff_g trig v(ENg) val=$&half td=$&tq1 fall=1 targ v(xg.g) val=$&thoff td=$&tq1 fall=1
 let ton_g_ns = mton_g * 1e9
 let toff_g_ns = mtoff_g * 1e9
 let thon = vyl + 0.9 * vgx_l_v
 let thoff = vyl + 0.5
-meas tran mton_l trig v(ENl) val=$&half rise=8 targ v(xl.g) val=$&thon rise=8
-meas tran mtoff_l trig v(ENl) val=$&half fall=8 targ v(xl.g) val=$&thoff fall=8
+meas tran mton_l trig v(ENl) val=$&half td=$&tq1 rise=1 targ v(xl.g) val=$&thon td=$&tq1 rise=1
+meas tran mtoff_l trig v(ENl) val=$&half td=$&tq1 fall=1 targ v(xl.g) val=$&thoff td=$&tq1 fall=1
 let ton_l_ns = mton_l * 1e9
 let toff_l_ns = mtoff_l * 1e9
 let thon = vyi + 0.9 * vgx_in_v
 let thoff = vyi + 0.5
-meas tran mton_in trig v(ENi) val=$&half rise=8 targ v(xi.g) val=$&thon rise=8
-meas tran mtoff_in trig v(ENi) val=$&half fall=8 targ v(xi.g) val=$&thoff fall=8
+meas tran mton_in trig v(ENi) val=$&half td=$&tq1 rise=1 targ v(xi.g) val=$&thon td=$&tq1 rise=1
+meas tran mtoff_in trig v(ENi) val=$&half td=$&tq1 fall=1 targ v(xi.g) val=$&thoff td=$&tq1 fall=1
 let ton_in_ns = mton_in * 1e9
 let toff_in_ns = mtoff_in * 1e9
 let thon = vyr + 0.9 * vgx_r_v
 let thoff = vyr + 0.5
-meas tran mton_r trig v(ENr) val=$&half rise=8 targ v(xr.g) val=$&thon rise=8
-meas tran mtoff_r trig v(ENr) val=$&half fall=8 targ v(xr.g) val=$&thoff fall=8
+meas tran mton_r trig v(ENr) val=$&half td=$&tq1 rise=1 targ v(xr.g) val=$&thon td=$&tq1 rise=1
+meas tran mtoff_r trig v(ENr) val=$&half td=$&tq1 fall=1 targ v(xr.g) val=$&thoff td=$&tq1 fall=1
 let ton_r_ns = mton_r * 1e9
 let toff_r_ns = mtoff_r * 1e9
 let thon = vyh + 0.9 * vgx_h_v
 let thoff = vyh + 0.5
-meas tran mton_h trig v(ENh) val=$&half rise=8 targ v(xh.g) val=$&thon rise=8
-meas tran mtoff_h trig v(ENh) val=$&half fall=8 targ v(xh.g) val=$&thoff fall=8
+meas tran mton_h trig v(ENh) val=$&half td=$&tq1 rise=1 targ v(xh.g) val=$&thon td=$&tq1 rise=1
+meas tran mtoff_h trig v(ENh) val=$&half td=$&tq1 fall=1 targ v(xh.g) val=$&thoff td=$&tq1 fall=1
 let ton_h_ns = mton_h * 1e9
 let toff_h_ns = mtoff_h * 1e9
 * ---- thresholds and overdrive (vgx minus the threshold at the class's level) ----

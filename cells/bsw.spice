@@ -45,7 +45,11 @@
 * substrate with body effect; r and h without, in their wells); Cb at >= 15x (25x r, h) the
 * charge it gives up a cycle over VIN (design review DR5); driver devices near the kit minimum.
 * Wire loads: the kit's cparasitic on each internal net (estimates before layout); CT's counts
-* the n-wells of the PMOS that sit on it.
+* the n-wells of the PMOS that sit on it. The kicked latch nodes (c; c and d of r) drive only the
+* latch and must stay short in the drawing: 5 fF each here, and the kicks flip the latch with up
+* to ~8 fF (at 10 fF the l, r and h classes stop switching at ss, 1.40 V). The nodes that carry
+* the long wires to the power device (S, and e = the buffered c) get 5 fF to GND and 15 fF to CT,
+* as a drawn core gave (~30 fF each, most of it to the wells of the domain).
 
 * ============================== g ==============================
 .subckt bsw_g X Y EN PRE VIN GND
@@ -74,14 +78,19 @@ XWENB ENB GND cparasitic c=1f
 * power switch in its own p-well on X: no body effect, R_on <= 200 ohm at 1.5 VIN
 XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
 XISO X CT GND isolbox w=14u l=6u
-* Cb from CT to X (CB = X): 25x the charge it gives up
-XCB CT X cap_cmim w=55u l=55u
-XCBP X GND cparasitic c={7.136e-18*3025 + 27.5e-18*220}
+* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V, with the wire loads below
+XCB CT X cap_cmim w=66u l=66u
+XCBP X GND cparasitic c={7.136e-18*4356 + 27.5e-18*264}
 * refill from VIN while G = X = 0 (n-well on CT >= VIN)
 XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
-* G from c: MPpass (CT -> G) and MNoff (G -> X), both gated by c (c low = conduct)
-XMPpass G c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
-XMNoff G c X X sg13_hv_nmos w=3u l=0.45u ng=1
+* G from e = not d (= c): MPpass (CT -> G) and MNoff (G -> X), both gated by e (e low =
+* conduct). The kicked nodes c and d drive only each other, so they stay short in the drawing
+* and the kicks see little besides the latch; e carries the long wires to the power device
+XMPpass G e CT CT sg13_hv_pmos w=1u l=0.4u ng=1
+XMNoff G e X X sg13_hv_nmos w=3u l=0.45u ng=1
+* e: inverter from d; 1 um PMOS turns MNoff (3 um) on at turn-off within ~2 ns
+XMPe e d CT CT sg13_hv_pmos w=1u l=0.4u ng=1
+XMNe e d X X sg13_hv_nmos w=0.5u l=0.45u ng=1
 * latch (c, d) in the X..CT domain, flipped by two kicks in opposite directions: ENB -> c and
 * ENA (= EN) -> d. X moves by up to VIN inside the on window (R2: 1.5 -> 0.5 VIN at the phase
 * edge) and drags both kicked nodes the same way (common mode): a latch with strong
@@ -92,7 +101,7 @@ XMPc c d CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMNc c d X X sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPd d c CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMNd d c X X sg13_hv_nmos w=0.5u l=0.45u ng=1
-* kicks: 4x4 um each, ~2x the rest of their node's capacitance
+* kicks: 4x4 um each (~25 fF), ~2x the rest of their node's capacitance with 5 fF of wiring
 XCK c ENB cap_cmim w=4u l=4u
 XCKP ENB GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
 XCK2 d ENA cap_cmim w=4u l=4u
@@ -108,8 +117,10 @@ XMPa ENA ENB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
 XMNa ENA ENB GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
 XWG G GND cparasitic c=3f
 XWCT CT GND cparasitic c=3f
-XWC c GND cparasitic c=0.5f
-XWD d GND cparasitic c=0.5f
+XWC c GND cparasitic c=5f
+XWD d GND cparasitic c=5f
+XWE e GND cparasitic c=5f
+XWEC e CT cparasitic c=15f
 XWPA pa GND cparasitic c=0.2f
 XWENB ENB GND cparasitic c=1f
 XWENA ENA GND cparasitic c=1f
@@ -126,8 +137,11 @@ XCB CT CB cap_cmim w={cbw} l={cbl}
 XCBP CB GND cparasitic c={7.136e-18*cbw*cbl*1e12 + 27.5e-18*2*(cbw+cbl)*1e6}
 * refill while S = CB = 0
 XMPct CT S VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
-* pass PMOS CT -> G
-XMPpass G c CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
+* pass PMOS CT -> G, gated by e = not S (= c): the kicked node c drives only the latch, so it
+* stays short in the drawing; e carries the wire to the power device
+XMPpass G e CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
+XMPe e S CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMNe e S CB GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 * latch: S = inverter(c), c = inverter(S) with weak keepers
 XMPs S c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
 XMNs S c CB GND sg13_hv_nmos w=0.3u l=0.45u ng=1
@@ -147,8 +161,11 @@ XMNpb pa PRE X GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 XWG G GND cparasitic c=3f
 XWCT CT GND cparasitic c=3f
 XWCB CB GND cparasitic c=1f
-XWC c GND cparasitic c=0.5f
-XWS S GND cparasitic c=0.5f
+XWC c GND cparasitic c=5f
+XWS S GND cparasitic c=5f
+XWSC S CT cparasitic c=15f
+XWE e GND cparasitic c=5f
+XWEC e CT cparasitic c=15f
 XWPA pa GND cparasitic c=0.2f
 .ends bsw_sw
 
@@ -196,12 +213,13 @@ XMW1 w Y X w sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMW2 w X Y w sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMWt2 w g Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
-XCB ct cb cap_cmim w=32u l=32u
-XCBP cb GND cparasitic c={7.136e-18*1024 + 27.5e-18*128}
+* Cb: 25x the charge it gives up at ss, 1.40 V, with the wire loads below
+XCB ct cb cap_cmim w=40u l=40u
+XCBP cb GND cparasitic c={7.136e-18*1600 + 27.5e-18*160}
 * refill while S = CB = 0
 XMPct ct s VIN ct sg13_hv_pmos w=0.5u l=0.4u ng=1
 * pass CT -> G; the second PMOS (gate W) blocks G -> CT while off, when G = W > CT = VIN
-XMPpass k c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
+XMPpass k e ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMPpass2 g w k g sg13_hv_pmos w=1u l=0.4u ng=1
 * latch (c, S) in CT..CB; its NMOS in the CB well
 XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
@@ -210,8 +228,12 @@ XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
 XCK c enb cap_cmim w=4u l=4u
 XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
-* gate park on W: NMOS gated by c (fast, at turn-off c = CT), PMOS gated by S (hold)
-XMNoff g c w w sg13_hv_nmos w=0.5u l=0.45u ng=1
+* e = not S (= c): drives the pass PMOS and MNoff, so the kicked node c drives only the latch
+* and stays short in the drawing; its NMOS in the CB well
+XMPe e s ct ct sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMNe e s cb cb sg13_hv_nmos w=0.5u l=0.45u ng=1
+* gate park on W: NMOS gated by e (at turn-off e = CT), PMOS gated by S (hold)
+XMNoff g e w w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPk g s w g sg13_hv_pmos w=0.3u l=0.4u ng=1
 * PRE clamp G -> W, stacked, in the well
 XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1
@@ -227,8 +249,11 @@ Xinv EN VIN GND enb enbd bsw_inv
 XWG g GND cparasitic c=2f
 XWCT ct GND cparasitic c=2f
 XWCB cb GND cparasitic c=1f
-XWC c GND cparasitic c=0.5f
-XWS s GND cparasitic c=0.5f
+XWC c GND cparasitic c=5f
+XWS s GND cparasitic c=5f
+XWSC s ct cparasitic c=15f
+XWE e GND cparasitic c=5f
+XWEC e ct cparasitic c=15f
 XWK k GND cparasitic c=0.2f
 XWM m GND cparasitic c=0.2f
 XWN1 n1 GND cparasitic c=0.2f
