@@ -11,6 +11,9 @@ LAYERS = {
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
 }
 
@@ -165,6 +168,25 @@ class Layout:
                 "ni_ring": pya.DBox(x0 - 0.68, y0, x0 - 0.40, y0 + py),
                 "outer": pya.DBox(x0 - 1.05, y0 - 1.05, x0 + px + 1.05, y0 + py + 1.05),
                 "l": bl, "w": bw}
+
+    def via(self, n, b):
+        """Via{n} array with its Metal{n} and Metal{n+1} pads on box b (n = 2, 3; b at least
+        0.29 x 0.29; at most two cuts along one side, so V{n}.b1 never applies)."""
+        self.cuts(f"Via{n}", b, VIA1, VIA1_S, 0.05, 0.05)
+        self.rect(f"Metal{n}", b.left, b.bottom, b.right, b.top)
+        self.rect(f"Metal{n + 1}", b.left, b.bottom, b.right, b.top)
+
+    def cell(self, name):
+        """A new cell of this layout; the helpers draw into whichever cell is self.top."""
+        return self.ly.create_cell(name)
+
+    def place(self, cell, x, y):
+        """An instance of one of this layout's own cells in self.top."""
+        return self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def label(self, metal, x, y, name):
+        """A text on a metal (a net name for probes, no pin)."""
+        self.top.shapes(self.idx[metal + ".text"]).insert(pya.DText(name, x, y))
 
     def write(self, path):
         self.ly.write(path)

@@ -1,5 +1,6 @@
 # A PNG of a drawn cell with the kit's layer colours, for the docs.
 #   klayout -zz -r layout/snapshot.py -rd gds=build/gds/hsw_iso.gds -rd png=doc/hsw_iso_layout.png
+#   (optional: -rd width=PIXELS -rd height=PIXELS, default 900 x 700)
 import os
 
 import pya
@@ -12,5 +13,5 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 900, 700)  # noqa: F821
+view.save_image(png, int(globals().get("width", 900)), int(globals().get("height", 700)))  # noqa: F821
 print(f"wrote {png}")  # noqa: F821

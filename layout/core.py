@@ -1,0 +1,469 @@
+# core: the drawn power core of pitsplit, the 13 bootstrapped switches of cells/core.spice.
+#   klayout -zz -r layout/core.py -rd out=build/gds/core.gds
+# One cell a switch class (bsw_g, bsw_r, bsw_in, bsw_l, bsw_h: cells/bsw.spice, device for device),
+# placed 13 times in one column, and the core's own wiring beside it.
+#
+# A class cell is drawn in three bands:
+#   bottom row  the NMOS: on the substrate (p+ ties among them) or in the kit's isolbox (its p+ tie
+#               ring is the well's contact, its NWell contact ring the isolation's);
+#   channel     one Metal3 rail a net, the power terminals X and Y lowest and widest;
+#   top row     the PMOS, one NWell a bulk net with its n+ tie.
+# Every source/drain strip and every gate (a contacted poly bar on the channel side) rises or falls
+# on its own Metal2 line to its net's rail, with a Via2 there. The bootstrap capacitor Cb (and each
+# kick capacitor of the latch) is a cap_cmim over the bands: its Metal5 plate reaches its rail by a
+# via stack under the plate; its TopMetal1 plate reaches its rail through a TopMetal1 stub, a
+# TopVia1 and a via stack beside the plate. The class's ports (X Y EN PRE VIN GND) are rails that
+# end at the cell's left edge.
+# The core: the cells stacked in one column (the three h and the three r alike in orientation and
+# surroundings), Metal4 trunks on the left, one a core net, which each port rail reaches on Metal3
+# with a Via3; the enables run on Metal3 to the core's left edge. Ports are labelled on metal in
+# the top cell, and the three h gate nets carry labels G_H1 G_H2 G_H3 (architecture PC4).
+# Sizes are the schematic's (w, l, ng of each device; cap_cmim w x l): a resize is one entry below.
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Layout  # noqa: E402
+
+out = globals().get("out", "build/gds/core.gds")
+
+RAIL_W, RAIL_S, PWR_W = 0.40, 0.44, 1.00   # Metal3 rails: width, space; X and Y rails' width
+M2_S = 0.24                                # Metal2/Metal4 space beside a line over 1 um (M2.e)
+GAP = 1.0                                  # Activ to Activ within a group (risers 0.21 apart)
+TAP_GAP = 1.1                              # tie to the next device's Activ
+GROUP_GAP = {"sub": 2.0, "iso": 3.0, "nw": 2.5}
+
+
+# ---------------------------------------------------------------- device tables
+def N(name, d, g, s, w, l=0.45, ng=1):
+    return dict(kind="n", name=name, d=d, g=g, s=s, w=w, l=l, ng=ng)
+
+
+def P(name, d, g, s, w, l=0.4, ng=1):
+    return dict(kind="p", name=name, d=d, g=g, s=s, w=w, l=l, ng=ng)
+
+
+def TAP(net):
+    return dict(kind="tap", net=net)
+
+
+def bsw_g(wms=22, ngms=8, cb=21):
+    return dict(
+        name="bsw_g",
+        rails=["X", "Y", "CT", "GND", "G", "ENB", "PRE", "EN", "VIN"],
+        bottom=[("sub", "GND", None, [
+            TAP("GND"), N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "ENB", "GND", 1.0),
+            N("MNpre", "G", "PRE", "GND", 0.3), N("MNi", "ENB", "EN", "GND", 0.3)])],
+        top=[("nw", "VIN", None, [
+            TAP("VIN"), P("MPct", "CT", "EN", "VIN", 0.5), P("MPi", "ENB", "EN", "VIN", 0.5)]),
+             ("nw", "CT", None, [TAP("CT"), P("MPpass", "G", "ENB", "CT", 1.0)])],
+        caps=[("CB", cb, cb, "CT", "GND")])
+
+
+def bsw_r(wms=26, ngms=10, cb=52, ck=4):
+    # latch (c, d) kicked from ENB and ENA: each kick's top-plate rail just above its bottom
+    # plate's (ENB, C and ENA, D), where the capacitor's TopMetal1 stub lands inside its plate
+    return dict(
+        name="bsw_r",
+        rails=["X", "Y", "CT", "ENB", "C", "ENA", "D", "G", "PA", "PRE", "GND", "EN", "VIN"],
+        bottom=[("iso", "X", "CT", [
+            N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "C", "X", 2.0),
+            N("MNc", "C", "D", "X", 0.5), N("MNd", "D", "C", "X", 0.5),
+            N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3)]),
+                ("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
+                                      N("MNa", "ENA", "ENB", "GND", 0.4)])],
+        top=[("nw", "CT", None, [
+            TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5), P("MPpass", "G", "C", "CT", 1.0),
+            P("MPc", "C", "D", "CT", 0.3), P("MPd", "D", "C", "CT", 0.3)]),
+             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
+                                  P("MPa", "ENA", "ENB", "VIN", 0.6)])],
+        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB"), ("CK2", ck, ck, "D", "ENA")])
+
+
+def _sw_devices(wms, ngms, wpass, wpk):
+    """bsw_sw (shared by l and in) and bsw_inv: the bottom row's substrate NMOS and the two
+    NWells' PMOS."""
+    nmos = [TAP("GND"), N("MS", "Y", "G", "X", wms, ng=ngms), TAP("GND"),
+            N("MNs", "S", "C", "CB", 0.3), N("MNc", "C", "S", "CB", 0.3, l=4.0),
+            N("MNc0", "C", "EN", "CB", 0.3), N("MNk", "G", "ENB", "X", 0.3),
+            N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3),
+            N("MNi", "ENB", "EN", "GND", 0.4), N("MNj", "ENBD", "EN", "GND", 0.3)]
+    ct = [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "G", "C", "CT", wpass),
+          P("MPs", "S", "C", "CT", 1.0), P("MPc", "C", "S", "CT", 0.3, l=4.0),
+          P("MPk", "G", "S", "X", wpk)]
+    vin = [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6), P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]
+    return nmos, ct, vin
+
+
+def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0):
+    nmos, ct, vin = _sw_devices(wms, ngms, wpass, wpk)
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 0.5), N("MNbm", "CB", "S", "X", 0.5), TAP("GND")]
+    return dict(
+        name="bsw_l",
+        rails=["X", "Y", "CT", "CB", "ENB", "C", "G", "PA", "PRE", "GND", "ENBD", "EN", "S", "VIN"],
+        bottom=[("sub", "GND", None, nmos)],
+        top=[("nw", "CT", None, ct), ("nw", "VIN", None, vin)],
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
+
+
+def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0):
+    nmos, ct, vin = _sw_devices(wms, ngms, wpass, wpk)
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0), TAP("GND")]
+    vin += [P("MPcb", "CB", "ENBD", "VIN", 2.0)]
+    return dict(
+        name="bsw_in",
+        rails=["X", "Y", "CT", "CB", "ENB", "C", "G", "PA", "PRE", "GND", "ENBD", "EN", "S", "VIN"],
+        bottom=[("sub", "GND", None, nmos)],
+        top=[("nw", "CT", None, ct), ("nw", "VIN", None, vin)],
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
+
+
+def bsw_h(wms=8, ngms=4, cb=32, ck=4):
+    return dict(
+        name="bsw_h",
+        rails=["X", "Y", "CT", "CB", "ENB", "C", "W", "G", "PA", "PRE", "M", "N1", "GND",
+               "ENBD", "EN", "S", "K", "VIN"],
+        bottom=[("iso", "W", "Y", [
+            N("MS", "Y", "G", "X", wms, ng=ngms), N("MW1", "W", "Y", "X", 0.3),
+            N("MW2", "W", "X", "Y", 0.3), N("MWt", "W", "G", "X", 0.5),
+            N("MWt2", "W", "G", "Y", 0.5),
+            N("MNoff", "G", "C", "W", 0.5), N("MNpa", "G", "VIN", "PA", 0.3),
+            N("MNpb", "PA", "PRE", "W", 0.3)]),
+                ("iso", "CB", "CT", [
+            N("MNs", "S", "C", "CB", 0.3), N("MNc", "C", "S", "CB", 0.3, l=4.0),
+            N("MNbm1", "Y", "S", "M", 1.0), N("MNbm2", "M", "S", "CB", 1.0)]),
+                ("sub", "GND", None, [
+            TAP("GND"), N("MNcb1", "CB", "VIN", "N1", 0.6), N("MNcb2", "N1", "ENBD", "GND", 0.6),
+            N("MNi", "ENB", "EN", "GND", 0.4), N("MNj", "ENBD", "EN", "GND", 0.3)])],
+        top=[("nw", "CT", None, [
+            TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "K", "C", "CT", 1.0),
+            P("MPs", "S", "C", "CT", 1.0), P("MPc", "C", "S", "CT", 0.3, l=4.0)]),
+             ("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0), P("MPk", "G", "S", "W", 0.3)]),
+             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
+                                  P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)])],
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
+
+
+PORTS = ["X", "Y", "EN", "PRE", "VIN", "GND"]
+
+
+# ---------------------------------------------------------------- one class cell
+class ClassCell:
+    def __init__(self, L, spec, x_top=0.0):
+        self.L, self.spec = L, spec
+        self.cell = L.cell(spec["name"])
+        self.risers = []       # (x1, x2, y_from, net, row): Metal2 lines to be joined to rails
+        self.stacks = []       # (x, net): Metal3 connections of via stacks (caps)
+        self.x_top = x_top     # the top row's start (moves it clear of the bottom row's risers)
+
+    # a MOS of the table at Activ's left edge x; row "b" (channel above) or "t" (below)
+    def mos(self, dev, x, base, row):
+        L = self.L
+        wf = round(dev["w"] / dev["ng"], 3)
+        y = base - wf if row == "b" else base
+        name = "nmosHV" if dev["kind"] == "n" else "pmosHV"
+        inst = L.pcell(name, {"w": f"{dev['w']}u", "l": f"{dev['l']}u", "ng": dev["ng"]}, x, y)
+        act = max(L.shapes_of(inst, "Activ"), key=lambda b: b.area())
+        strips = L.sd_strips(inst)
+        hp = 0.34                 # Metal1 pad 0.29 x 0.34 (M1.d), beyond a narrow Activ
+        for k, st in enumerate(strips):
+            cx = round(st.center().x, 3)
+            b = (pya.DBox(cx - 0.145, act.top - hp, cx + 0.145, act.top) if row == "b"
+                 else pya.DBox(cx - 0.145, act.bottom, cx + 0.145, act.bottom + hp))
+            L.via1(b)
+            self.risers.append((b.left, b.right, b.center().y, dev["s"] if k % 2 == 0 else dev["d"], row))
+        if row == "b":
+            strap = L.gate_bar(inst, act.top + 0.55, side="top")
+        else:
+            strap = L.gate_bar(inst, act.bottom - 0.55, side="bottom")
+        gv = pya.DBox(act.left - 0.73, strap.bottom, act.left - 0.24, strap.top)   # M2.e: 0.24 to strip 0
+        L.rect("Metal1", gv.left, strap.bottom, strap.left, strap.top)
+        L.via1(gv)
+        self.risers.append((gv.left, gv.right, gv.center().y, dev["g"], row))
+        tgo = L.shapes_of(inst, "ThickGateOx")[0]
+        bars = pya.DBox(act.left, min(strap.bottom, act.bottom) - 0.3, act.right, max(strap.top, act.top) + 0.3)
+        return act, tgo + bars, inst
+
+    def tap(self, net, x, base, row, kind):
+        L, h = self.L, 1.0
+        y1, y2 = (base - h, base) if row == "b" else (base, base + h)
+        if kind == "p":
+            L.ptap(x, y1, x + 0.5, y2)
+        else:
+            L.rect("Activ", x, y1, x + 0.5, y2)
+            L.contacts(pya.DBox(x, y1, x + 0.5, y2))
+        b = pya.DBox(x, base - 0.5, x + 0.5, base) if row == "b" else pya.DBox(x, base, x + 0.5, base + 0.5)
+        L.via1(b)
+        self.risers.append((b.left, b.right, b.center().y, net, row))
+        return pya.DBox(x, y1, x + 0.5, y2)
+
+    def devices(self, devs, x, base, row, kind):
+        """Draws a list of devices and ties from x; returns (right edge, TGO boxes, tie boxes,
+        device boxes)."""
+        tgos, taps, acts = [], [], []
+        prev = None          # "tap" or "mos"
+        for dev in devs:
+            if dev["kind"] == "tap":
+                if prev == "mos":
+                    x += 1.0 - GAP
+                taps.append(self.tap(dev["net"], x, base, row, "p" if kind == "n" else "n"))
+                x += 0.5 + TAP_GAP
+                prev = "tap"
+            else:
+                act, tgo, inst = self.mos(dev, x, base, row)
+                tgos.append(tgo)
+                acts.append(act)
+                x = act.right + GAP
+                prev = "mos"
+        return x - GAP, tgos, taps, acts
+
+    def tgo_runs(self, tgos, taps):
+        """One ThickGateOx over each run of devices between ties (TGO.e merges what is closer)."""
+        runs, cur = [], None
+        for b in sorted(tgos, key=lambda b: b.left):
+            if cur is not None and not any(cur.right < t.center().x < b.left for t in taps):
+                cur = cur + b
+            else:
+                if cur is not None:
+                    runs.append(cur)
+                cur = b
+        if cur is not None:
+            runs.append(cur)
+        for r in runs:
+            self.L.rect("ThickGateOx", r.left, r.bottom, r.right, r.top)
+        return runs
+
+    def row_b(self, groups):
+        L, x = self.L, 1.5
+        for kind, bulk, ni, devs in groups:
+            if kind == "sub":
+                right, tgos, taps, acts = self.devices(devs, x, 0.0, "b", "n")
+                self.tgo_runs(tgos, taps)
+                x = right + GROUP_GAP["sub"]
+            else:   # iso: the devices in the kit's isolbox, inner p-well corner at (x0, y0)
+                x0 = x + 1.05
+                right, tgos, taps, acts = self.devices(devs, x0 + 2.47, 0.0, "b", "n")
+                runs = self.tgo_runs(tgos, taps)
+                t = runs[0]
+                for r in runs[1:]:
+                    t = t + r
+                y0 = round(t.bottom - 0.8 - 0.5 - 0.9, 2)
+                px = round(t.right + 0.8 + 0.5 + 0.9 - x0, 2)
+                py = round(t.top + 0.8 + 0.5 + 0.9 - y0, 2)
+                bl, bw = round(px + 2.1, 2), round(py + 2.1, 2)
+                L.pcell("isolbox", {"l": f"{bl:.2f}u", "w": f"{bw:.2f}u", "cont_ring": "O"}, x0, y0)
+                L.ptap_ring(x0 + 0.9, y0 + 0.9, x0 + px - 0.9, y0 + py - 0.9, 0.5)
+                top = y0 + py - 0.9
+                wv = pya.DBox(x0 + 0.9, top - 0.5, x0 + 1.4, top)
+                L.via1(wv)
+                self.risers.append((wv.left, wv.right, wv.center().y, bulk, "b"))
+                nv = pya.DBox(x0 - 0.68, y0 + py + 0.18, x0 - 0.18, y0 + py + 0.68)
+                L.via1(nv)
+                self.risers.append((nv.left, nv.right, nv.center().y, ni, "b"))
+                self.iso_sizes.append((bulk, ni, bl, bw))
+                x = x0 + px + 1.05 + GROUP_GAP["iso"]
+                self.bottom_y = min(self.bottom_y, y0 - 1.05)
+                self.iso_top = max(self.iso_top, y0 + py + 1.05)
+            for a in acts:
+                self.bottom_y = min(self.bottom_y, a.bottom - 0.6)
+        return x
+
+    def row_t(self, groups, base):
+        L, x = self.L, 1.5 + self.x_top
+        for kind, bulk, ni, devs in groups:
+            right, tgos, taps, acts = self.devices(devs, x + 0.4, base, "t", "p")
+            self.tgo_runs(tgos, taps)
+            nw = None
+            for b in [pya.DBox(t.left - 0.4, t.bottom - 0.4, t.right + 0.4, t.top + 0.4) for t in taps] + \
+                     [pya.DBox(a.left - 0.62, a.bottom - 0.62, a.right + 0.62, a.top + 0.62) for a in acts]:
+                nw = b if nw is None else nw + b
+            L.rect("NWell", nw.left, nw.bottom, nw.right, nw.top)
+            self.top_y = max(self.top_y, nw.top)
+            x = nw.right + GROUP_GAP["nw"]
+        return x
+
+    def draw(self):
+        L, spec = self.L, self.spec
+        saved, L.top = L.top, self.cell
+        self.iso_sizes, self.bottom_y, self.top_y, self.iso_top = [], -1.6, 0.0, 1.21
+        xb = self.row_b(spec["bottom"])
+        # rails: X, Y first (wide), then the rest, from 1.6 um above the bottom row's bars
+        self.rail_y, y = {}, 1.6
+        for net in spec["rails"]:
+            w = PWR_W if net in ("X", "Y") else RAIL_W
+            self.rail_y[net] = (y, y + w)
+            y += w + RAIL_S
+        # the top row's Activ: its bars and NWell clear of the channel and of the isolboxes
+        base = max(y + 0.6, self.iso_top + 1.8 + 0.62) + 0.91
+        xt = self.row_t(spec["top"], base)
+        right = max(xb, xt)
+        right = self.draw_caps(right)
+        self.draw_rails(right)
+        L.top = saved
+        return self
+
+    def draw_caps(self, right):
+        """Cb over the bands from x = 1.5, the kick capacitor after Cb's TopMetal1 stub."""
+        L, x = self.L, 1.5
+        for name, cw, cl, top, bot in self.spec["caps"]:
+            yt, yb = self.rail_mid(top), self.rail_mid(bot)
+            if name == "CB":
+                y = self.bottom_y + 0.6
+            else:   # the kick capacitor: its plates' rails are neighbours; centre it on them
+                y = round((yt + yb) / 2 - cl / 2, 2)
+            L.pcell("cmim", {"w": f"{cw}u", "l": f"{cl}u"}, x + 0.6, y + 0.6)
+            m5r = x + cw + 1.2
+            if not (y < yb - 0.4 and yb + 0.4 < y + cl + 1.2 and y + 1.1 < yt - 0.82 and yt + 0.82 < y + cl + 0.1):
+                raise RuntimeError(f"{self.spec['name']} {name}: its rails miss its plates")
+            # bottom plate (Metal5): a via stack under it on its rail
+            sx = self.free_x(x + 0.6, x + cw + 0.6, bot)
+            self.stack(sx, bot)
+            # top plate (TopMetal1): a stub out right, TopVia1 onto a Metal5 island, a via stack
+            ix = m5r + 0.8
+            L.rect("TopMetal1", x + 0.6 + cw - 2.0, yt - 0.82, ix + 1.4, yt + 0.82)
+            L.rect("Metal5", ix, yt - 0.7, ix + 1.4, yt + 0.7)
+            L.rect("TopVia1", ix + 0.49, yt - 0.21, ix + 0.91, yt + 0.21)
+            self.stack(ix + 0.7, top)
+            self.top_y = max(self.top_y, y + cl + 1.2)
+            x = ix + 1.4 + 1.0
+        return max(right, x)
+
+    def free_x(self, x1, x2, net):
+        """The first x from x1 where a via stack on net's rail clears the top row's Metal4."""
+        m = self.rail_mid(net)
+        x = x1 + 0.35
+        while x < x2 - 0.35:
+            if not any(r[3] != net and r[4] == "t" and r[0] < x + 0.35 + M2_S and x - 0.35 < r[1] + M2_S
+                       and min(r[2], self.rail_y[r[3]][0]) < m + 0.6 and m - 0.6 < max(r[2], self.rail_y[r[3]][1])
+                       for r in self.risers):
+                return round(x, 3)
+            x += 0.05
+        raise RuntimeError(f"{self.spec['name']}: no room for a via stack on {net}")
+
+    def rail_mid(self, net):
+        a, b = self.rail_y[net]
+        return (a + b) / 2
+
+    def stack(self, x, net):
+        self.L.pcell("via_stack", {"vn_columns": 2, "vn_rows": 2, "b_layer": "Metal3",
+                                   "t_layer": "Metal5"}, x, self.rail_mid(net))
+        self.stacks.append((x, net))
+
+    def draw_rails(self, right):
+        """Each riser to its rail: the bottom row's on Metal2 with a Via2 at the rail, the top
+        row's on Metal4 (from a Via2/Via3 stack on its pad) with a Via3 at the rail, so that
+        the two rows' lines never meet; then the rails, the ports' to the cell's left edge."""
+        L = self.L
+        span = {}
+        for x1, x2, y, net, row in self.risers:
+            if net not in self.rail_y:
+                raise RuntimeError(f"{self.spec['name']}: no rail for net {net}")
+            y1, y2 = self.rail_y[net]
+            lo, hi = (min(y, y1), max(y, y2))
+            at = (pya.DBox(x1, y1, x2, y2) if y2 - y1 <= 0.6 else
+                  pya.DBox(x1, (y1 + y2) / 2 - 0.3, x2, (y1 + y2) / 2 + 0.3))
+            if row == "b":
+                L.rect("Metal2", x1, lo, x2, hi)
+                L.via(2, at)
+            else:
+                # pad: 0.52 um tall at least (M2.d, M3.d: 0.144 um2), reaching away from the rail
+                pad = pya.DBox(x1, y - 0.17, x2, max(y + 0.35, y - 0.17 + 0.144 / (x2 - x1)))
+                L.via(2, pad)
+                L.via(3, pad)
+                L.rect("Metal4", x1, lo, x2, hi)
+                L.via(3, at)
+            s = span.setdefault(net, [x1, x2])
+            s[0], s[1] = min(s[0], x1), max(s[1], x2)
+        for x, net in self.stacks:
+            s = span.setdefault(net, [x - 0.35, x + 0.35])
+            s[0], s[1] = min(s[0], x - 0.35), max(s[1], x + 0.35)
+        self.check_risers()
+        for net, (y1, y2) in self.rail_y.items():
+            if net not in span:
+                raise RuntimeError(f"{self.spec['name']}: rail {net} joins nothing")
+            x1, x2 = span[net]
+            if net in PORTS:
+                x1 = 0.0
+            L.rect("Metal3", x1, y1, x2, y2)
+        self.span = span
+        self.width = right
+
+    def check_risers(self):
+        """No two lines of different nets on one metal closer than its space (a short or a DRC
+        error): the bottom row's Metal2, the top row's Metal4 and the cap via stacks' Metal4."""
+        bad = self.conflicts()
+        if bad:
+            raise RuntimeError(f"{self.spec['name']}: {bad[0][3]} of {bad[0][0]} and {bad[0][1]} meet at x {bad[0][2]:.2f}")
+
+    def conflicts(self):
+        lines, bad = [], []
+        for x1, x2, y, net, row in self.risers:
+            y1, y2 = self.rail_y[net]
+            lines.append((x1, x2, min(y, y1) - 0.2, max(y, y2) + 0.35, net, "Metal2" if row == "b" else "Metal4"))
+        for x, net in self.stacks:
+            m = self.rail_mid(net)
+            lines.append((x - 0.35, x + 0.35, m - 0.305, m + 0.305, net, "Metal4"))
+        for i, a in enumerate(lines):
+            for b in lines[i + 1:]:
+                if (a[4] != b[4] and a[5] == b[5] and a[0] < b[1] + M2_S and b[0] < a[1] + M2_S
+                        and a[2] < b[3] + M2_S and b[2] < a[3] + M2_S):
+                    bad.append((a[4], b[4], a[0], a[5]))
+        return bad
+
+
+# ---------------------------------------------------------------- the core
+CORE_PORTS = ["B1", "T1", "B2", "T2", "B3", "T3", "VIN", "VH", "VL", "GND", "EN_G1", "EN_G2",
+              "EN_G3", "EN_R1", "EN_R2", "EN_R3", "EN_INA", "EN_INB", "EN_LA", "EN_LB", "EN_H1",
+              "EN_H2", "EN_H3", "PRE"]
+# the 13 switches of cells/core.spice: name, class, X, Y, enable
+SWITCHES = [("G1", "g", "GND", "B1"), ("G2", "g", "GND", "B2"), ("G3", "g", "GND", "B3"),
+            ("R1", "r", "B1", "T3"), ("R2", "r", "B2", "T1"), ("R3", "r", "B3", "T2"),
+            ("INA", "in", "B3", "VIN"), ("INB", "in", "VIN", "T3"),
+            ("LA", "l", "VL", "T1"), ("LB", "l", "VL", "T2"),
+            ("H1", "h", "T3", "VH"), ("H2", "h", "T1", "VH"), ("H3", "h", "T2", "VH")]
+TRUNKS = ["B1", "T1", "B2", "T2", "B3", "T3", "VIN", "VH", "VL", "GND", "PRE"]
+TRUNK_W, TRUNK_P = 1.0, 1.6
+CELL_GAP = 3.5          # between class cells: wells (NBL.c, NBL.d) and MIM plates
+CLASSES = {"g": bsw_g(), "r": bsw_r(), "in": bsw_in(), "l": bsw_l(), "h": bsw_h()}
+TOP_OFFSET = {"g": 0.0, "r": 0.0, "in": 0.0, "l": 0.0, "h": 0.0}
+
+L = Layout("core")
+cells = {k: ClassCell(L, spec, TOP_OFFSET[k]).draw() for k, spec in CLASSES.items()}
+
+x_cells = 1.0 + len(TRUNKS) * TRUNK_P + 1.0
+trunk_x = {n: 1.0 + i * TRUNK_P for i, n in enumerate(TRUNKS)}
+y = 0.0
+for name, cls, xnet, ynet in SWITCHES:
+    c = cells[cls]
+    y0 = y - c.bottom_y
+    L.place(c.cell, x_cells, y0)
+    nets = {"X": xnet, "Y": ynet, "EN": "EN_" + name, "PRE": "PRE", "VIN": "VIN", "GND": "GND"}
+    for port in PORTS:
+        r1, r2 = c.rail_y[port]
+        net = nets[port]
+        if net in trunk_x:
+            tx = trunk_x[net]
+            L.rect("Metal3", tx, y0 + r1, x_cells, y0 + r2)
+            L.via(3, pya.DBox(tx, y0 + r1, tx + TRUNK_W, y0 + r2) if r2 - r1 <= 0.6 else
+                  pya.DBox(tx, y0 + (r1 + r2) / 2 - 0.3, tx + TRUNK_W, y0 + (r1 + r2) / 2 + 0.3))
+        else:
+            L.rect("Metal3", 0.0, y0 + r1, x_cells, y0 + r2)
+            L.pin("Metal3", 0.0, y0 + r1, 0.5, y0 + r2, net)
+    if cls == "h":
+        g1, g2 = c.rail_y["G"]
+        L.label("Metal3", x_cells + c.span["G"][0] + 0.2, y0 + (g1 + g2) / 2, "G_" + name)
+    y = y0 + c.top_y + CELL_GAP
+height = y - CELL_GAP
+for n, tx in trunk_x.items():
+    L.rect("Metal4", tx, 0.0, tx + TRUNK_W, height + 2.0)
+    L.pin("Metal4", tx, height + 1.0, tx + TRUNK_W, height + 2.0, n)
+
+width = x_cells + max(c.width for c in cells.values()) + 1.0
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+L.write(out)
+for k, c in cells.items():
+    iso = " ".join(f"isolbox({b},{n}) l={l:.2f}u w={w:.2f}u" for b, n, l, w in c.iso_sizes)
+    print(f"core: {c.spec['name']} {c.width:.1f} x {c.top_y - c.bottom_y:.1f} um {iso}")
+print(f"core: {width:.1f} x {height + 2.0:.1f} um = {width * (height + 2.0):.0f} um2, wrote {out}")

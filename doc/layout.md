@@ -1,8 +1,8 @@
 # Layout flow
 
-How pitsplit's drawn cells are made and checked, and what the flow gave on its proof: one h-class
-power switch in its own isolated p-well (`hsw_iso`). The full core (13 `bsw`, architecture §3-§4)
-is drawn with the same pieces once the switch redesign has fixed its sizes.
+How pitsplit's drawn cells are made and checked, what the flow gave on its proof (one h-class
+power switch in its own isolated p-well, `hsw_iso`), and the drawn core (13 `bsw`, architecture
+§3-§4) with the same pieces: `core`, below.
 
 ## How it works
 
@@ -15,10 +15,11 @@ is drawn with the same pieces once the switch redesign has fixed its sizes.
 
 `layout/draw.py` holds the small pieces that every script uses (no router, no generator): `pcell`
 (place one kit PCell), `rect`, `cuts` / `contacts` / `via1` (cut arrays with the rule enclosures),
-`ptap` / `ptap_ring` (p+ ties), `pin` (metal, pin shape and label in the top cell: signoff wants
-every port labelled on metal in the top cell), `gate_bar` (joins a MOS PCell's poly fingers with
-a contacted bar and a Metal1 strap; the kit's MOS PCell has no gate contact) and `iso_nmos`, an
-HV NMOS in the kit's `isolbox`:
+`via` (a Via2 or Via3 array with its pads), `ptap` / `ptap_ring` (p+ ties), `pin` (metal, pin
+shape and label in the top cell: signoff wants every port labelled on metal in the top cell),
+`cell` / `place` / `label` (a cell of the script's own, its instance, a probe label without a
+pin), `gate_bar` (joins a MOS PCell's poly fingers with a contacted bar and a Metal1 strap; the
+kit's MOS PCell has no gate contact) and `iso_nmos`, an HV NMOS in the kit's `isolbox`:
 
 - the `nmosHV` PCell; even source/drain strips (X) to a Metal1 bus under the device, odd strips
   (Y) up on Metal2 to a bus over the gate, the gate (G) on a poly bar over the device; one
@@ -152,10 +153,98 @@ Sum ≈ 2500 + 3160 + 4340 + 6200 + 4560 ≈ **20,800 um²**, 0.021 mm², MIM 15
 half as much again for wiring and spacing, about 0.031 mm², inside the 0.05 mm² budget. MIM over
 the switches would save most of the device area again; not assumed here.
 
+## The core (`layout/core.py`)
+
+![core layout](core_layout.png)
+
+*`core` (layout/core.py, from build/gds/core.gds by layout/snapshot.py at 300 x 1200 pixels): the
+13 switches in one column, bottom to top G1 G2 G3, R1 R2 R3, INA INB, LA LB, H1 H2 H3; the Metal4
+trunks of the core nets on the left.*
+
+One KLayout cell a class (`bsw_g`, `bsw_r`, `bsw_in`, `bsw_l`, `bsw_h`), each drawn from a device
+table that repeats the switch schematic (cells/bsw.spice) device for device (w, l, ng; cap_cmim
+w x l), so a resize is one entry. A class cell has three bands: the NMOS row (on the substrate
+among p+ ties, or in the kit's isolbox with a p+ tie ring), a channel of Metal3 rails (one a net,
+X and Y 1 um wide and lowest, the capacitor nets next), and the PMOS row (one NWell a bulk net,
+each with its n+ tie). Every source/drain strip and every gate (a contacted poly bar on the
+channel side) reaches its rail on its own line: the NMOS row on Metal2, the PMOS row on Metal4
+from a Via2/Via3 stack, so the two rows never meet; the script checks that no two lines of
+different nets on one metal come within 0.24 um. Cb and the kick capacitors lie over the bands:
+the Metal5 plate by a via stack under it, the TopMetal1 plate by a stub, a TopVia1 and a via stack
+beside it. The class's ports are rails that end at its left edge; in the core each meets its
+net's Metal4 trunk with a Via3, and the enables run on Metal3 to the core's left edge. The three
+h cells (and the three r) are the same cell, in the same orientation, with the same trunks
+beside them. The h gate nets carry the labels G_H1, G_H2, G_H3 (Metal3), which the drive bench
+probes.
+
+What each class holds, as the switch schematic has it now:
+
+- g: the power NMOS and its driver on the substrate, Cb 21 x 21 um from CT to GND.
+- r: one isolbox on X (isolation on CT) with the power NMOS, MNoff, the latch NMOS MNc and MNd
+  and the PRE stack; the latch PMOS MPc, MPd with MPct and MPpass in the NWell on CT; the two local
+  inverters (MPi/MNi: EN -> ENB, MPa/MNa: ENB -> ENA) on the substrate and in the NWell on VIN;
+  Cb 52 x 52 um (CT to X) and the two kick capacitors, 4 x 4 um each (c to ENB, d to ENA).
+- in, l: the substrate NMOS in one row, the NWells on CT and VIN; in's bottom-plate inverter
+  MPcb/MNcb gated by ENBD; Cb 38 x 38 um (in), 33 x 33 um (l), kick 3.5 x 3.5 um.
+- h: one isolbox on W (isolation on Y) with the power NMOS, the well selector MW1, MW2, MWt and
+  MWt2 (W to Y, gate G, 0.5/0.45 um), MNoff and the PRE stack; a second isolbox on CB (isolation on
+  CT) with the latch NMOS and the bottom-plate pair MNbm1/MNbm2; the NWells on CT, G and VIN; Cb
+  32 x 32 um, kick 4 x 4 um.
+
+Size: 95.3 x 524.4 um in the script's outline; **48,927 um² as signoff measures it
+(core.area_um2), 0.049 mm²** against the 0.05 mm² budget (architecture §3), a margin of 2 %.
+Class cells: g 26.9 x 22.8, r 74.7 x 53.8, in 51.8 x 39.8, l 50.1 x 34.8, h 62.3 x 33.8 um; r sets
+the column's width (Cb 52 um and its two kick capacitors beside it). Drawn isolbox sizes: r l=26.29u
+w=10.81u; h well l=25.57u w=10.21u; h CB well l=18.11u w=9.21u. The schematic's XISO carry
+w=14u l=6u (r), w=10u l=8u (h), w=6u l=5u (h, CB); neither netgen nor the kit deck compares them,
+and the project's extraction carries the drawn size into simulation.
+
+What signoff did on the extracted layout of this drawing (signoff 1.6c; build/gds/core.gds from
+`make layout`, build/pex/core.spice from `make pex`):
+
+| check | run | result |
+|---|---|---|
+| drc | `signoff run signoff/core.toml --only drc` | **0 errors**, the kit's KLayout deck (6 s; density and antenna rules not run) |
+| lvs | `signoff run signoff/core.toml --only lvs,pex` | **fails before comparing**: "the schematic holds ideal elements, which can't be drawn: XG1/XWG, XG1/XWCT, XG1/XWENB, XG2/XWG, XG2/XWCT and 125 more" (the 130 cparasitic wire loads of the switch and core schematics; Design failures, row 25). With a scratch copy of the schematics without them (not committed) it stops at the isolbox: "in the schematic, XR1/XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit; ..." (tool, pending row layout_isolbox_lvs) |
+| pex | the same run | **passes**: the project's extraction (9 isolbox restored) matches the schematic uniquely in netgen, 266 devices and 122 nets, every device class (kind and size) in equal numbers on both sides; 2610 fF of wiring capacitance (core.wiring_fF, Magic's, couplings included), 0 resistors |
+| faults | `signoff run signoff/core.toml --only faults` | tgo_per_device (the ThickGateOx runs left out) is caught by drc |
+
+### Gate drive of the h switches on the extracted core
+
+`signoff sim signoff/core.toml drive --corner tt` (the whole macro with the extracted core, rated
+loads, 7 us; 12.5 min): **vgs_h_ratio = -0.0175** against >= 0.90, **missed**. Least Vgs over the
+windows from 4 to 7 us: h1 -0.010 V (12 windows), h2 0.034 V (12), h3 -0.027 V (11); VIN 1.549 V.
+No h gate rises at any enable and VOUT_H stays at 2 mV, while T3 swings 1.54-3.09 V: the ring
+runs, the h switches never turn on.
+
+The same bench on the schematic core (a scratch configuration without the layout, the probes
+renamed to the schematic's hierarchy, not committed): **0.960** (least Vgs 1.487 V). The
+difference is the wiring on the h switch's latch: the extraction puts 30.2 fF on c and 29.5 fF on
+S, where the schematic estimates 0.5 fF each. At the turn-on edge ENB falls by VIN through the 4 x
+4 um kick capacitor (about 25 fF) onto c; with the extracted load c falls by 0.60 V instead of
+1.20 V (design review CR2 asks at least 1.1 V), MPs never lifts S, and the latch stays as it was.
+The schematic core with only h's c and S wire loads raised (drive at tt, scratch runs):
+
+| c, S wire load in the h switch | gate_drive_h | c's fall at the turn-on kick |
+|---|---|---|
+| 0.5, 0.5 fF (the schematic) | 0.960 | 1.20 V, the latch flips |
+| 10, 10 fF | -0.0003 | 0.93 V |
+| 10, 29.5 fF | -0.0003 | 0.92 V |
+| 15, 15 fF | -0.0002 | 0.82 V |
+| 30, 29.5 fF (the extraction's) | -0.0002 | 0.60 V |
+| every h net at the extraction's | -0.0001 | 0.47 V |
+
+So the h latch turns on only with less than about 5 fF on c, and c joins the CT NWell, the W well,
+the CB well and the kick capacitor: no drawing of this driver holds that. Every kicked node of the
+core carries 23-30 fF in this drawing (c and d of r, c of in, l and h), from rails of 35-66 um and
+risers of 7-12 um a net. The fix is the switch schematic's (a kick that holds with realistic
+wiring, or a turn-on path that needs no kick, and wire loads from this extraction); the drawing
+keeps the kicked nodes short once the schematic says what they must be (Design failures, row 29).
+
 ## Problems met
 
-Each is a numbered row of `notes/failures.md` (13-16); the two signoff and kit items are reported,
-not worked round:
+Each is a numbered row of Design failures (13-16 for the flow's proof, 23-25 and 27-30 for the
+core); the signoff and kit items are reported, not worked round:
 
 - signoff's LVS stops on any schematic with isolbox (tool).
 - The kit's KLayout LVS deck cannot put the isolbox's NWell terminal on a labelled net, so a
@@ -165,3 +254,11 @@ not worked round:
   0.5 um long now.
 - The extraction script put an unlabelled substrate under two names (`sub!`, `sub`); it now
   takes ext2spice's.
+- The core's script needed drawing pieces (`via`, `cell`, `place`, `label`, the Via3 to TopMetal1
+  layers) that draw.py had lost; restored.
+- The r class's second kick capacitor: its rails were in the wrong order for the plate's stub
+  (the script's own check); rail order ENA, D.
+- gate_drive_h misses on the extracted core: the h latch's kick can't move c through its wiring
+  (above; open, the switch schematic's).
+- The drive bench ran once without the controller (its d_cosim library not built): ngspice went
+  on, and the macro's own runner does not stop on it; drive.py now does.
