@@ -56,8 +56,8 @@ $(NETLIST): $(LOGIC_DIR)/pitsplit_ctrl.json scripts/netlist_spice.py
 # hsw_iso is the layout proof of one h-class switch in its own isolated p-well; its schematic is
 # layout/hsw_iso.spice (a test cell, not a block of the product).
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN        := hsw_iso bsw_h_floor
-ISOLATED     := hsw_iso
+DRAWN        := hsw_iso bsw_h_floor core
+ISOLATED     := hsw_iso core
 SCHEMATIC_hsw_iso := layout/hsw_iso.spice
 
 layout: $(DRAWN:%=build/gds/%.gds)

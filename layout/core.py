@@ -62,88 +62,119 @@ def bsw_g(wms=22, ngms=8, cb=21):
         caps=[("CB", cb, cb, "CT", "GND")])
 
 
-def bsw_r(wms=26, ngms=10, cb=52, ck=4):
-    # latch (c, d) kicked from ENB and ENA: each kick's top-plate rail just above its bottom
-    # plate's (ENB, C and ENA, D), where the capacitor's TopMetal1 stub lands inside its plate
+def TO(x):
+    """Moves the row's next device to x at least (a latch placed under its kick capacitors)."""
+    return dict(kind="to", x=x)
+
+
+def SKIP(dx):
+    """dx more between two devices of a row."""
+    return dict(kind="skip", dx=dx)
+
+
+# Each class with a latch keeps its kicked nodes short: the latch NMOS at the right end of the
+# bottom row, the latch PMOS in an NWell of their own straight above them ("latch": that NWell
+# sits just over the first `low` rails, the only rails that reach the latch), and the kick
+# capacitors over the latch, their top-plate via stacks beside it ("left" or "right" of it).
+def bsw_r(wms=26, ngms=10, cb=66, ck=4):
+    # latch (c, d) kicked from ENB (c) and ENA (d); e = not d drives MPpass and MNoff
     return dict(
         name="bsw_r",
-        rails=["X", "Y", "CT", "ENB", "C", "ENA", "D", "G", "PA", "PRE", "GND", "EN", "VIN"],
-        bottom=[("iso", "X", "CT", [
-            N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "C", "X", 2.0),
-            N("MNc", "C", "D", "X", 0.5), N("MNd", "D", "C", "X", 0.5),
-            N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3)]),
-                ("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
-                                      N("MNa", "ENA", "ENB", "GND", 0.4)])],
-        top=[("nw", "CT", None, [
-            TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5), P("MPpass", "G", "C", "CT", 1.0),
-            P("MPc", "C", "D", "CT", 0.3), P("MPd", "D", "C", "CT", 0.3)]),
-             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
-                                  P("MPa", "ENA", "ENB", "VIN", 0.6)])],
-        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB"), ("CK2", ck, ck, "D", "ENA")])
-
-
-def _sw_devices(wms, ngms, wpass, wpk):
-    """bsw_sw (shared by l and in) and bsw_inv: the bottom row's substrate NMOS and the two
-    NWells' PMOS."""
-    nmos = [TAP("GND"), N("MS", "Y", "G", "X", wms, ng=ngms), TAP("GND"),
-            N("MNs", "S", "C", "CB", 0.3), N("MNc", "C", "S", "CB", 0.3, l=4.0),
-            N("MNc0", "C", "EN", "CB", 0.3), N("MNk", "G", "ENB", "X", 0.3),
+        rails=["X", "ENB", "ENA", "C", "D", "E", "CT",
+               "Y", "G", "PA", "PRE", "GND", "EN", "VIN"],
+        low=7,
+        bottom=[("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
+                                      N("MNa", "ENA", "ENB", "GND", 0.8)]),
+                ("iso", "X", "CT", [
+            TO(cb - 28.0), N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "E", "X", 3.0),
             N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3),
-            N("MNi", "ENB", "EN", "GND", 0.4), N("MNj", "ENBD", "EN", "GND", 0.3)]
-    ct = [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "G", "C", "CT", wpass),
-          P("MPs", "S", "C", "CT", 1.0), P("MPc", "C", "S", "CT", 0.3, l=4.0),
-          P("MPk", "G", "S", "X", wpk)]
+            TO(cb + 14.1), N("MNc", "C", "D", "X", 0.5), N("MNd", "D", "C", "X", 0.5), SKIP(0.6),
+            N("MNe", "E", "D", "X", 0.5)])],
+        top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 1.2),
+                                  P("MPa", "ENA", "ENB", "VIN", 0.6)]),
+             ("nw", "CT", None, [TO(cb - 20.0), TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5),
+                                 P("MPpass", "G", "E", "CT", 1.0)]),
+             ("nw", "CT", None, [TO(cb + 13.1), TAP("CT"), P("MPc", "C", "D", "CT", 0.5),
+                                 P("MPd", "D", "C", "CT", 0.5), SKIP(0.6), P("MPe", "E", "D", "CT", 1.0)],
+              "latch")],
+        latch=["MNc", "MNd", "MNe", "MPc", "MPd", "MPe"],
+        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB", "left"),
+              ("CK2", ck, ck, "D", "ENA", "right")])
+
+
+def _sw_devices(wms, ngms, wpass, wpk, to):
+    """bsw_sw (shared by l and in) and bsw_inv: the bottom row's substrate NMOS before the latch,
+    the latch NMOS, and the PMOS of the three NWells (VIN, CT, the latch's CT)."""
+    nmos = [TAP("GND"), N("MS", "Y", "G", "X", wms, ng=ngms), TAP("GND"),
+            N("MNk", "G", "ENB", "X", 1.0), N("MNpa", "G", "VIN", "PA", 0.3),
+            N("MNpb", "PA", "PRE", "X", 0.3), N("MNi", "ENB", "EN", "GND", 0.4),
+            N("MNj", "ENBD", "EN", "GND", 0.3), N("MNe", "E", "S", "CB", 0.5)]
+    latch_n = [TAP("GND"), N("MNc0", "C", "EN", "CB", 0.3), N("MNs", "S", "C", "CB", 0.3),
+               N("MNc", "C", "S", "CB", 0.3, l=4.0)]
     vin = [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6), P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]
-    return nmos, ct, vin
+    ct = [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "G", "E", "CT", wpass),
+          P("MPe", "E", "S", "CT", 0.5), P("MPk", "G", "S", "X", wpk)]
+    latch_p = [TO(to), TAP("CT"), P("MPs", "S", "C", "CT", 1.0), P("MPc", "C", "S", "CT", 0.3, l=4.0)]
+    return nmos, latch_n, vin, ct, latch_p
 
 
-def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0):
-    nmos, ct, vin = _sw_devices(wms, ngms, wpass, wpk)
-    nmos += [N("MNcb", "CB", "ENBD", "GND", 0.5), N("MNbm", "CB", "S", "X", 0.5), TAP("GND")]
+SW_RAILS = ["CB", "ENB", "EN", "C", "S", "CT",
+            "X", "Y", "G", "PA", "PRE", "GND", "ENBD", "E", "VIN"]
+SW_LATCH = ["MNc0", "MNs", "MNc", "MPs", "MPc"]
+
+
+def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0, to=41.5):
+    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to)
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 0.5), N("MNbm", "CB", "S", "X", 0.5)] + latch_n
     return dict(
-        name="bsw_l",
-        rails=["X", "Y", "CT", "CB", "ENB", "C", "G", "PA", "PRE", "GND", "ENBD", "EN", "S", "VIN"],
+        name="bsw_l", rails=SW_RAILS, low=6,
         bottom=[("sub", "GND", None, nmos)],
-        top=[("nw", "CT", None, ct), ("nw", "VIN", None, vin)],
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
+        top=[("nw", "VIN", None, vin), ("nw", "CT", None, ct), ("nw", "CT", None, latch_p, "latch")],
+        latch=SW_LATCH,
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", "right")])
 
 
-def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0):
-    nmos, ct, vin = _sw_devices(wms, ngms, wpass, wpk)
-    nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0), TAP("GND")]
+def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0, to=44.0):
+    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to)
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0)] + latch_n
     vin += [P("MPcb", "CB", "ENBD", "VIN", 2.0)]
     return dict(
-        name="bsw_in",
-        rails=["X", "Y", "CT", "CB", "ENB", "C", "G", "PA", "PRE", "GND", "ENBD", "EN", "S", "VIN"],
+        name="bsw_in", rails=SW_RAILS, low=6,
         bottom=[("sub", "GND", None, nmos)],
-        top=[("nw", "CT", None, ct), ("nw", "VIN", None, vin)],
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
+        top=[("nw", "VIN", None, vin), ("nw", "CT", None, ct), ("nw", "CT", None, latch_p, "latch")],
+        latch=SW_LATCH,
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", "right")])
 
 
-def bsw_h(wms=8, ngms=4, cb=32, ck=4):
+def bsw_h(wms=8, ngms=4, cb=40, ck=4):
     return dict(
         name="bsw_h",
-        rails=["X", "Y", "CT", "CB", "ENB", "C", "W", "G", "PA", "PRE", "M", "N1", "GND",
-               "ENBD", "EN", "S", "K", "VIN"],
+        rails=["CB", "ENB", "C", "S", "CT",
+               "X", "Y", "W", "G", "E", "PA", "PRE", "M", "N1", "GND", "ENBD", "EN", "K", "VIN"],
+        low=5,
         bottom=[("iso", "W", "Y", [
             N("MS", "Y", "G", "X", wms, ng=ngms), N("MW1", "W", "Y", "X", 0.3),
             N("MW2", "W", "X", "Y", 0.3), N("MWt", "W", "G", "X", 0.5),
             N("MWt2", "W", "G", "Y", 0.5),
-            N("MNoff", "G", "C", "W", 0.5), N("MNpa", "G", "VIN", "PA", 0.3),
+            N("MNoff", "G", "E", "W", 0.5), N("MNpa", "G", "VIN", "PA", 0.3),
             N("MNpb", "PA", "PRE", "W", 0.3)]),
-                ("iso", "CB", "CT", [
-            N("MNs", "S", "C", "CB", 0.3), N("MNc", "C", "S", "CB", 0.3, l=4.0),
-            N("MNbm1", "Y", "S", "M", 1.0), N("MNbm2", "M", "S", "CB", 1.0)]),
                 ("sub", "GND", None, [
             TAP("GND"), N("MNcb1", "CB", "VIN", "N1", 0.6), N("MNcb2", "N1", "ENBD", "GND", 0.6),
-            N("MNi", "ENB", "EN", "GND", 0.4), N("MNj", "ENBD", "EN", "GND", 0.3)])],
-        top=[("nw", "CT", None, [
-            TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "K", "C", "CT", 1.0),
-            P("MPs", "S", "C", "CT", 1.0), P("MPc", "C", "S", "CT", 0.3, l=4.0)]),
-             ("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0), P("MPk", "G", "S", "W", 0.3)]),
-             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
-                                  P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)])],
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB")])
+            N("MNi", "ENB", "EN", "GND", 0.4), N("MNj", "ENBD", "EN", "GND", 0.3)]),
+                ("iso", "CB", "CT", [
+            N("MNbm1", "Y", "S", "M", 1.0), N("MNbm2", "M", "S", "CB", 1.0),
+            N("MNe", "E", "S", "CB", 0.5),
+            N("MNs", "S", "C", "CB", 0.3), N("MNc", "C", "S", "CB", 0.3, l=4.0)])],
+        top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
+                                  P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]),
+             ("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0),
+                                P("MPk", "G", "S", "W", 0.3)]),
+             ("nw", "CT", None, [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5),
+                                 P("MPpass", "K", "E", "CT", 1.0), P("MPe", "E", "S", "CT", 0.5)]),
+             ("nw", "CT", None, [TO(55.0), TAP("CT"), P("MPs", "S", "C", "CT", 1.0),
+                                 P("MPc", "C", "S", "CT", 0.3, l=4.0)], "latch")],
+        latch=["MNs", "MNc", "MPs", "MPc"],
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", "right")])
 
 
 PORTS = ["X", "Y", "EN", "PRE", "VIN", "GND"]
@@ -182,6 +213,7 @@ class ClassCell:
         L.rect("Metal1", gv.left, strap.bottom, strap.left, strap.top)
         L.via1(gv)
         self.risers.append((gv.left, gv.right, gv.center().y, dev["g"], row))
+        self.dev_x[dev["name"]] = (gv.left, max(b.right for b in strips))
         tgo = L.shapes_of(inst, "ThickGateOx")[0]
         bars = pya.DBox(act.left, min(strap.bottom, act.bottom) - 0.3, act.right, max(strap.top, act.top) + 0.3)
         return act, tgo + bars, inst
@@ -205,6 +237,12 @@ class ClassCell:
         tgos, taps, acts = [], [], []
         prev = None          # "tap" or "mos"
         for dev in devs:
+            if dev["kind"] == "to":
+                x = max(x, dev["x"])
+                continue
+            if dev["kind"] == "skip":
+                x += dev["dx"]
+                continue
             if dev["kind"] == "tap":
                 if prev == "mos":
                     x += 1.0 - GAP
@@ -235,9 +273,18 @@ class ClassCell:
             self.L.rect("ThickGateOx", r.left, r.bottom, r.right, r.top)
         return runs
 
+    @staticmethod
+    def start(x, devs, offset):
+        """A group's first x: a leading TO moves the whole group (its well with it)."""
+        while devs and devs[0]["kind"] == "to":
+            x = max(x, devs[0]["x"] - offset)
+            devs = devs[1:]
+        return x, devs
+
     def row_b(self, groups):
         L, x = self.L, 1.5
         for kind, bulk, ni, devs in groups:
+            x, devs = self.start(x, devs, 0.0 if kind == "sub" else 3.52)
             if kind == "sub":
                 right, tgos, taps, acts = self.devices(devs, x, 0.0, "b", "n")
                 self.tgo_runs(tgos, taps)
@@ -270,16 +317,19 @@ class ClassCell:
                 self.bottom_y = min(self.bottom_y, a.bottom - 0.6)
         return x
 
-    def row_t(self, groups, base):
+    def row_t(self, groups, base, base_low):
         L, x = self.L, 1.5 + self.x_top
-        for kind, bulk, ni, devs in groups:
-            right, tgos, taps, acts = self.devices(devs, x + 0.4, base, "t", "p")
+        for kind, bulk, ni, devs, *latch in groups:
+            x, devs = self.start(x, devs, 0.4)
+            right, tgos, taps, acts = self.devices(devs, x + 0.4, base_low if latch else base, "t", "p")
             self.tgo_runs(tgos, taps)
             nw = None
             for b in [pya.DBox(t.left - 0.4, t.bottom - 0.4, t.right + 0.4, t.top + 0.4) for t in taps] + \
                      [pya.DBox(a.left - 0.62, a.bottom - 0.62, a.right + 0.62, a.top + 0.62) for a in acts]:
                 nw = b if nw is None else nw + b
             L.rect("NWell", nw.left, nw.bottom, nw.right, nw.top)
+            if latch:
+                self.latch_nw = nw
             self.top_y = max(self.top_y, nw.top)
             x = nw.right + GROUP_GAP["nw"]
         return x
@@ -288,16 +338,22 @@ class ClassCell:
         L, spec = self.L, self.spec
         saved, L.top = L.top, self.cell
         self.iso_sizes, self.bottom_y, self.top_y, self.iso_top = [], -1.6, 0.0, 1.21
+        self.dev_x, self.latch_nw = {}, None
         xb = self.row_b(spec["bottom"])
-        # rails: X, Y first (wide), then the rest, from 1.6 um above the bottom row's bars
-        self.rail_y, y = {}, 1.6
-        for net in spec["rails"]:
+        # rails in the table's order (X, Y wide) from 1.6 um above the bottom row's bars; the
+        # first `low` of them are the latch's
+        self.rail_y, y, y_low = {}, 1.6, None
+        for k, net in enumerate(spec["rails"]):
+            if k == spec.get("low"):
+                y_low = y
             w = PWR_W if net in ("X", "Y") else RAIL_W
             self.rail_y[net] = (y, y + w)
             y += w + RAIL_S
-        # the top row's Activ: its bars and NWell clear of the channel and of the isolboxes
+        # the top row's Activ: its bars and NWell clear of the channel and of the isolboxes; the
+        # latch's NWell clear of the low rails only
         base = max(y + 0.6, self.iso_top + 1.8 + 0.62) + 0.91
-        xt = self.row_t(spec["top"], base)
+        base_low = base if y_low is None else max(y_low + 0.6, self.iso_top + 1.8 + 0.62) + 0.91
+        xt = self.row_t(spec["top"], base, base_low)
         right = max(xb, xt)
         right = self.draw_caps(right)
         self.draw_rails(right)
@@ -307,12 +363,20 @@ class ClassCell:
     def draw_caps(self, right):
         """Cb over the bands from x = 1.5, the kick capacitor after Cb's TopMetal1 stub."""
         L, x = self.L, 1.5
-        for name, cw, cl, top, bot in self.spec["caps"]:
+        lx = [v for n, v in self.dev_x.items() if n in self.spec.get("latch", [])]
+        for name, cw, cl, top, bot, *side in self.spec["caps"]:
             yt, yb = self.rail_mid(top), self.rail_mid(bot)
             if name == "CB":
                 y = self.bottom_y + 0.6
-            else:   # the kick capacitor: its plates' rails are neighbours; centre it on them
+            else:   # a kick capacitor: centred on its plates' rails, its top plate's via stack
+                # just left or right of the latch (0.7 um from its outermost riser)
                 y = round((yt + yb) / 2 - cl / 2, 2)
+                if side:
+                    at = (min(a for a, b in lx) - 0.7 if side[0] == "left" else max(b for a, b in lx) + 0.7)
+                    want = round(at - cw - 2.7, 3)
+                    if want < x:
+                        raise RuntimeError(f"{self.spec['name']} {name}: the latch lies {x - want:.2f} um too far left")
+                    x = want
             L.pcell("cmim", {"w": f"{cw}u", "l": f"{cl}u"}, x + 0.6, y + 0.6)
             m5r = x + cw + 1.2
             if not (y < yb - 0.4 and yb + 0.4 < y + cl + 1.2 and y + 1.1 < yt - 0.82 and yt + 0.82 < y + cl + 0.1):
@@ -331,13 +395,13 @@ class ClassCell:
         return max(right, x)
 
     def free_x(self, x1, x2, net):
-        """The first x from x1 where a via stack on net's rail clears the top row's Metal4."""
+        """The first x from x1 where a via stack on net's rail clears the Metal4 lines of other
+        nets (the top row's risers and the stacks placed so far)."""
         m = self.rail_mid(net)
         x = x1 + 0.35
         while x < x2 - 0.35:
-            if not any(r[3] != net and r[4] == "t" and r[0] < x + 0.35 + M2_S and x - 0.35 < r[1] + M2_S
-                       and min(r[2], self.rail_y[r[3]][0]) < m + 0.6 and m - 0.6 < max(r[2], self.rail_y[r[3]][1])
-                       for r in self.risers):
+            if not any(b[4] != net and b[5] == "Metal4" and x - 0.35 < b[1] + M2_S and b[0] < x + 0.35 + M2_S
+                       and m - 0.305 < b[3] + M2_S and b[2] < m + 0.305 + M2_S for b in self.lines()):
                 return round(x, 3)
             x += 0.05
         raise RuntimeError(f"{self.spec['name']}: no room for a via stack on {net}")
@@ -380,6 +444,13 @@ class ClassCell:
             s = span.setdefault(net, [x - 0.35, x + 0.35])
             s[0], s[1] = min(s[0], x - 0.35), max(s[1], x + 0.35)
         self.check_risers()
+        if self.latch_nw is not None:
+            low = set(self.spec["rails"][:self.spec["low"]])
+            for net, (x1, x2) in span.items():
+                if net not in low and x1 < self.latch_nw.right + 0.5 and self.latch_nw.left - 0.5 < x2 \
+                        and (x1 if net not in PORTS else 0.0) < self.latch_nw.right + 0.5:
+                    raise RuntimeError(f"{self.spec['name']}: rail {net} ({x1:.2f}-{x2:.2f}) reaches the latch's "
+                                       f"NWell ({self.latch_nw.left:.2f}-{self.latch_nw.right:.2f})")
         for net, (y1, y2) in self.rail_y.items():
             if net not in span:
                 raise RuntimeError(f"{self.spec['name']}: rail {net} joins nothing")
@@ -398,19 +469,24 @@ class ClassCell:
             raise RuntimeError(f"{self.spec['name']}: {bad[0][3]} of {bad[0][0]} and {bad[0][1]} meet at x {bad[0][2]:.2f}")
 
     def conflicts(self):
-        lines, bad = [], []
-        for x1, x2, y, net, row in self.risers:
-            y1, y2 = self.rail_y[net]
-            lines.append((x1, x2, min(y, y1) - 0.2, max(y, y2) + 0.35, net, "Metal2" if row == "b" else "Metal4"))
-        for x, net in self.stacks:
-            m = self.rail_mid(net)
-            lines.append((x - 0.35, x + 0.35, m - 0.305, m + 0.305, net, "Metal4"))
+        lines, bad = self.lines(), []
         for i, a in enumerate(lines):
             for b in lines[i + 1:]:
                 if (a[4] != b[4] and a[5] == b[5] and a[0] < b[1] + M2_S and b[0] < a[1] + M2_S
                         and a[2] < b[3] + M2_S and b[2] < a[3] + M2_S):
                     bad.append((a[4], b[4], a[0], a[5]))
         return bad
+
+    def lines(self):
+        """Every riser and via stack as (x1, x2, y1, y2, net, metal)."""
+        lines = []
+        for x1, x2, y, net, row in self.risers:
+            y1, y2 = self.rail_y[net]
+            lines.append((x1, x2, min(y, y1) - 0.2, max(y, y2) + 0.35, net, "Metal2" if row == "b" else "Metal4"))
+        for x, net in self.stacks:
+            m = self.rail_mid(net)
+            lines.append((x - 0.35, x + 0.35, m - 0.305, m + 0.305, net, "Metal4"))
+        return lines
 
 
 # ---------------------------------------------------------------- the core
@@ -451,6 +527,10 @@ for name, cls, xnet, ynet in SWITCHES:
         else:
             L.rect("Metal3", 0.0, y0 + r1, x_cells, y0 + r2)
             L.pin("Metal3", 0.0, y0 + r1, 0.5, y0 + r2, net)
+    for net in ("C", "D", "S", "E"):   # probe labels: the kicked nodes, the latch's other node, e
+        if net in c.rail_y:
+            r1, r2 = c.rail_y[net]
+            L.label("Metal3", x_cells + c.span[net][0] + 0.2, y0 + (r1 + r2) / 2, net + "_" + name)
     if cls == "h":
         g1, g2 = c.rail_y["G"]
         L.label("Metal3", x_cells + c.span["G"][0] + 0.2, y0 + (g1 + g2) / 2, "G_" + name)
