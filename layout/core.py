@@ -32,13 +32,17 @@ out = globals().get("out", "build/gds/core.gds")
 RAIL_W, RAIL_S, PWR_W = 0.40, 0.44, 1.00   # Metal3 rails: width, space; X and Y rails' width
 M2_S = 0.24                                # Metal2/Metal4 space beside a line over 1 um (M2.e)
 GAP = 1.0                                  # Activ to Activ within a group (risers 0.21 apart)
+CH0 = 0.0                                  # the first rail's lower edge (the bottom row's Activ ends at 0)
 TAP_GAP = 1.1                              # tie to the next device's Activ
 GROUP_GAP = {"sub": 2.0, "iso": 3.0, "nw": 2.5}
 
 
 # ---------------------------------------------------------------- device tables
-def N(name, d, g, s, w, l=0.45, ng=1):
-    return dict(kind="n", name=name, d=d, g=g, s=s, w=w, l=l, ng=ng)
+def N(name, d, g, s, w, l=0.45, ng=1, ring=False):
+    """An NMOS; ring: in an isolbox, its strips on the well's net rise to the well's tie ring
+    only, so that the net's rail need not reach it. Source and drain may be given in either
+    order: the first strip (left) is s."""
+    return dict(kind="n", name=name, d=d, g=g, s=s, w=w, l=l, ng=ng, ring=ring)
 
 
 def P(name, d, g, s, w, l=0.4, ng=1):
@@ -80,62 +84,62 @@ def bsw_r(wms=26, ngms=10, cb=66, ck=4):
     # latch (c, d) kicked from ENB (c) and ENA (d); e = not d drives MPpass and MNoff
     return dict(
         name="bsw_r",
-        rails=["X", "ENB", "ENA", "C", "D", "E", "CT",
-               "Y", "G", "PA", "PRE", "GND", "EN", "VIN"],
-        low=7,
+        rails=["E", "ENB", "C", "CT", "D", "ENA",
+               "X", "Y", "G", "PA", "PRE", "GND", "EN", "VIN"],
+        low=6,
         bottom=[("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
                                       N("MNa", "ENA", "ENB", "GND", 0.8)]),
                 ("iso", "X", "CT", [
-            TO(cb - 28.0), N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "E", "X", 3.0),
+            TO(cb - 3.6), N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "E", "X", 3.0),
             N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3),
-            TO(cb + 14.1), N("MNc", "C", "D", "X", 0.5), N("MNd", "D", "C", "X", 0.5), SKIP(0.6),
-            N("MNe", "E", "D", "X", 0.5)])],
+            TO(cb + 14.1), N("MNd", "D", "C", "X", 0.5, ring=True),
+            N("MNc", "X", "D", "C", 0.5, ring=True), SKIP(0.7), N("MNe", "E", "D", "X", 0.5, ring=True)])],
         top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 1.2),
                                   P("MPa", "ENA", "ENB", "VIN", 0.6)]),
-             ("nw", "CT", None, [TO(cb - 20.0), TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5),
+             ("nw", "CT", None, [TO(cb + 5.0), TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5),
                                  P("MPpass", "G", "E", "CT", 1.0)]),
-             ("nw", "CT", None, [TO(cb + 13.1), TAP("CT"), P("MPc", "C", "D", "CT", 0.5),
-                                 P("MPd", "D", "C", "CT", 0.5), SKIP(0.6), P("MPe", "E", "D", "CT", 1.0)],
+             ("nw", "CT", None, [TO(cb + 13.1), TAP("CT"), P("MPd", "D", "C", "CT", 0.5),
+                                 P("MPc", "CT", "D", "C", 0.5), SKIP(0.7), P("MPe", "E", "D", "CT", 1.0)],
               "latch")],
         latch=["MNc", "MNd", "MNe", "MPc", "MPd", "MPe"],
         caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB", "left"),
-              ("CK2", ck, ck, "D", "ENA", "right")])
+              ("CK2", ck, ck, "D", "ENA", ("before", "MPe"), "out")])
 
 
-def _sw_devices(wms, ngms, wpass, wpk, to):
+def _sw_devices(wms, ngms, wpass, wpk, to, skip):
     """bsw_sw (shared by l and in) and bsw_inv: the bottom row's substrate NMOS before the latch,
     the latch NMOS, and the PMOS of the three NWells (VIN, CT, the latch's CT)."""
     nmos = [TAP("GND"), N("MS", "Y", "G", "X", wms, ng=ngms), TAP("GND"),
             N("MNk", "G", "ENB", "X", 1.0), N("MNpa", "G", "VIN", "PA", 0.3),
             N("MNpb", "PA", "PRE", "X", 0.3), N("MNi", "ENB", "EN", "GND", 0.4),
             N("MNj", "ENBD", "EN", "GND", 0.3), N("MNe", "E", "S", "CB", 0.5)]
-    latch_n = [TAP("GND"), N("MNc0", "C", "EN", "CB", 0.3), N("MNs", "S", "C", "CB", 0.3),
-               N("MNc", "C", "S", "CB", 0.3, l=4.0)]
+    latch_n = [TAP("GND"), SKIP(skip), N("MNc", "C", "S", "CB", 0.3, l=4.0), N("MNs", "S", "C", "CB", 0.3),
+               N("MNc0", "C", "EN", "CB", 0.3)]
     vin = [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6), P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]
     ct = [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "G", "E", "CT", wpass),
           P("MPe", "E", "S", "CT", 0.5), P("MPk", "G", "S", "X", wpk)]
-    latch_p = [TO(to), TAP("CT"), P("MPs", "S", "C", "CT", 1.0), P("MPc", "C", "S", "CT", 0.3, l=4.0)]
+    latch_p = [TO(to), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0), P("MPs", "S", "C", "CT", 1.0)]
     return nmos, latch_n, vin, ct, latch_p
 
 
-SW_RAILS = ["CB", "ENB", "EN", "C", "S", "CT",
+SW_RAILS = ["CB", "ENB", "EN", "C", "CT", "S",
             "X", "Y", "G", "PA", "PRE", "GND", "ENBD", "E", "VIN"]
 SW_LATCH = ["MNc0", "MNs", "MNc", "MPs", "MPc"]
 
 
-def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0, to=41.5):
-    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to)
+def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0, to=41.5, skip=1.9):
+    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to, skip)
     nmos += [N("MNcb", "CB", "ENBD", "GND", 0.5), N("MNbm", "CB", "S", "X", 0.5)] + latch_n
     return dict(
         name="bsw_l", rails=SW_RAILS, low=6,
         bottom=[("sub", "GND", None, nmos)],
         top=[("nw", "VIN", None, vin), ("nw", "CT", None, ct), ("nw", "CT", None, latch_p, "latch")],
         latch=SW_LATCH,
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", "right")])
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs"))])
 
 
-def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0, to=44.0):
-    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to)
+def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0, to=44.0, skip=3.2):
+    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to, skip)
     nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0)] + latch_n
     vin += [P("MPcb", "CB", "ENBD", "VIN", 2.0)]
     return dict(
@@ -143,15 +147,15 @@ def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0, to=44.0):
         bottom=[("sub", "GND", None, nmos)],
         top=[("nw", "VIN", None, vin), ("nw", "CT", None, ct), ("nw", "CT", None, latch_p, "latch")],
         latch=SW_LATCH,
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", "right")])
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs"))])
 
 
 def bsw_h(wms=8, ngms=4, cb=40, ck=4):
     return dict(
         name="bsw_h",
-        rails=["CB", "ENB", "C", "S", "CT",
-               "X", "Y", "W", "G", "E", "PA", "PRE", "M", "N1", "GND", "ENBD", "EN", "K", "VIN"],
-        low=5,
+        rails=["ENB", "C", "CT", "S",
+               "X", "Y", "CB", "W", "G", "E", "PA", "PRE", "M", "N1", "GND", "ENBD", "EN", "K", "VIN"],
+        low=4,
         bottom=[("iso", "W", "Y", [
             N("MS", "Y", "G", "X", wms, ng=ngms), N("MW1", "W", "Y", "X", 0.3),
             N("MW2", "W", "X", "Y", 0.3), N("MWt", "W", "G", "X", 0.5),
@@ -162,19 +166,19 @@ def bsw_h(wms=8, ngms=4, cb=40, ck=4):
             TAP("GND"), N("MNcb1", "CB", "VIN", "N1", 0.6), N("MNcb2", "N1", "ENBD", "GND", 0.6),
             N("MNi", "ENB", "EN", "GND", 0.4), N("MNj", "ENBD", "EN", "GND", 0.3)]),
                 ("iso", "CB", "CT", [
-            N("MNbm1", "Y", "S", "M", 1.0), N("MNbm2", "M", "S", "CB", 1.0),
-            N("MNe", "E", "S", "CB", 0.5),
-            N("MNs", "S", "C", "CB", 0.3), N("MNc", "C", "S", "CB", 0.3, l=4.0)])],
+            N("MNe", "E", "S", "CB", 0.5, ring=True), N("MNbm1", "Y", "S", "M", 1.0),
+            N("MNbm2", "CB", "S", "M", 1.0, ring=True), SKIP(1.4),
+            N("MNc", "C", "S", "CB", 0.3, l=4.0, ring=True), N("MNs", "S", "C", "CB", 0.3, ring=True)])],
         top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
                                   P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]),
              ("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0),
                                 P("MPk", "G", "S", "W", 0.3)]),
              ("nw", "CT", None, [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5),
                                  P("MPpass", "K", "E", "CT", 1.0), P("MPe", "E", "S", "CT", 0.5)]),
-             ("nw", "CT", None, [TO(55.0), TAP("CT"), P("MPs", "S", "C", "CT", 1.0),
-                                 P("MPc", "C", "S", "CT", 0.3, l=4.0)], "latch")],
+             ("nw", "CT", None, [TO(50.9), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0),
+                                 P("MPs", "S", "C", "CT", 1.0)], "latch")],
         latch=["MNs", "MNc", "MPs", "MPc"],
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", "right")])
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs"))])
 
 
 PORTS = ["X", "Y", "EN", "PRE", "VIN", "GND"]
@@ -204,6 +208,9 @@ class ClassCell:
             b = (pya.DBox(cx - 0.145, act.top - hp, cx + 0.145, act.top) if row == "b"
                  else pya.DBox(cx - 0.145, act.bottom, cx + 0.145, act.bottom + hp))
             L.via1(b)
+            if dev.get("ring") and (dev["s"] if k % 2 == 0 else dev["d"]) == self.well:
+                self.ring_risers.append((b.left, b.right, b.center().y))
+                continue
             self.risers.append((b.left, b.right, b.center().y, dev["s"] if k % 2 == 0 else dev["d"], row))
         if row == "b":
             strap = L.gate_bar(inst, act.top + 0.55, side="top")
@@ -285,6 +292,7 @@ class ClassCell:
         L, x = self.L, 1.5
         for kind, bulk, ni, devs in groups:
             x, devs = self.start(x, devs, 0.0 if kind == "sub" else 3.52)
+            self.well = bulk if kind == "iso" else None
             if kind == "sub":
                 right, tgos, taps, acts = self.devices(devs, x, 0.0, "b", "n")
                 self.tgo_runs(tgos, taps)
@@ -303,6 +311,11 @@ class ClassCell:
                 L.pcell("isolbox", {"l": f"{bl:.2f}u", "w": f"{bw:.2f}u", "cont_ring": "O"}, x0, y0)
                 L.ptap_ring(x0 + 0.9, y0 + 0.9, x0 + px - 0.9, y0 + py - 0.9, 0.5)
                 top = y0 + py - 0.9
+                for x1, x2, yp in self.ring_risers:     # sources on the well: Metal2 to the ring
+                    L.rect("Metal2", x1, yp, x2, top - 0.25)
+                    L.via1(pya.DBox(x1, top - 0.5, x2, top))
+                    self.ring_lines.append((x1, x2, yp - 0.2, top + 0.2, bulk, "Metal2"))
+                self.ring_risers = []
                 wv = pya.DBox(x0 + 0.9, top - 0.5, x0 + 1.4, top)
                 L.via1(wv)
                 self.risers.append((wv.left, wv.right, wv.center().y, bulk, "b"))
@@ -338,11 +351,11 @@ class ClassCell:
         L, spec = self.L, self.spec
         saved, L.top = L.top, self.cell
         self.iso_sizes, self.bottom_y, self.top_y, self.iso_top = [], -1.6, 0.0, 1.21
-        self.dev_x, self.latch_nw = {}, None
+        self.dev_x, self.latch_nw, self.ring_risers, self.ring_lines = {}, None, [], []
         xb = self.row_b(spec["bottom"])
-        # rails in the table's order (X, Y wide) from 1.6 um above the bottom row's bars; the
-        # first `low` of them are the latch's
-        self.rail_y, y, y_low = {}, 1.6, None
+        # rails in the table's order (X, Y wide) from CH0 (Metal3 over the bottom row, whose
+        # lines are Metal2 and below); the first `low` of them are the latch's
+        self.rail_y, y, y_low = {}, CH0, None
         for k, net in enumerate(spec["rails"]):
             if k == spec.get("low"):
                 y_low = y
@@ -352,7 +365,9 @@ class ClassCell:
         # the top row's Activ: its bars and NWell clear of the channel and of the isolboxes; the
         # latch's NWell clear of the low rails only
         base = max(y + 0.6, self.iso_top + 1.8 + 0.62) + 0.91
-        base_low = base if y_low is None else max(y_low + 0.6, self.iso_top + 1.8 + 0.62) + 0.91
+        # (its NWell is CT, as the isolation of any isolbox under it: 0.62 um apart, NW.b; its
+        # gate pads' Metal3 0.21 um over the last low rail)
+        base_low = base if y_low is None else max(y_low + 0.72, self.iso_top + 1.3)
         xt = self.row_t(spec["top"], base, base_low)
         right = max(xb, xt)
         right = self.draw_caps(right)
@@ -361,22 +376,26 @@ class ClassCell:
         return self
 
     def draw_caps(self, right):
-        """Cb over the bands from x = 1.5, the kick capacitor after Cb's TopMetal1 stub."""
+        """Cb over the bands from x = 1.5; each kick capacitor by the latch: its top plate's via
+        stack 0.7 um left or right of the latch's outermost riser, the plate over the latch
+        (the stub reaching out to the stack), or beside it (side "out": the stub reaching in)."""
         L, x = self.L, 1.5
         lx = [v for n, v in self.dev_x.items() if n in self.spec.get("latch", [])]
         for name, cw, cl, top, bot, *side in self.spec["caps"]:
             yt, yb = self.rail_mid(top), self.rail_mid(bot)
+            out = "out" in side
             if name == "CB":
                 y = self.bottom_y + 0.6
-            else:   # a kick capacitor: centred on its plates' rails, its top plate's via stack
-                # just left or right of the latch (0.7 um from its outermost riser)
-                y = round((yt + yb) / 2 - cl / 2, 2)
-                if side:
+            else:   # the plate over both its rails: the middle of the room the check below leaves
+                y = round((max(yb - cl - 0.8, yt - cl + 0.72) + min(yb - 0.4, yt - 1.92)) / 2, 2)
+                if isinstance(side[0], tuple):      # ("before", device): on its gate's riser
+                    at = self.dev_x[side[0][1]][0] - 0.25
+                else:
                     at = (min(a for a, b in lx) - 0.7 if side[0] == "left" else max(b for a, b in lx) + 0.7)
-                    want = round(at - cw - 2.7, 3)
-                    if want < x:
-                        raise RuntimeError(f"{self.spec['name']} {name}: the latch lies {x - want:.2f} um too far left")
-                    x = want
+                want = round(at + 1.5 if out else at - cw - 2.7, 3)
+                if want < x:
+                    raise RuntimeError(f"{self.spec['name']} {name}: the latch lies {x - want:.2f} um too far left")
+                x = want
             L.pcell("cmim", {"w": f"{cw}u", "l": f"{cl}u"}, x + 0.6, y + 0.6)
             m5r = x + cw + 1.2
             if not (y < yb - 0.4 and yb + 0.4 < y + cl + 1.2 and y + 1.1 < yt - 0.82 and yt + 0.82 < y + cl + 0.1):
@@ -384,14 +403,19 @@ class ClassCell:
             # bottom plate (Metal5): a via stack under it on its rail
             sx = self.free_x(x + 0.6, x + cw + 0.6, bot)
             self.stack(sx, bot)
-            # top plate (TopMetal1): a stub out right, TopVia1 onto a Metal5 island, a via stack
-            ix = m5r + 0.8
-            L.rect("TopMetal1", x + 0.6 + cw - 2.0, yt - 0.82, ix + 1.4, yt + 0.82)
+            # top plate (TopMetal1): a stub out right (or left), TopVia1 onto a Metal5 island,
+            # a via stack
+            if out:
+                ix = x - 2.2
+                L.rect("TopMetal1", ix, yt - 0.82, x + 0.6 + 2.0, yt + 0.82)
+            else:
+                ix = m5r + 0.8
+                L.rect("TopMetal1", x + 0.6 + cw - 2.0, yt - 0.82, ix + 1.4, yt + 0.82)
             L.rect("Metal5", ix, yt - 0.7, ix + 1.4, yt + 0.7)
             L.rect("TopVia1", ix + 0.49, yt - 0.21, ix + 0.91, yt + 0.21)
             self.stack(ix + 0.7, top)
             self.top_y = max(self.top_y, y + cl + 1.2)
-            x = ix + 1.4 + 1.0
+            x = max(ix + 1.4, m5r) + 1.0
         return max(right, x)
 
     def free_x(self, x1, x2, net):
@@ -437,7 +461,9 @@ class ClassCell:
                 L.via(2, pad)
                 L.via(3, pad)
                 L.rect("Metal4", x1, lo, x2, hi)
-                L.via(3, at)
+                # a via stack of its net on the rail under the line joins it there (V3.b)
+                if not any(n == net and sx - 0.35 < x2 and x1 < sx + 0.35 for sx, n in self.stacks):
+                    L.via(3, at)
             s = span.setdefault(net, [x1, x2])
             s[0], s[1] = min(s[0], x1), max(s[1], x2)
         for x, net in self.stacks:
@@ -479,7 +505,7 @@ class ClassCell:
 
     def lines(self):
         """Every riser and via stack as (x1, x2, y1, y2, net, metal)."""
-        lines = []
+        lines = list(self.ring_lines)
         for x1, x2, y, net, row in self.risers:
             y1, y2 = self.rail_y[net]
             lines.append((x1, x2, min(y, y1) - 0.2, max(y, y2) + 0.35, net, "Metal2" if row == "b" else "Metal4"))
@@ -547,3 +573,6 @@ for k, c in cells.items():
     iso = " ".join(f"isolbox({b},{n}) l={l:.2f}u w={w:.2f}u" for b, n, l, w in c.iso_sizes)
     print(f"core: {c.spec['name']} {c.width:.1f} x {c.top_y - c.bottom_y:.1f} um {iso}")
 print(f"core: {width:.1f} x {height + 2.0:.1f} um = {width * (height + 2.0):.0f} um2, wrote {out}")
+if os.environ.get("CORE_DEVICES"):
+    for k, c in cells.items():
+        print(k, " ".join(f"{n}:{a:.1f}-{b:.1f}" for n, (a, b) in sorted(c.dev_x.items(), key=lambda v: v[1])))
