@@ -49,6 +49,12 @@ def P(name, d, g, s, w, l=0.4, ng=1):
     return dict(kind="p", name=name, d=d, g=g, s=s, w=w, l=l, ng=ng)
 
 
+def SHARED(dev):
+    """A MOS whose gate bar continues the previous device's (the same gate net): one riser
+    serves both."""
+    return dict(dev, shared=True)
+
+
 def TAP(net):
     return dict(kind="tap", net=net)
 
@@ -92,18 +98,18 @@ def bsw_r(wms=26, ngms=10, cb=66, ck=4):
                 ("iso", "X", "CT", [
             TO(cb - 3.6), N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "E", "X", 3.0),
             N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3),
-            TO(cb + 14.1), N("MNd", "D", "C", "X", 0.5, ring=True),
-            N("MNc", "X", "D", "C", 0.5, ring=True), SKIP(0.7), N("MNe", "E", "D", "X", 0.5, ring=True)])],
+            TO(cb + 14.1), N("MNe", "X", "D", "E", 0.5, ring=True),
+            SHARED(N("MNc", "C", "D", "X", 0.5, ring=True)), N("MNd", "D", "C", "X", 0.5, ring=True)])],
         top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 1.2),
                                   P("MPa", "ENA", "ENB", "VIN", 0.6)]),
              ("nw", "CT", None, [TO(cb + 5.0), TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5),
                                  P("MPpass", "G", "E", "CT", 1.0)]),
-             ("nw", "CT", None, [TO(cb + 13.1), TAP("CT"), P("MPd", "D", "C", "CT", 0.5),
-                                 P("MPc", "CT", "D", "C", 0.5), SKIP(0.7), P("MPe", "E", "D", "CT", 1.0)],
+             ("nw", "CT", None, [TO(cb + 13.1), TAP("CT"), P("MPe", "CT", "D", "E", 1.0),
+                                 SHARED(P("MPc", "C", "D", "CT", 0.5)), P("MPd", "D", "C", "CT", 0.5)],
               "latch")],
         latch=["MNc", "MNd", "MNe", "MPc", "MPd", "MPe"],
-        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB", "left"),
-              ("CK2", ck, ck, "D", "ENA", ("before", "MPe"), "out")])
+        caps=[("CB", cb, cb, "CT", "X"), ("CK2", ck, ck, "D", "ENA", "left"),
+              ("CK", ck, ck, "C", "ENB", ("before", "MPd"), "out")])
 
 
 def _sw_devices(wms, ngms, wpass, wpk, to, skip):
@@ -216,11 +222,20 @@ class ClassCell:
             strap = L.gate_bar(inst, act.top + 0.55, side="top")
         else:
             strap = L.gate_bar(inst, act.bottom - 0.55, side="bottom")
-        gv = pya.DBox(act.left - 0.73, strap.bottom, act.left - 0.24, strap.top)   # M2.e: 0.24 to strip 0
-        L.rect("Metal1", gv.left, strap.bottom, strap.left, strap.top)
-        L.via1(gv)
-        self.risers.append((gv.left, gv.right, gv.center().y, dev["g"], row))
-        self.dev_x[dev["name"]] = (gv.left, max(b.right for b in strips))
+        if dev.get("shared"):
+            last, net = self.last_gate
+            if net != dev["g"] or abs(last.bottom - strap.bottom) > 1e-6:
+                raise RuntimeError(f"{self.spec['name']} {dev['name']}: no gate bar of {dev['g']} before it")
+            L.rect("GatPoly", last.right, strap.bottom - 0.02, strap.left, strap.top + 0.02)
+            left = strap.left
+        else:
+            gv = pya.DBox(act.left - 0.73, strap.bottom, act.left - 0.24, strap.top)   # M2.e: 0.24 to strip 0
+            L.rect("Metal1", gv.left, strap.bottom, strap.left, strap.top)
+            L.via1(gv)
+            self.risers.append((gv.left, gv.right, gv.center().y, dev["g"], row))
+            left = gv.left
+        self.last_gate = (strap, dev["g"])
+        self.dev_x[dev["name"]] = (left, max(b.right for b in strips))
         tgo = L.shapes_of(inst, "ThickGateOx")[0]
         bars = pya.DBox(act.left, min(strap.bottom, act.bottom) - 0.3, act.right, max(strap.top, act.top) + 0.3)
         return act, tgo + bars, inst
@@ -411,7 +426,10 @@ class ClassCell:
             else:
                 ix = m5r + 0.8
                 L.rect("TopMetal1", x + 0.6 + cw - 2.0, yt - 0.82, ix + 1.4, yt + 0.82)
-            L.rect("Metal5", ix, yt - 0.7, ix + 1.4, yt + 0.7)
+            if name == "CB":
+                L.rect("Metal5", ix, yt - 0.7, ix + 1.4, yt + 0.7)
+            else:       # a kick capacitor's island: TopVia1 and the stack's Metal5 pad
+                L.rect("Metal5", ix + 0.3, yt - 0.4, ix + 1.1, yt + 0.4)
             L.rect("TopVia1", ix + 0.49, yt - 0.21, ix + 0.91, yt + 0.21)
             self.stack(ix + 0.7, top)
             self.top_y = max(self.top_y, y + cl + 1.2)
