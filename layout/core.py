@@ -49,10 +49,11 @@ def P(name, d, g, s, w, l=0.4, ng=1):
     return dict(kind="p", name=name, d=d, g=g, s=s, w=w, l=l, ng=ng)
 
 
-def SHARED(dev):
-    """A MOS whose gate bar continues the previous device's (the same gate net): one riser
-    serves both."""
-    return dict(dev, shared=True)
+def SHARED(dev, ref=None):
+    """A MOS whose gate bar continues the previous device's (the same gate net), or, with ref,
+    whose fingers join ref's by a poly bar on the far side of the row (past the devices in
+    between): one riser serves both."""
+    return dict(dev, shared=True, ref=ref)
 
 
 def TAP(net):
@@ -93,65 +94,71 @@ def bsw_r(wms=26, ngms=10, cb=66, ck=4):
         rails=["E", "ENB", "C", "CT", "D", "ENA",
                "X", "Y", "G", "PA", "PRE", "GND", "EN", "VIN"],
         low=6,
-        bottom=[("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
-                                      N("MNa", "ENA", "ENB", "GND", 0.8)]),
-                ("iso", "X", "CT", [
+        # the local inverters right of the latch, by the kick capacitors (short ENB, ENA); EN, VIN
+        # and GND reach them on rails that pass over the latch's NWell
+        bottom=[("iso", "X", "CT", [
             TO(cb - 3.6), N("MS", "Y", "G", "X", wms, ng=ngms), N("MNoff", "G", "E", "X", 3.0),
             N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3),
             TO(cb + 14.1), N("MNe", "X", "D", "E", 0.5, ring=True),
-            SHARED(N("MNc", "C", "D", "X", 0.5, ring=True)), N("MNd", "D", "C", "X", 0.5, ring=True)])],
-        top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 1.2),
-                                  P("MPa", "ENA", "ENB", "VIN", 0.6)]),
-             ("nw", "CT", None, [TO(cb + 5.0), TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5),
+            SHARED(N("MNc", "C", "D", "X", 0.5, ring=True)), N("MNd", "D", "C", "X", 0.5, ring=True)]),
+                ("sub", "GND", None, [TAP("GND"), N("MNi", "ENB", "EN", "GND", 0.4),
+                                      N("MNa", "ENA", "ENB", "GND", 0.8)])],
+        top=[("nw", "CT", None, [TO(cb + 5.0), TAP("CT"), P("MPct", "CT", "G", "VIN", 0.5),
                                  P("MPpass", "G", "E", "CT", 1.0)]),
              ("nw", "CT", None, [TO(cb + 13.1), TAP("CT"), P("MPe", "CT", "D", "E", 1.0),
                                  SHARED(P("MPc", "C", "D", "CT", 0.5)), P("MPd", "D", "C", "CT", 0.5)],
-              "latch")],
+              "latch"),
+             ("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 1.2),
+                                  P("MPa", "ENA", "ENB", "VIN", 0.6)])],
         latch=["MNc", "MNd", "MNe", "MPc", "MPd", "MPe"],
-        caps=[("CB", cb, cb, "CT", "X"), ("CK2", ck, ck, "D", "ENA", "left"),
-              ("CK", ck, ck, "C", "ENB", ("before", "MPd"), "out")])
+        caps=[("CB", cb, cb, "CT", "X"), ("CK", ck, ck, "C", "ENB", ("before", "MPd")),
+              ("CK2", ck, ck, "D", "ENA", "right", "out")])
 
 
-def _sw_devices(wms, ngms, wpass, wpk, to, skip):
-    """bsw_sw (shared by l and in) and bsw_inv: the bottom row's substrate NMOS before the latch,
-    the latch NMOS, and the PMOS of the three NWells (VIN, CT, the latch's CT)."""
+def _sw_devices(wms, ngms, wpass, wpk, to, skip, to_vin):
+    """bsw_sw (shared by l and in) and bsw_inv: the bottom row's substrate NMOS before the
+    class's own, those next to the latch (the park NMOS and the local inverters, so that ENB is
+    short), the latch NMOS, and the PMOS of the three NWells (CT, VIN by the latch, the latch's
+    CT)."""
     nmos = [TAP("GND"), N("MS", "Y", "G", "X", wms, ng=ngms), TAP("GND"),
-            N("MNk", "G", "ENB", "X", 1.0), N("MNpa", "G", "VIN", "PA", 0.3),
-            N("MNpb", "PA", "PRE", "X", 0.3), N("MNi", "ENB", "EN", "GND", 0.4),
-            N("MNj", "ENBD", "EN", "GND", 0.3), N("MNe", "E", "S", "CB", 0.5)]
+            N("MNpa", "G", "VIN", "PA", 0.3), N("MNpb", "PA", "PRE", "X", 0.3),
+            N("MNe", "E", "S", "CB", 0.5)]
+    near = [N("MNk", "G", "ENB", "X", 1.0), N("MNi", "ENB", "EN", "GND", 0.4),
+            N("MNj", "ENBD", "EN", "GND", 0.3)]
     latch_n = [TAP("GND"), SKIP(skip), N("MNc", "C", "S", "CB", 0.3, l=4.0), N("MNs", "S", "C", "CB", 0.3),
                N("MNc0", "C", "EN", "CB", 0.3)]
-    vin = [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6), P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]
+    vin = [TO(to_vin), TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
+           P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]
     ct = [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "G", "E", "CT", wpass),
           P("MPe", "E", "S", "CT", 0.5), P("MPk", "G", "S", "X", wpk)]
     latch_p = [TO(to), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0), P("MPs", "S", "C", "CT", 1.0)]
-    return nmos, latch_n, vin, ct, latch_p
+    return nmos, near, latch_n, vin, ct, latch_p
 
 
-SW_RAILS = ["CB", "ENB", "EN", "C", "CT", "S",
+SW_RAILS = ["EN", "CB", "ENB", "C", "CT", "S",
             "X", "Y", "G", "PA", "PRE", "GND", "ENBD", "E", "VIN"]
 SW_LATCH = ["MNc0", "MNs", "MNc", "MPs", "MPc"]
 
 
-def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0, to=41.5, skip=1.9):
-    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to, skip)
-    nmos += [N("MNcb", "CB", "ENBD", "GND", 0.5), N("MNbm", "CB", "S", "X", 0.5)] + latch_n
+def bsw_l(wms=50, ngms=20, cb=33, ck=3.5, wpass=1.0, wpk=2.0, to=41.5, skip=1.9, to_vin=30.0):
+    nmos, near, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to, skip, to_vin)
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 0.5), N("MNbm", "CB", "S", "X", 0.5)] + near + latch_n
     return dict(
         name="bsw_l", rails=SW_RAILS, low=6,
         bottom=[("sub", "GND", None, nmos)],
-        top=[("nw", "VIN", None, vin), ("nw", "CT", None, ct), ("nw", "CT", None, latch_p, "latch")],
+        top=[("nw", "CT", None, ct), ("nw", "VIN", None, vin), ("nw", "CT", None, latch_p, "latch")],
         latch=SW_LATCH,
         caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs"))])
 
 
-def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0, to=44.0, skip=3.2):
-    nmos, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to, skip)
-    nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0)] + latch_n
+def bsw_in(wms=66, ngms=24, cb=38, ck=3.5, wpass=1.0, wpk=2.0, to=44.0, skip=3.2, to_vin=30.0):
+    nmos, near, latch_n, vin, ct, latch_p = _sw_devices(wms, ngms, wpass, wpk, to, skip, to_vin)
+    nmos += [N("MNcb", "CB", "ENBD", "GND", 1.0)] + near + latch_n
     vin += [P("MPcb", "CB", "ENBD", "VIN", 2.0)]
     return dict(
         name="bsw_in", rails=SW_RAILS, low=6,
         bottom=[("sub", "GND", None, nmos)],
-        top=[("nw", "VIN", None, vin), ("nw", "CT", None, ct), ("nw", "CT", None, latch_p, "latch")],
+        top=[("nw", "CT", None, ct), ("nw", "VIN", None, vin), ("nw", "CT", None, latch_p, "latch")],
         latch=SW_LATCH,
         caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs"))])
 
@@ -175,12 +182,12 @@ def bsw_h(wms=8, ngms=4, cb=40, ck=4):
             N("MNe", "E", "S", "CB", 0.5, ring=True), N("MNbm1", "Y", "S", "M", 1.0),
             N("MNbm2", "CB", "S", "M", 1.0, ring=True), SKIP(1.4),
             N("MNc", "C", "S", "CB", 0.3, l=4.0, ring=True), N("MNs", "S", "C", "CB", 0.3, ring=True)])],
-        top=[("nw", "VIN", None, [TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
-                                  P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]),
-             ("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0),
+        top=[("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0),
                                 P("MPk", "G", "S", "W", 0.3)]),
              ("nw", "CT", None, [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5),
                                  P("MPpass", "K", "E", "CT", 1.0), P("MPe", "E", "S", "CT", 0.5)]),
+             ("nw", "VIN", None, [TO(33.0), TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
+                                  P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]),
              ("nw", "CT", None, [TO(50.9), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0),
                                  P("MPs", "S", "C", "CT", 1.0)], "latch")],
         latch=["MNs", "MNc", "MPs", "MPc"],
@@ -218,6 +225,25 @@ class ClassCell:
                 self.ring_risers.append((b.left, b.right, b.center().y))
                 continue
             self.risers.append((b.left, b.right, b.center().y, dev["s"] if k % 2 == 0 else dev["d"], row))
+        fingers = L.shapes_of(inst, "GatPoly")
+        self.gates[dev["name"]] = (fingers, act, dev["g"])
+        if dev.get("ref"):
+            rf, ract, rnet = self.gates[dev["ref"]]
+            if rnet != dev["g"]:
+                raise RuntimeError(f"{self.spec['name']} {dev['name']}: {dev['ref']} has another gate net")
+            if row == "b":
+                yb = min(ract.bottom, act.bottom) - 0.6
+                far = L.rect("GatPoly", rf[0].left, yb - 0.36, fingers[-1].right, yb)
+                for f in rf + fingers:
+                    L.rect("GatPoly", f.left, yb, f.right, f.bottom)
+            else:
+                yb = max(ract.top, act.top) + 0.6
+                far = L.rect("GatPoly", rf[0].left, yb, fingers[-1].right, yb + 0.36)
+                for f in rf + fingers:
+                    L.rect("GatPoly", f.left, f.top, f.right, yb)
+            self.dev_x[dev["name"]] = (act.left, max(b.right for b in strips))
+            tgo = L.shapes_of(inst, "ThickGateOx")[0]
+            return act, tgo + pya.DBox(rf[0].left - 0.3, far.bottom - 0.3, act.right, far.top + 0.3), inst
         if row == "b":
             strap = L.gate_bar(inst, act.top + 0.55, side="top")
         else:
@@ -367,6 +393,7 @@ class ClassCell:
         saved, L.top = L.top, self.cell
         self.iso_sizes, self.bottom_y, self.top_y, self.iso_top = [], -1.6, 0.0, 1.21
         self.dev_x, self.latch_nw, self.ring_risers, self.ring_lines = {}, None, [], []
+        self.gates = {}
         xb = self.row_b(spec["bottom"])
         # rails in the table's order (X, Y wide) from CH0 (Metal3 over the bottom row, whose
         # lines are Metal2 and below); the first `low` of them are the latch's
@@ -383,6 +410,7 @@ class ClassCell:
         # (its NWell is CT, as the isolation of any isolbox under it: 0.62 um apart, NW.b; its
         # gate pads' Metal3 0.21 um over the last low rail)
         base_low = base if y_low is None else max(y_low + 0.72, self.iso_top + 1.3)
+        self.base_low = base_low
         xt = self.row_t(spec["top"], base, base_low)
         right = max(xb, xt)
         right = self.draw_caps(right)
@@ -394,7 +422,7 @@ class ClassCell:
         """Cb over the bands from x = 1.5; each kick capacitor by the latch: its top plate's via
         stack 0.7 um left or right of the latch's outermost riser, the plate over the latch
         (the stub reaching out to the stack), or beside it (side "out": the stub reaching in)."""
-        L, x = self.L, 1.5
+        L, x, tm1 = self.L, 1.5, -10.0
         lx = [v for n, v in self.dev_x.items() if n in self.spec.get("latch", [])]
         for name, cw, cl, top, bot, *side in self.spec["caps"]:
             yt, yb = self.rail_mid(top), self.rail_mid(bot)
@@ -407,6 +435,8 @@ class ClassCell:
                     at = self.dev_x[side[0][1]][0] - 0.25
                 else:
                     at = (min(a for a, b in lx) - 0.7 if side[0] == "left" else max(b for a, b in lx) + 0.7)
+                if out:     # its stub's TopMetal1 1.64 um from the last one's (TM1.b)
+                    at = max(at, tm1 + 1.64 + 0.7)
                 want = round(at + 1.5 if out else at - cw - 2.7, 3)
                 if want < x:
                     raise RuntimeError(f"{self.spec['name']} {name}: the latch lies {x - want:.2f} um too far left")
@@ -426,6 +456,7 @@ class ClassCell:
             else:
                 ix = m5r + 0.8
                 L.rect("TopMetal1", x + 0.6 + cw - 2.0, yt - 0.82, ix + 1.4, yt + 0.82)
+                tm1 = ix + 1.4
             if name == "CB":
                 L.rect("Metal5", ix, yt - 0.7, ix + 1.4, yt + 0.7)
             else:       # a kick capacitor's island: TopVia1 and the stack's Metal5 pad
@@ -489,10 +520,13 @@ class ClassCell:
             s[0], s[1] = min(s[0], x - 0.35), max(s[1], x + 0.35)
         self.check_risers()
         if self.latch_nw is not None:
+            # only the low rails reach the latch's NWell, or a rail above its pads' Metal3
             low = set(self.spec["rails"][:self.spec["low"]])
             for net, (x1, x2) in span.items():
+                if net not in PORTS and net not in low or net in PORTS and x2 > 0:
+                    x1 = 0.0 if net in PORTS else x1
                 if net not in low and x1 < self.latch_nw.right + 0.5 and self.latch_nw.left - 0.5 < x2 \
-                        and (x1 if net not in PORTS else 0.0) < self.latch_nw.right + 0.5:
+                        and self.rail_y[net][0] < self.base_low + 0.86:
                     raise RuntimeError(f"{self.spec['name']}: rail {net} ({x1:.2f}-{x2:.2f}) reaches the latch's "
                                        f"NWell ({self.latch_nw.left:.2f}-{self.latch_nw.right:.2f})")
         for net, (y1, y2) in self.rail_y.items():
