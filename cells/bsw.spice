@@ -16,7 +16,8 @@
 *
 * Turn-on and turn-off inside the CT..CB domain use a latch of two inverters supplied from CT
 * and CB (nodes c and S, or c and G) with weak keepers, flipped by a kick capacitor XCK from the
-* local inverted enable ENB onto c: ENB's edge moves c by >= 1.1 V (design review CR2), which
+* local inverted enable ENB onto c: ENB's edge moves c by ~0.73 VIN (25 fF of kick against ~4 fF of
+* gates and drains and 5 fF of wiring, an estimate: 1.0 V at 1.40 V, 1.2 V at 1.65 V; design review CR2), which
 * outruns the keepers, and the latch's own feedback completes the edge. No device bridges CT (up
 * to 3 VIN) and a ground-referenced node (architecture section 6).
 *

@@ -36,6 +36,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 30 | bsw (r) | The r class's Cb ratio fell to 21.6 at ss_1v40_0c (row 25) with the (c, d) latch. | The second kick and the cross-coupled pair take ~25 % more charge from Cb at each edge. | Cb 46 -> 52 um square: 27.3. |
 | 31 | core, bsw | The core redrawn to the adopted switch (commits c2c2e1f, c29200c, not in the product: kit DRC clean, 48,927 um2, the project's extraction matches the schematic, 266 devices, 122 nets) read gate_drive_h -0.0175 x VIN at tt on its extraction (drive bench; 0.960 on the schematic core): no h gate rose and VOUT_H stayed at 2 mV. | The drawn wiring on the h latch nodes, 30.2 fF on c and 29.5 fF on S (Magic), against the schematic's 0.5 fF each: the 4x4 um kick capacitor (~25 fF) moved c by 0.60 V instead of 1.20 V and the latch never flipped. With only those two loads raised in the schematic the row reads -0.0002, with 10 fF each -0.0003. c joins the CT n-well, the W well, the CB well and the kick capacitor; every kicked node of that drawing carries 23-30 fF (c, d of r; c of in, l, h). The schematic's wire-load estimates on the kicked nodes are far too small, so its figures for the kicked latches are optimistic. | Open: a turn-on that holds with ~30 fF on its kicked nodes (a kick in proportion to the node, or a path that needs no kick), the schematic's loads taken from the extraction, then the drawing keeps those nodes short. |
 | 32 | benches (whole.py) | A drive run read no enable window: every h enable sat at VIN and the ring never switched, and the bench still printed a figure. | The controller's d_cosim library was not built; ngspice printed "d_cosim failed to load simulation binary" and went on without the controller, and whole.py did not stop on that message. | whole.py treats that message (and "Cannot open shared library") as a failed run. |
+| 33 | bsw | With the wiring of a drawn core on the kicked latch nodes (the schematic with 10 or 15 fF on c and d, bsw bench at ss_1v40_0c) the l, r and h switches stopped switching (R_on 4.9 kohm for r, the h gate never rose). Bigger kicks that flip through 30 fF (8x8 um) cost 4-5 uW more a switch (r 6.3, h 6.4 uW at ss): a kick capacitor holds the class's level in the on state and is recharged from it every cycle, and Cb's ratio fell to 11. | Each kicked node joined, besides the latch, the pass PMOS and the gate park, which lie across the cell by the power device: its wiring spanned the wells. | The kicked nodes drive only the latch; an inverter e = not S (r: not d) drives the pass PMOS and the gate park, and carries the long wires. The kicks hold with up to ~8 fF on their nodes. Wire loads of a drawn core on S and e (5 fF to GND, 15 fF to CT each) take charge from Cb: Cb r 55 -> 66 um, h 32 -> 40 um for the 25x ratio. bsw rows met at ss, tt and ff (bsw bench, schematic). |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
