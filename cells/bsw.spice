@@ -141,11 +141,14 @@ XMPct CT S VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * pass PMOS CT -> G, gated by e = not S (= c): the kicked node c drives only the latch, so it
 * stays short in the drawing; e carries the wire to the power device
 XMPpass G e CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
-XMPe e S CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
+* turn-off runs c -> S -> e: MNs 1 um and MPe 1 um take S down and e up within ~2 ns at ss (at
+* 0.3 and 0.5 um the l switch's turn-off took 8.4 ns at ss and its gap to the next switch's
+* turn-on fell to 1.6 ns at tt)
+XMPe e S CT CT sg13_hv_pmos w=1u l=0.4u ng=1
 XMNe e S CB GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 * latch: S = inverter(c), c = inverter(S) with weak keepers
 XMPs S c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
-XMNs S c CB GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNs S c CB GND sg13_hv_nmos w=1u l=0.45u ng=1
 XMPc c S CT CT sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c S CB GND sg13_hv_nmos w=0.3u l=4u ng=1
 * turn-on aid: EN pulls c to CB while CB is still 0
@@ -224,14 +227,16 @@ XMPpass k e ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMPpass2 g w k g sg13_hv_pmos w=1u l=0.4u ng=1
 * latch (c, S) in CT..CB; its NMOS in the CB well
 XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
-XMNs s c cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNs s c cb cb sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
 XCK c enb cap_cmim w=4u l=4u
 XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
 * e = not S (= c): drives the pass PMOS and MNoff, so the kicked node c drives only the latch
 * and stays short in the drawing; its NMOS in the CB well
-XMPe e s ct ct sg13_hv_pmos w=0.5u l=0.4u ng=1
+* turn-off runs c -> S -> e: MNs 0.6 um and MPe 1 um (a wider MNs slows the turn-on, which S
+* must win against it)
+XMPe e s ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMNe e s cb cb sg13_hv_nmos w=0.5u l=0.45u ng=1
 * gate park on W: NMOS gated by e (at turn-off e = CT), PMOS gated by S (hold)
 XMNoff g e w w sg13_hv_nmos w=0.5u l=0.45u ng=1

@@ -74,6 +74,18 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    the architecture's 20 (plates) + 10 (drivers): the drivers' 22 uW (r 8.2, h 7.3 for three
    each: Cb's bottom plate and the isolbox junction on X swing with the ring, and the kicks,
    ~0.23 uW each) and ~27 uW of plates, wells and precharge.
+5. Attempt 4 with the kicked latch nodes kept local (row 33): an inverter e carries the long
+   wires in place of the kicked node, the schematic carries the wire loads that a drawn core gave
+   (S and e 5 fF to GND and 15 fF to CT each, the kicked nodes 5 fF), and Cb grows for them (r
+   66 um, h 40 um). Gate drive at tt g/l/in/r/h = 0.43/1.49/2.17/4.16/3.75 uW a switch, ~32 uW
+   for all 13 (bsw bench); the whole macro (schematic, loaded bench, `signoff sim` at each corner,
+   commit d326d5d): efficiency 59.0 % tt, 59.7 % ss_1v40_0c, 56.0 % ff_1v65_70c; VOUT_H
+   1.891-1.925 x VIN, VOUT_L 0.456-0.471 x VIN; no-load 65.1 uW at tt (ring 56.5). Adopted: the
+   figures of attempt 4 rested on 0.5 fF of wiring on nodes that a drawing gives ~30 fF, with
+   which its latches do not switch at all (row 31); these are the first figures that a drawn
+   core can keep. With those loads and the larger Cb, r's drive rose from 2.74 to 4.16 uW and
+   h's from 2.42 to 3.75 uW a switch at tt: the wiring of the floating domains' nodes is now a
+   leading item of the drivers' power.
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
