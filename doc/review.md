@@ -7,7 +7,7 @@ block is drawn yet). "pitsplit.toml" rows run in CI through `signoff run`.
 
 | id | finding | how the design handles it | shown by | status |
 |---|---|---|---|---|
-| DR1 | gate drive swung 0 -> 2.5-3 VIN | the off gate is parked on the switch's lower terminal (fourth attempt, adopted): g at GND, r at X = Bk, l and in on X, h on its well at min(X, Y), so each gate swings about VIN; the first cut's 0 -> Y + VIN swing is gone | `bsw` bench `qg_*_pc`, `pgd_*_uw` per class; `noload` row | open: the 13 switches' drive is ~22 uW at tt on the bsw bench (from ~41), no-load 57.3 uW at tt against 40 (signoff/pending) |
+| DR1 | gate drive swung 0 -> 2.5-3 VIN | the off gate is parked on the switch's lower terminal (fourth attempt, adopted): g at GND, r at X = Bk, l and in on X, h on its well at min(X, Y), so each gate swings about VIN; the first cut's 0 -> Y + VIN swing is gone | `bsw` bench `qg_*_pc`, `pgd_*_uw` per class; `noload` row | open: the 13 switches' drive is ~32 uW at tt on the bsw bench (from ~41 with the first cut; ~22 before the schematic carried a drawn core's wire loads), no-load 65.1 uW at tt against 40 (noload bench, signoff sim of commit d326d5d, schematic; signoff/pending) |
 | DR2 | dead time shorter than the switches' edges | non-overlap measured at the power switches' channel currents, logic edge -> kit inverter -> lvlshift -> bsw, over every pair of one opening and one closing switch at each phase edge; dead time 7.8-14.3 ns | `nonoverlap` and `nonoverlap_mismatch` rows (locked); project row `lvlshift_dead_time`; planted fault `short_dead_time`; `tests/test_measure.py` (min_gap, edge pairs) | handled: at least 3.88 ns over the corners, 4.99 ns over 20 mismatch samples |
 | DR3 | precharge PMOS conducts while running | each T-side PMOS has n-well and off-gate on its own maxsel of max(VIN, Tn); PRE pulls the gate down through stacked HV NMOS | `precharge` bench `i_run_t3_na`, `i_run_t2_na` (T2, T3 forced to 2 VIN with PRE off); `loaded` rows | handled |
 | DR4 | max selector's dead zone at turn-on onto equal terminals | the switch's Cb is referred to Y by the NMOS gated by the boosted gate, with no selector in the switch, so there is no dead zone to fall into | `bsw` bench `vgx_equal_h_v` (h class closing onto X = Y = 2 VIN at ss, 0 C: G - X >= VIN - 55 mV); project row `bsw_dr4` | handled (1.352 V against 1.345 V at ss: 7 mV of margin) |
@@ -32,7 +32,7 @@ schematic; the run that made each is named.
 | id | finding | how the design handles it | shown by | status |
 |---|---|---|---|---|
 | CR1 | the non-overlap bench biased R1-R3 and INa at their conducting level | each switch sits at the lowest level that it sees at either of its edges (R1-R3 and INa at 0, H1 at VIN, H2 and H3 at VIN/2), over at least 6 RUN cycles after `ready` (the post-processor refuses fewer) | `nonoverlap`, `nonoverlap_mismatch` rows on the mended bench | handled: 3.668 ns at ff_1v65_70c (`signoff sim ... nonoverlap --corner ff_1v65_70c --samples 0`, this bench; the review's own rerun gave 3.67) |
-| CR2 | DR1's planned fix alone cannot close no-load power | the bsw bench splits the drive by source and time window; no current through the pass PMOS at turn-off (the suspected shoot-through is ruled out at tt); the adopted driver parks each gate on its lower terminal, puts r and h in isolated wells (r 46 -> 26 um, h 24 -> 8 um) and kicks every latch by >= 1.1 V; the macro converges with it once three faults found on a ring bench of ideal enables were mended (design failures, rows 27-29) | `noload` prints where the power goes (ring, level shifters, VLOGIC, logic); notes/failures.md rows 20-22 and attempt 3 | open: efficiency 62.1 / 64.3 / 59.2 % at tt / ss / ff (from 57.7 / 60.5 / 54.6), no-load 57.3 uW at tt (from 69.9), both pending |
+| CR2 | DR1's planned fix alone cannot close no-load power | the bsw bench splits the drive by source and time window; no current through the pass PMOS at turn-off (the suspected shoot-through is ruled out at tt); the adopted driver parks each gate on its lower terminal, puts r and h in isolated wells (r 46 -> 26 um, h 24 -> 8 um) and kicks every latch by ~0.73 VIN (an estimate from the capacitances: 1.0 V at 1.40 V, 1.2 V at 1.65 V); the kicked nodes drive only the latch, a buffer carries the long wires (design failures, row 33); the macro converges with it once three faults found on a ring bench of ideal enables were mended (design failures, rows 27-29) | `noload` prints where the power goes (ring, level shifters, VLOGIC, logic); notes/failures.md rows 20-22, 33 and the efficiency attempts 3-5 | open: efficiency 59.0 / 59.7 / 56.0 % at tt / ss / ff (loaded bench, signoff sim of commit d326d5d, schematic with a drawn core's wire loads; 57.7 / 60.5 / 54.6 with the first cut), no-load 65.1 uW at tt (from 69.9), both pending |
 | CR3 | power-down current was LV leakage on VLOGIC | PD level-shifted into the VIN domain (pdshift); an hv PMOS header (lheader) cuts the controller, the 14 kit inverters and the shifters' LV stages from VLOGIC; the shifters' hold inputs force every enable off and PRE on | `pdn_current` row (the controller's netlist behind the header in the same run) | handled: 3.37 nA at ff_1v65_70c (pdn bench, schematic), from 235 |
 | CR4 | enables undefined without VLOGIC | the VIN-domain hold also holds while the cut rail is below its working level (vlcpor's detector watches the rail, with no bias current) | `supply_order` bench and its rows `supply_order_off`, `supply_order_iin`, `supply_order_start`, `supply_order_vout_h`, `supply_order_vout_l` at every corner | handled: no switch conducts while VLOGIC is absent; 1.7-69 nA from VIN in the last microsecond before VLOGIC rises |
 | CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); a core drawn from the attempt-3 driver (0.038 mm2, DRC clean) is kept in history, not in the product | `stress`, `stress_wake` rows; doc/layout.md | partly: r and h sit in isolated wells in the schematic; the core redrawn to the adopted switch (commit c29200c, kept in history) is kit DRC clean and its extraction matches, but the kicked latches lose to its wiring (gate_drive_h -0.0175 at tt; design failures, row 31), so it is not in the product (`layout_core`) |
