@@ -1,4 +1,4 @@
-pitsplit_ctrl power: synthesised sg13g2 netlist in transistors, RUN at 12 MHz and power-down
+pitsplit_ctrl power: synthesised sg13g2 netlist in transistors, RUN at 12 MHz
 * d_cosim draws no supply current, so the logic's power is taken here from its netlist
 * (build/logic/pitsplit_ctrl.spice, `make netlist`) on the kit's cells at the run's corner.
 * Figures:
@@ -7,8 +7,8 @@ pitsplit_ctrl power: synthesised sg13g2 netlist in transistors, RUN at 12 MHz an
 *                   the 14 kit inverters that its enables drive (the budget's "logic + kit
 *                   inverters" line, architecture section 7)
 *   p_ctrl_uw       the same for the netlist alone
-*   i_logic_pd_na   mean current from VLOGIC in power-down (pd high, clock stopped), same scope
-*   i_ctrl_pd_na    the same for the netlist alone
+* The run ends with the power window (2.32 us). The controller's leakage in power-down is taken
+* in the macro's own power-down run (benches/whole.py pdn: this netlist behind the header).
 * The clock buffer and the ready pin's inverter sit on their own supply: they are the bench's.
 .include $ROOT/build/logic/pitsplit_ctrl.spice
 
@@ -27,15 +27,15 @@ Xw_vdd_inv vdd_inv 0 cparasitic c=50f
 * The bench's own supply for the clock buffer and the ready load.
 Vbench vb 0 pwl(0 0 100n {vlogic})
 
-* 12 MHz clock, 2 ns edges, 50 ohm, into a kit buffer; 28 cycles, then stopped low (~2.35 us).
+* 12 MHz clock, 2 ns edges, 50 ohm, into a kit buffer; 28 cycles (to ~2.35 us, past the run's end).
 Vck cka 0 pulse(0 {vlogic} 20n 2n 2n {tck/2-2n} {tck} 28)
 Rck cka ckb 50
 Xckbuf clk ckb vb 0 sg13g2_buf_1
 Xw_clk clk 0 cparasitic c=3f
-* rst_n released at 150 ns; pd high at 2.4 us (after the clock stopped). 2 ns edges, 50 ohm.
+* rst_n released at 150 ns, 2 ns edge, 50 ohm; pd stays low.
 Vrst rsta 0 pwl(0 0 150n 0 152n {vlogic})
 Rrst rsta rst_n 50
-Vpd pda 0 pwl(0 0 2400n 0 2402n {vlogic})
+Vpd pda 0 0
 Rpd pda pd 50
 Xw_rst rst_n 0 cparasitic c=2f
 Xw_pd pd 0 cparasitic c=2f
@@ -99,7 +99,7 @@ Xl_rdy rdyb 0 cparasitic c=5f
 set noaskquit
 save vlc vli vlogic_c#branch vlogic_i#branch ready g1 g2 g3 clk
 * 0.1 ns max step: with 0.5 ns the run stopped with 'timestep too small' at a clock edge.
-tran 0.05n 3000n 0 0.1n uic
+tran 0.05n 2320n 0 0.1n uic
 let vth = vth
 let tck = tck
 define win(t1, t2) (time ge t1) & (time le t2)
@@ -107,7 +107,7 @@ define wmax(x, t1, t2) vecmax(x * win(t1, t2) - (1 - win(t1, t2)) * 100)
 define wmin(x, t1, t2) vecmin(x * win(t1, t2) + (1 - win(t1, t2)) * 100)
 define trise(x, t0) vecmin(time + ((x le vth) | (time lt t0)) * 1)
 
-* ---- RUN: 4 periods of 250 ns (12 clock cycles) from 1.3 us; the clock stops at ~2.35 us.
+* ---- RUN: 4 periods of 250 ns (12 clock cycles) from 1.3 us.
 * A window's mean is the integral of the masked vector at the end, over the window's length.
 let t1 = 1300n
 let t2 = t1 + 12 * tck
@@ -130,20 +130,6 @@ if tend >= t2 & trdy < t1 & ring = 1
   echo "p_ctrl_uw = $&p_ctrl_uw"
 else
   echo "run_ok = 0"
-end
-
-* ---- power-down: pd high at 2.4 us with the clock stopped; mean current over the last 200 ns
-let t3 = 2800n
-let t4 = 3000n
-let tend = vecmax(time)
-if tend >= t4 & trdy < t1 & ring = 1 & wmax(v(clk), 2380n, t4) < vth & wmax(v(g1), t3, t4) < vth
-  let q_ctrl = integ(vlogic_c#branch * win(t3, t4))
-  let q_inv = integ(vlogic_i#branch * win(t3, t4))
-  let n = length(q_ctrl) - 1
-  let i_ctrl_pd_na = - 1e9 * q_ctrl[n] / (t4 - t3)
-  let i_logic_pd_na = i_ctrl_pd_na - 1e9 * q_inv[n] / (t4 - t3)
-  echo "i_logic_pd_na = $&i_logic_pd_na"
-  echo "i_ctrl_pd_na = $&i_ctrl_pd_na"
 end
 .endc
 .end

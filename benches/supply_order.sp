@@ -8,14 +8,16 @@ pitsplit supply_order: VIN first, VLOGIC held at 0 for 5 us, then a normal start
 * from the end of VIN's ramp until VLOGIC starts), i_vin_na (mean VIN current in the last
 * microsecond before VLOGIC starts), t_release_us (from the end of VLOGIC's ramp until the hold
 * lets go: the start-up of the rail detector and the power-on reset), vout_h_ratio and
-* vout_l_ratio (each output's mean over the last microsecond over VIN's).
+* vout_l_ratio (each output's mean over the last microsecond over VIN's). The run lasts 11.5 us:
+* the outputs settle about 2.7 us after VLOGIC is up at tt (8.1 us), and at tt the last
+* microsecond's ratios lie within 1e-5 of a 14 us run's.
 .include cells/pitsplit.spice
 .include benches/ctrl_cosim.inc
 .param pd_start=0 t_pd1=1 clk_stop=0 t_vlg=5.2u
 .include benches/fixture.inc
 RLH VOUT_H 0 {1.85*vdd/20u}
 RLL VOUT_L 0 {0.44*vdd/50u}
-.tran 1n 14u 0 2n uic
+.tran 1n 11.5u 0 2n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -84,23 +84,19 @@ def header():
 
 def logic_figures(run):
     """Runs the synthesised controller at this corner (benches/logic_power.sp): its mean power
-    in RUN (W) and its leakage with its supply on and pd high (A), from its own supply (the pdn
-    mode takes the controller's leakage behind the macro's header instead). The kit inverters that it
-    drives are in the macro's run already, on the VLOGIC pin, so only the netlist's own
-    figures (p_ctrl_uw, i_ctrl_pd_na) are taken."""
+    in RUN (W), from its own supply (the pdn mode takes the controller's leakage behind the
+    macro's header instead). The kit inverters that it drives are in the macro's run already, on
+    the VLOGIC pin, so only the netlist's own figure (p_ctrl_uw) is taken."""
     net = ROOT / "build/logic/pitsplit_ctrl.spice"
     if not net.exists():
         sys.exit(f"whole.py: {net} is missing: run make first")
     deck = (f"pitsplit_ctrl in transistors\n{header()}"
             + inline(ROOT / "benches/logic_power.sp").split("\n", 1)[1])
     body = ngspice(run, "logic", deck, 1800)
-    out = {}
-    for key in ("p_ctrl_uw", "i_ctrl_pd_na"):
-        vals = re.findall(rf"^\s*{key}\s*=\s*([-+0-9.eE]+)", body, re.M)
-        if len(vals) != 1:
-            sys.exit(f"whole.py: the logic deck printed {len(vals)} values of {key}")
-        out[key] = float(vals[0])
-    return out["p_ctrl_uw"] * 1e-6, out["i_ctrl_pd_na"] * 1e-9
+    vals = re.findall(r"^\s*p_ctrl_uw\s*=\s*([-+0-9.eE]+)", body, re.M)
+    if len(vals) != 1:
+        sys.exit(f"whole.py: the logic deck printed {len(vals)} values of p_ctrl_uw")
+    return float(vals[0]) * 1e-6
 
 
 RATED_LOADS = "RLH VOUT_H 0 {1.85*vdd/20u}\nRLL VOUT_L 0 {0.44*vdd/50u}\n"
@@ -165,7 +161,10 @@ def whole(run, mode):
         extra = logic_behind_header()
     else:
         params = RUNNING
-        tran, t_end = ".tran 1n 7u 0 2n uic\n", 7e-6
+        # 6.5 us: the slowest corner's cold start settles in 3.3 us (ss_1v40_0c); the window is
+        # the last four 4 MHz periods, 5.5-6.5 us, where at tt the output ratios lie within 1e-5
+        # of a 7 us run's, the efficiency within 0.001 points and the no-load power 0.01 uW above
+        tran, t_end = ".tran 1n 6.5u 0 2n uic\n", 6.5e-6
     vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l) v(vlc)"
     if mode == "noload":
         vecs += "".join(f" i(v.xdut.{meter.lower()})" for meter, _, _ in METERS)
@@ -203,7 +202,7 @@ def main():
     t0, t1 = m.whole_periods(t_end, PERIOD, 4)
     p_vin = m.supply_power(t, vin, i_in, t0, t1)
     p_pins = p_vin + m.supply_power(t, vlg, i_lg, t0, t1)
-    p_logic = logic_figures(run)[0]
+    p_logic = logic_figures(run)
     p_in = p_pins + p_logic
     vin_mean = m.mean(t, vin, t0, t1)
     vh, vl = column(w, "v(vout_h)"), column(w, "v(vout_l)")

@@ -21,7 +21,7 @@ block is drawn yet). "pitsplit.toml" rows run in CI through `signoff run`.
 | case 2 | H switches at wake with X far above Y | Cb is referred to Y, not to max(X, Y): the gate is Y + VIN, and no selector well is tied to the low terminal | `stress_wake` bench and rows (the same check over a wake from power-down at ff) | fixed in the circuit: the wake's worst figures equal the steady switching's; the rows stand pending for case 1's bulk stress |
 | case 3 | non-overlap left out L->H and IN->H edges | `pmeas.schedule.edge_pairs` takes every opening/closing pair at each edge | `tests/test_measure.py::test_edge_pairs_cover_output_edges`; `nonoverlap` rows | fixed |
 | case 4 | no bench holds the output rows on the extracted core | the core is not drawn yet | - | not built yet (`layout_core`, `extracted_rows`) |
-| case 5 | power-down current left out the logic's leakage | `pdn` adds the synthesised controller's own leakage (`i_ctrl_pd_na`, its netlist in transistors at the corner) to the pins' current | `benches/whole.py pdn` | fixed |
+| case 5 | power-down current left out the logic's leakage | `pdn` adds the synthesised controller's own leakage (its netlist in transistors at the corner, on the cut rail behind the header) to the pins' current | `benches/whole.py pdn` | fixed |
 
 ## Review of the first cut (CR1-CR5) and of the plan change (PC1-PC5)
 
