@@ -9,7 +9,8 @@ pitsplit nonoverlap: logic edge -> kit inverter -> lvlshift -> bootstrapped swit
 *   INa 0 (closes onto B3, held at 0 by G3 in Φ3); INb 1.0 (T3 = VIN at both of its edges);
 *   La, Lb 0.5; H1 1.0 (closes with T3 still at VIN from Φ3); H2, H3 0.5 (close with T1, T2
 *   still at VIN/2 from the phase before).
-* The run holds at least 6 RUN cycles after `ready` (reset at 300 ns, RUN from ~1.4 us). The real controller (d_cosim), the kit
+* The run, 2.85 us, holds 6 whole RUN cycles after `ready` (reset at 300 ns, ready at ~1.30 us,
+* the sixth Φ1 end at ~2.64 us, the post-processor's count). The real controller (d_cosim), the kit
 * inverters and the level shifters drive them, as in the macro. benches/nonoverlap_post.py
 * prints min_ns: the least gap, over every phase edge and every pair of one switch that opens
 * and one that closes, between the first ceasing to conduct (|I| < 1 uA) and the second starting.
@@ -115,7 +116,7 @@ XH2 X_H2 Y_H2 EN_H2 EN_PRE VIN 0 bsw_h
 VX_H3 X_H3 0 PWL(0 0 200n {0.5*vdd})
 VY_H3 Y_H3 0 PWL(0 0 200n {0.5*vdd+0.05})
 XH3 X_H3 Y_H3 EN_H3 EN_PRE VIN 0 bsw_h
-.tran 0.2n 3.1u 0 0.5n uic
+.tran 0.2n 2.85u 0 0.5n uic
 .control
 set wr_singlescale
 set wr_vecnames
