@@ -210,8 +210,13 @@ XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
 XCK c enb cap_cmim w=4u l=4u
 XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
-* gate park on W: NMOS gated by c (fast, at turn-off c = CT), PMOS gated by S (hold)
-XMNoff g c w w sg13_hv_nmos w=0.5u l=0.45u ng=1
+* gate park: NMOS gated by c (fast, at turn-off c = CT) into Y, PMOS gated by S (hold) onto W.
+* MNoff's source is Y, not W: at turn-off X = Y = 2 VIN, every well tie is off, and the gate's
+* charge dumped into the floating well lifted W 0.16 V above both terminals (the PRE clamp and
+* MPk then saw 2 VIN + 0.16 V against their CB-domain or ground gates, and the well's junctions
+* forward-biased); Y is the output, and while off Y >= W, so the NMOS is off unless c is above Y
+* (the turn-off, or Y = W with the terminals swapped, where it parks G on W as before)
+XMNoff g c Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPk g s w g sg13_hv_pmos w=0.3u l=0.4u ng=1
 * PRE clamp G -> W, stacked, in the well
 XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1

@@ -36,6 +36,10 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 30 | bsw (r) | The r class's Cb ratio fell to 21.6 at ss_1v40_0c (row 25) with the (c, d) latch. | The second kick and the cross-coupled pair take ~25 % more charge from Cb at each edge. | Cb 46 -> 52 um square: 27.3. |
 | 31 | core, bsw | The core redrawn to the adopted switch (commits c2c2e1f, c29200c, not in the product: kit DRC clean, 48,927 um2, the project's extraction matches the schematic, 266 devices, 122 nets) read gate_drive_h -0.0175 x VIN at tt on its extraction (drive bench; 0.960 on the schematic core): no h gate rose and VOUT_H stayed at 2 mV. | The drawn wiring on the h latch nodes, 30.2 fF on c and 29.5 fF on S (Magic), against the schematic's 0.5 fF each: the 4x4 um kick capacitor (~25 fF) moved c by 0.60 V instead of 1.20 V and the latch never flipped. With only those two loads raised in the schematic the row reads -0.0002, with 10 fF each -0.0003. c joins the CT n-well, the W well, the CB well and the kick capacitor; every kicked node of that drawing carries 23-30 fF (c, d of r; c of in, l, h). The schematic's wire-load estimates on the kicked nodes are far too small, so its figures for the kicked latches are optimistic. | Open: a turn-on that holds with ~30 fF on its kicked nodes (a kick in proportion to the node, or a path that needs no kick), the schematic's loads taken from the extraction, then the drawing keeps those nodes short. |
 | 32 | benches (whole.py) | A drive run read no enable window: every h enable sat at VIN and the ring never switched, and the bench still printed a figure. | The controller's d_cosim library was not built; ngspice printed "d_cosim failed to load simulation binary" and went on without the controller, and whole.py did not stop on that message. | whole.py treats that message (and "Cannot open shared library") as a failed run. |
+| 33 | bsw (h) | stress_vgs 3.367 V at ff_1v65_70c: the PRE clamp's MNpb (gate PRE = 0, source and bulk on W) and the hold PMOS MPk (gate S = 0) at 3.307 V, for ~80 ns after each h turn-off; W stood 0.15 V above both terminals, its junctions forward-biased. | At turn-off X = Y = 2 VIN, so neither cross-coupled well tie conducts, and the gate-tied ties let go once G < X + Vt. MNoff parked the gate onto the floating well, and the gate's charge lifted W. | MNoff's source moves to Y; W stays the hold's node through MPk, and with the terminals swapped MNoff ties G to Y = W. The gate's charge goes into VOUT_H: MNpb 3.21 V, MPk 3.20 V, stress_vgs 3.263 V (the h refill PMOS, CT at 3 VIN against VIN). The bsw rows are unchanged at ss and ff (attempt record stress_2). |
+| 34 | bsw (h) | stress_bulk 3.380 V and stress_vgd 3.348 V at ff_1v65_70c: h2's bottom-plate NMOS MNbm1, drain on VOUT_H, bulk CB 0.18 V below ground and gate S at -0.15 V, for ~1 ns at each turn-on. | The turn-on kick pulls c down 1.2 V. Through the gates of MPpass and MPs and the junctions on c it pulls the whole CT..CB domain (~30 fF to ground) down ~0.18 V, just after ENBD has released CB and before S lifts CB to Y. By construction MNbm1 spans Y to that domain, 2 VIN while off. | Open. Holding CB through the kick (a slow-falling gate on the bottom-plate pull-down) halves the dip, but costs Cb 2.3-3.3 mV of droop: DR4 then fails at ss (attempt record stress_5). Direction: a hold that does not draw on Cb, sized with the kick capacitor. |
+| 35 | bsw (in) | 3.309 V for ~3 ns at each INb turn-off at ff_1v65_70c: MNs's drain and MNc's gate (the latch NMOS on CT) over the substrate. | The in class's CT reaches 2 VIN while on, and the turn-off kick lifts the domain by another ~0.09 V; MNs and MNc sit on the substrate. | Open. Direction: an isolated well on CB for the in class's CB-domain NMOS. Its cost: c's n+ forward-biases against that well when CB rises at turn-on, as the h class's MNc does (row 36). |
+| 36 | bsw (h, in) | well_fwd 1.41 V at ff_1v65_70c: the h latch node c stands 1.1-1.4 V above its n-well (CT) for ~10 ns after each turn-off and 1.1 V below CB after each turn-on; the in class's c is 0.7 V above CT. | c is held by its kick capacitor to the ground-referenced ENB. When CB falls (turn-off) or rises (turn-on) by 2 VIN, the weak keepers (MPc, MNc, 0.3/4 um) cannot move c's ~24 fF with the domain, so the junctions carry that charge. A much weaker bottom-plate pull-down (MNcb2 0.3/3 um: CB falls in 5 ns, not 3) took it only to 1.14 V, and it slows the refill. | Open: with the kick capacitors' sizing. Directions: a kick referenced inside the domain, or a keeper that is strong only while the domain moves (attempt record stress_4). |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
