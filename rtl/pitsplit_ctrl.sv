@@ -9,7 +9,10 @@
 //       every en_*_n high (all switches off), pre_n low (precharge on), ready low.
 //   wake, counted in clk cycles once the release has passed a two-flop synchroniser:
 //       PRECHARGE 8 cycles (pre_n low, all enables off),
-//       BOOTSTRAP REFRESH 3 cycles (pre_n high, all enables off: every Cb charges to VIN),
+//       BOOTSTRAP REFRESH 4 cycles (pre_n high, the ground switches G1..G3 on and every other
+//           enable off: every B node sits at GND, so every Cb charges to VIN, R2's too, whose X
+//           (B2) the precharge leaves at the series string's midpoint, ~2/3 VIN; in the last
+//           cycle R2 joins them, T1 to B2 at GND, which empties C1),
 //       RUN (enables follow the phases, ready high).
 //
 // RUN schedule (architecture section 4):
@@ -41,7 +44,7 @@ module pitsplit_ctrl (
 );
 
   localparam int unsigned PRECHARGE_CYCLES = 8;
-  localparam int unsigned REFRESH_CYCLES   = 3;
+  localparam int unsigned REFRESH_CYCLES   = 4;
 
   // Asserted by either request, released by both; the release is synchronised below.
   logic arst_n;
@@ -79,16 +82,21 @@ module pitsplit_ctrl (
   localparam logic [3:0] CNT_PRE_END = 4'(PRECHARGE_CYCLES - 1);
   localparam logic [3:0] CNT_RUN     = 4'(PRECHARGE_CYCLES + REFRESH_CYCLES - 1);
 
+  // join (R2 on in the refresh's last cycle) rises one cycle before run and stays high, as
+  // pre_n does.
   logic [3:0] cnt;
+  logic join_r2;
   always_ff @(posedge gclk or negedge arst_n) begin
     if (!arst_n) begin
-      cnt   <= '0;
-      pre_n <= 1'b0;
-      run   <= 1'b0;
+      cnt     <= '0;
+      pre_n   <= 1'b0;
+      join_r2 <= 1'b0;
+      run     <= 1'b0;
     end else if (go) begin
       cnt <= cnt + 4'd1;
-      if (cnt == CNT_PRE_END) pre_n <= 1'b1;
-      if (cnt == CNT_RUN)     run   <= 1'b1;
+      if (cnt == CNT_PRE_END)      pre_n   <= 1'b1;
+      if (cnt == CNT_RUN - 4'd1)   join_r2 <= 1'b1;
+      if (cnt == CNT_RUN)          run     <= 1'b1;
     end
   end
 
@@ -108,6 +116,18 @@ module pitsplit_ctrl (
   //   R pins, not PHI_k: ~(run & ~phi[k])
   //   G1 PHI1, G2 PHI2, G3 PHI3; H1 PHI1, H2 PHI2, H3 PHI3 (phi itself)
   //   R1 not PHI1, R2 not PHI2, R3 not PHI3 (~phi)
+  // The G pins are on in the refresh too: ~(pre_n & (phi[k] | ~run)), one gate of pre_n, the
+  // ring bit and ~run (gate_en). pre_n stays high from the refresh on, so in RUN this is phi[k];
+  // at the refresh -> RUN edge G1's ring bit is already high, so G1 stays on with no pulse, and
+  // G2, G3 fall once. Grounding every B node in the refresh lets R2's Cb charge (its X, B2, sits
+  // at ~2/3 VIN in the precharge, where its refill sees ~0.5 V): without it R2 could not
+  // conduct in the first PHI1 and C1 alone fed VOUT_L through La, kicking B1 ~0.4 V below GND
+  // (R1 at 2 VIN + 0.4 V).
+  // R2 is on in the refresh's last cycle too: ~(join & ~(run & phi[1])), which is ~phi[1] in
+  // RUN. With G1 and G2 on it joins T1 to B2 at GND and empties C1 (the precharge leaves it at
+  // ~2/3 VIN), so the first PHI1 charges C1 from T1 (B1 pushed up, not down) in place of La
+  // pulling T1 into the empty VOUT_L through it. At the refresh -> RUN edge phi[1] is low, so
+  // R2 stays on with no pulse. Two nand2 levels; one input moves at a time.
   logic [1:0] on_in, on_l;
   assign on_in = {phi[2], phi[0]};       // INa PHI1, INb PHI3
   assign on_l  = {phi[1], phi[0]};       // La PHI1, Lb PHI2
@@ -116,8 +136,14 @@ module pitsplit_ctrl (
   // Kit cells placed by name so that synthesis neither merges equal pins nor splits a pin into
   // two levels (an AND and an inverter), which could pulse at a phase edge.
   for (genvar k = 0; k < 3; k++) begin : g_out3
-    (* keep *) sg13g2_nand2_1  u_g (.A(run), .B(phi[k]), .Y(en_g_n[k]));
-    (* keep *) sg13g2_nand2b_1 u_r (.A_N(phi[k]), .B(run), .Y(en_r_n[k]));
+    (* keep *) sg13g2_o21ai_1  u_g (.A1(phi[k]), .A2(gate_en), .B1(pre_n), .Y(en_g_n[k]));
+    if (k == 1) begin : g_r2
+      logic r2_off;
+      (* keep *) sg13g2_nand2_1 u_r2a (.A(run), .B(phi[k]), .Y(r2_off));
+      (* keep *) sg13g2_nand2_1 u_r   (.A(join_r2), .B(r2_off), .Y(en_r_n[k]));
+    end else begin : g_r
+      (* keep *) sg13g2_nand2b_1 u_r (.A_N(phi[k]), .B(run), .Y(en_r_n[k]));
+    end
     (* keep *) sg13g2_nand2_1  u_h (.A(run), .B(phi[k]), .Y(en_h_n[k]));
   end
   for (genvar k = 0; k < 2; k++) begin : g_out2
@@ -125,8 +151,8 @@ module pitsplit_ctrl (
     (* keep *) sg13g2_nand2_1 u_l  (.A(run), .B(on_l[k]), .Y(en_l_n[k]));
   end
 `else
-  assign en_g_n  = ~({3{run}} & phi);
-  assign en_r_n  = ~({3{run}} & ~phi);
+  assign en_g_n  = ~({3{pre_n}} & (phi | {3{gate_en}}));
+  assign en_r_n  = {~(run & ~phi[2]), ~(join_r2 & ~(run & phi[1])), ~(run & ~phi[0])};
   assign en_in_n = ~({2{run}} & on_in);
   assign en_l_n  = ~({2{run}} & on_l);
   assign en_h_n  = ~({3{run}} & phi);

@@ -40,6 +40,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 34 | bsw (h) | stress_bulk 3.380 V and stress_vgd 3.348 V at ff_1v65_70c: h2's bottom-plate NMOS MNbm1, drain on VOUT_H, bulk CB 0.18 V below ground and gate S at -0.15 V, for ~1 ns at each turn-on. | The turn-on kick pulls c down 1.2 V. Through the gates of MPpass and MPs and the junctions on c it pulls the whole CT..CB domain (~30 fF to ground) down ~0.18 V, just after ENBD has released CB and before S lifts CB to Y. By construction MNbm1 spans Y to that domain, 2 VIN while off. | Open. Holding CB through the kick (a slow-falling gate on the bottom-plate pull-down) halves the dip, but costs Cb 2.3-3.3 mV of droop: DR4 then fails at ss (attempt record stress_5). Direction: a hold that does not draw on Cb, sized with the kick capacitor. |
 | 35 | bsw (in) | 3.309 V for ~3 ns at each INb turn-off at ff_1v65_70c: MNs's drain and MNc's gate (the latch NMOS on CT) over the substrate. | The in class's CT reaches 2 VIN while on, and the turn-off kick lifts the domain by another ~0.09 V; MNs and MNc sit on the substrate. | Open. Direction: an isolated well on CB for the in class's CB-domain NMOS. Its cost: c's n+ forward-biases against that well when CB rises at turn-on, as the h class's MNc does (row 36). |
 | 36 | bsw (h, in) | well_fwd 1.41 V at ff_1v65_70c: the h latch node c stands 1.1-1.4 V above its n-well (CT) for ~10 ns after each turn-off and 1.1 V below CB after each turn-on; the in class's c is 0.7 V above CT. | c is held by its kick capacitor to the ground-referenced ENB. When CB falls (turn-off) or rises (turn-on) by 2 VIN, the weak keepers (MPc, MNc, 0.3/4 um) cannot move c's ~24 fF with the domain, so the junctions carry that charge. A much weaker bottom-plate pull-down (MNcb2 0.3/3 um: CB falls in 5 ns, not 3) took it only to 1.14 V, and it slows the refill. | Open: with the kick capacitors' sizing. Directions: a kick referenced inside the domain, or a keeper that is strong only while the domain moves (attempt record stress_4). |
+| 37 | pitsplit_ctrl, bsw (r), precharge | Device stress at ff_1v65_70c (stress benches, schematic): R1's power NMOS at 3.470 V across T3-B1 over a cold start and 3.562 V over a wake, in the first PHI1, with B1 at -0.42 V while T3 sat near 2 VIN. | R2 could not conduct in the first PHI1. In the precharge its X (B2) sits at the C1+C2 string's midpoint (~2/3 VIN), where its refill PMOS (gate on G = X) sees ~0.5 V: its Cb held 0.38 V (CT 1.51 V). The refresh, every enable off, left B2 there. La then drew the empty VOUT_L's inrush from T1 through C1 alone, and G1 (139 ohm at ff) let B1 fall. | The controller's refresh turns the ground switches on (every B node at GND, so R2's Cb charges to VIN), and in a fourth refresh cycle R2 joins T1 to B2 at GND, which empties C1. The first PHI1 then charges C1 from T1 and pushes B1 up, not down. R1 reads 3.271 V (cold) and 3.385 V (wake) with the ground switches alone. With the join it reads 3.256 V at wake, its steady-state 2 VIN (attempt records stress_1, stress_3). The function bench's post-processor takes the first rising edge of a G enable as the start of RUN, so with the ground switches on in the refresh it reads ok 0 (phases out of order, an overlap at the refresh). Its outputs and start-up are as before: 1.902 and 0.4596 of VIN, 3.34 us at ss_1v40_0c. The bench needs to start its checks at ready, as the nonoverlap bench does. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
