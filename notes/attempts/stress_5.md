@@ -22,3 +22,6 @@ Neither stress row would have been met with it, and it fails two switch rows.
 Next: hold CB through the kick without drawing on Cb (the droop's path through the held domain
 is not yet found), with Cb raised by the droop it costs, together with the kick capacitor's
 sizing, which sets the dip.
+
+Also tried with attempt 2 of stress_bulk (every latch MPs at 0.6 um): the h class's MPs at 0.6 um
+moves MNbm1 only from 3.380 to 3.363 V, and well_fwd rises to 1.44 V. Not adopted.
