@@ -13,6 +13,7 @@ from pmeas.wave import column, read_wrdata          # noqa: E402
 SETTLED_WINDOW = 1e-6      # the last microsecond gives the settled values
 LIMIT_H, LIMIT_L = 1.85, 0.44
 PERIOD = 250e-9            # one 4 MHz cycle of the ring
+READY_THRESHOLD = 0.5      # V: the logic's 0/1.2 V ready output (as the nonoverlap bench reads it)
 
 
 def main():
@@ -27,12 +28,18 @@ def main():
     above = vh >= LIMIT_H * vin and vl >= LIMIT_L * vin
 
     en = {s: column(w, f"v(xdut.en_{s.lower()})") for s in SWITCHES}
-    # phases in order: rising edges of the G enables must cycle G1 -> G2 -> G3
-    rises = sorted((x, k) for k in (1, 2, 3) for x in m.crossings(t, en[f"G{k}"], vin / 2, "rise"))
+    # RUN begins when the controller raises ready (its 0/VLOGIC output): before it, the bootstrap
+    # refresh holds the three ground switches on together, which is not a phase
+    ready = m.crossings(t, column(w, "v(ready)"), READY_THRESHOLD, "rise")
+    if not ready:
+        sys.exit("function_post: ready never rose")
+    t_run = ready[0]
+    # phases in order: after ready, rising edges of the G enables must cycle G1 -> G2 -> G3
+    rises = sorted((x, k) for k in (1, 2, 3) for x in m.crossings(t, en[f"G{k}"], vin / 2, "rise")
+                   if x > t_run)
     seq = [k for _, k in rises]
     in_order = len(seq) >= 9 and all(b == a % 3 + 1 for a, b in zip(seq, seq[1:]))
-    # no overlap at the switches' enables over every phase edge after the first RUN edge
-    t_run = rises[0][0] if rises else t1
+    # no overlap at the switches' enables over every phase edge after ready
     gap, a, b, when = m.min_gap(en, edge_pairs(), vin / 2, t, t_from=t_run) if rises else (-1, "", "", 0)
     ok = int(above and in_order and gap > 0)
     # settling of each output's level: its running mean over one 4 MHz period, so that the

@@ -4,8 +4,9 @@ pitsplit_ctrl smoke test: reset state, wake order, phases, power-down (d_cosim, 
 * (active high there). Figures:
 *   reset_ok        1 if in reset every enable is off, PRE is on and ready is low
 *   pre_cycles      clock cycles from the release of rst_n to the end of PRE (2 to synchronise + 8)
-*   refresh_cycles  cycles from the end of PRE to ready (all enables off in between): 3
-*   wake_off        1 if no enable rose from the release until ready
+*   refresh_cycles  cycles from the end of PRE to ready (the bootstrap refresh): 4
+*   wake_off        1 if no enable rose from the release to the end of PRE, and in the refresh
+*                   none but the ground switches G1-G3 and R2 (which joins T1 to B2 there)
 *   ready_ns        from the release of rst_n to ready
 *   phase_ok        1 if six phases after ready match the schedule (PHI1, PHI2, PHI3 twice)
 *   pd_ok           1 if pd, with the clock stopped, turns every enable off and PRE on
@@ -123,10 +124,16 @@ if tpre < 2000n & trdy < 2000n & trdy > tpre
   echo "pre_cycles = $&pre_cycles"
   echo "refresh_cycles = $&refresh_cycles"
   echo "ready_ns = $&ready_ns"
-  * no enable may rise from the release until ready (PRECHARGE and REFRESH)
+  * no enable may rise from the release to the end of PRECHARGE, and in the REFRESH none but
+  * G1-G3 and R2 (the refresh grounds every B node so that each Cb charges, R2's through T1)
   let bad = 0
   foreach e $ens
-    if wmax(v($e), trel, trdy - 0.1n) > vth
+    if wmax(v($e), trel, tpre - 0.1n) > vth
+      let bad = bad + 1
+    end
+  end
+  foreach e r1 r3 ina inb la lb h1 h2 h3
+    if wmax(v($e), tpre, trdy - 0.1n) > vth
       let bad = bad + 1
     end
   end
