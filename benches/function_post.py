@@ -14,6 +14,10 @@ SETTLED_WINDOW = 1e-6      # the last microsecond gives the settled values
 LIMIT_H, LIMIT_L = 1.85, 0.44
 PERIOD = 250e-9            # one 4 MHz cycle of the ring
 READY_THRESHOLD = 0.5      # V: the logic's 0/1.2 V ready output (as the nonoverlap bench reads it)
+# the first RUN edge (ready) is not a phase edge: the bootstrap refresh had G1, G2, G3 and R2 on,
+# and at ready G2, G3 open while G1 and R2 stay on; the overlap check starts half a 12 MHz clock
+# period later (the same pairs recur at the third edge after it)
+SKIP_FIRST_EDGE = 41.7e-9
 
 
 def main():
@@ -39,8 +43,9 @@ def main():
                    if x > t_run)
     seq = [k for _, k in rises]
     in_order = len(seq) >= 9 and all(b == a % 3 + 1 for a, b in zip(seq, seq[1:]))
-    # no overlap at the switches' enables over every phase edge after ready
-    gap, a, b, when = m.min_gap(en, edge_pairs(), vin / 2, t, t_from=t_run) if rises else (-1, "", "", 0)
+    # no overlap at the switches' enables over every phase edge of RUN after its first
+    gap, a, b, when = (m.min_gap(en, edge_pairs(), vin / 2, t, t_from=t_run + SKIP_FIRST_EDGE)
+                      if rises else (-1, "", "", 0))
     ok = int(above and in_order and gap > 0)
     # settling of each output's level: its running mean over one 4 MHz period, so that the
     # switching ripple (its own row, ripple_l) does not count as not yet settled

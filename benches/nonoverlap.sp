@@ -9,8 +9,8 @@ pitsplit nonoverlap: logic edge -> kit inverter -> lvlshift -> bootstrapped swit
 *   INa 0 (closes onto B3, held at 0 by G3 in Φ3); INb 1.0 (T3 = VIN at both of its edges);
 *   La, Lb 0.5; H1 1.0 (closes with T3 still at VIN from Φ3); H2, H3 0.5 (close with T1, T2
 *   still at VIN/2 from the phase before).
-* The run, 2.85 us, holds 6 whole RUN cycles after `ready` (reset at 300 ns, ready at ~1.30 us,
-* the sixth Φ1 end at ~2.64 us, the post-processor's count). The real controller (d_cosim), the kit
+* The run, 2.85 us, holds 6 whole RUN cycles after `ready` (reset at 300 ns, ready at ~1.38 us,
+* the sixth Φ1 end at ~2.72 us, the post-processor's count). The real controller (d_cosim), the kit
 * inverters and the level shifters drive them, as in the macro. benches/nonoverlap_post.py
 * prints min_ns: the least gap, over every phase edge and every pair of one switch that opens
 * and one that closes, between the first ceasing to conduct (|I| < 1 uA) and the second starting.

@@ -1,5 +1,5 @@
 """Post-processor of the nonoverlap bench: min_ns, the least gap between one switch ceasing to
-conduct (|I| < 1 uA) and the next starting, over every phase edge after RUN begins and every
+conduct (|I| < 1 uA) and the next starting, over every phase edge after the first of RUN and every
 pair of one opening and one closing switch (pmeas.schedule.edge_pairs)."""
 import os
 import sys
@@ -17,6 +17,11 @@ RUN_CYCLES = 6     # whole RUN cycles that the run must hold (design review CR1)
 # Y for g, r, in and l, where X also feeds the driver (r: Cb's bottom plate and the latch sit on
 # X; l, in: the gate parks on X); X for h, where Y also feeds the bottom-plate switch and the well
 METER = {"G": "vy", "R": "vy", "I": "vy", "L": "vy", "H": "vx"}
+# The first RUN edge (ready) is not a phase edge: the bootstrap refresh had G1, G2, G3 and R2 on,
+# and at ready G2, G3 open while G1 and R2 simply stay on (nothing closes onto them). The gaps
+# are read from the next edge on, half a 12 MHz clock period later; every pair of that first
+# edge recurs at the third edge after it.
+SKIP_FIRST_EDGE = 41.7e-9
 
 
 def main():
@@ -27,7 +32,8 @@ def main():
         sys.exit("nonoverlap_post: ready never rose")
     # each switch's channel current, at the terminal that carries nothing else (METER)
     cur = {s: column(w, f"i({METER[s[0]]}_{s.lower()})") for s in SWITCHES}
-    gap, a, b, when = m.min_gap(cur, edge_pairs(), THRESHOLD, t, t_from=ready[0], min_off=MIN_OFF)
+    gap, a, b, when = m.min_gap(cur, edge_pairs(), THRESHOLD, t, t_from=ready[0] + SKIP_FIRST_EDGE,
+                                min_off=MIN_OFF)
     # at least RUN_CYCLES whole 4 MHz cycles after RUN began (design review CR1)
     ends = [e for _, e in m.conduction_intervals(t, cur["G1"], THRESHOLD, MIN_OFF) if e and e > ready[0]]
     if len(ends) < RUN_CYCLES:
