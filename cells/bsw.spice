@@ -16,7 +16,8 @@
 *
 * Turn-on and turn-off inside the CT..CB domain use a latch of two inverters supplied from CT
 * and CB (nodes c and S, or c and G) with weak keepers, flipped by a kick capacitor XCK from the
-* local inverted enable ENB onto c: ENB's edge moves c by >= 1.1 V (design review CR2), which
+* local inverted enable ENB onto c: ENB's edge moves c by ~0.73 VIN (25 fF of kick against ~4 fF of
+* gates and drains and 5 fF of wiring, an estimate: 1.0 V at 1.40 V, 1.2 V at 1.65 V; design review CR2), which
 * outruns the keepers, and the latch's own feedback completes the edge. No device bridges CT (up
 * to 3 VIN) and a ground-referenced node (architecture section 6).
 *
@@ -140,11 +141,14 @@ XMPct CT S VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * pass PMOS CT -> G, gated by e = not S (= c): the kicked node c drives only the latch, so it
 * stays short in the drawing; e carries the wire to the power device
 XMPpass G e CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
-XMPe e S CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
+* turn-off runs c -> S -> e: MNs 1 um and MPe 1 um take S down and e up within ~2 ns at ss (at
+* 0.3 and 0.5 um the l switch's turn-off took 8.4 ns at ss and its gap to the next switch's
+* turn-on fell to 1.6 ns at tt)
+XMPe e S CT CT sg13_hv_pmos w=1u l=0.4u ng=1
 XMNe e S CB GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 * latch: S = inverter(c), c = inverter(S) with weak keepers
 XMPs S c CT CT sg13_hv_pmos w=1u l=0.4u ng=1
-XMNs S c CB GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNs S c CB GND sg13_hv_nmos w=1u l=0.45u ng=1
 XMPc c S CT CT sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c S CB GND sg13_hv_nmos w=0.3u l=4u ng=1
 * turn-on aid: EN pulls c to CB while CB is still 0
@@ -223,17 +227,24 @@ XMPpass k e ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMPpass2 g w k g sg13_hv_pmos w=1u l=0.4u ng=1
 * latch (c, S) in CT..CB; its NMOS in the CB well
 XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
-XMNs s c cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNs s c cb cb sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
 XCK c enb cap_cmim w=4u l=4u
 XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
 * e = not S (= c): drives the pass PMOS and MNoff, so the kicked node c drives only the latch
 * and stays short in the drawing; its NMOS in the CB well
-XMPe e s ct ct sg13_hv_pmos w=0.5u l=0.4u ng=1
+* turn-off runs c -> S -> e: MNs 0.6 um and MPe 1 um (a wider MNs slows the turn-on, which S
+* must win against it)
+XMPe e s ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMNe e s cb cb sg13_hv_nmos w=0.5u l=0.45u ng=1
-* gate park on W: NMOS gated by e (at turn-off e = CT), PMOS gated by S (hold)
-XMNoff g e w w sg13_hv_nmos w=0.5u l=0.45u ng=1
+* gate park: NMOS gated by e (at turn-off e = CT) into Y, PMOS gated by S (hold) onto W.
+* MNoff's source is Y, not W: at turn-off X = Y = 2 VIN, every well tie is off, and the gate's
+* charge dumped into the floating well lifted W 0.16 V above both terminals (the PRE clamp and
+* MPk then saw 2 VIN + 0.16 V against their CB-domain or ground gates, and the well's junctions
+* forward-biased); Y is the output, and while off Y >= W, so the NMOS is off unless e is above Y
+* (the turn-off, or Y = W with the terminals swapped, where it parks G on W as before)
+XMNoff g e Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPk g s w g sg13_hv_pmos w=0.3u l=0.4u ng=1
 * PRE clamp G -> W, stacked, in the well
 XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1

@@ -36,6 +36,12 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 30 | bsw (r) | The r class's Cb ratio fell to 21.6 at ss_1v40_0c (row 25) with the (c, d) latch. | The second kick and the cross-coupled pair take ~25 % more charge from Cb at each edge. | Cb 46 -> 52 um square: 27.3. |
 | 31 | core, bsw | The core redrawn to the adopted switch (commits c2c2e1f, c29200c, not in the product: kit DRC clean, 48,927 um2, the project's extraction matches the schematic, 266 devices, 122 nets) read gate_drive_h -0.0175 x VIN at tt on its extraction (drive bench; 0.960 on the schematic core): no h gate rose and VOUT_H stayed at 2 mV. | The drawn wiring on the h latch nodes, 30.2 fF on c and 29.5 fF on S (Magic), against the schematic's 0.5 fF each: the 4x4 um kick capacitor (~25 fF) moved c by 0.60 V instead of 1.20 V and the latch never flipped. With only those two loads raised in the schematic the row reads -0.0002, with 10 fF each -0.0003. c joins the CT n-well, the W well, the CB well and the kick capacitor; every kicked node of that drawing carries 23-30 fF (c, d of r; c of in, l, h). The schematic's wire-load estimates on the kicked nodes are far too small, so its figures for the kicked latches are optimistic. | Open: a turn-on that holds with ~30 fF on its kicked nodes (a kick in proportion to the node, or a path that needs no kick), the schematic's loads taken from the extraction, then the drawing keeps those nodes short. |
 | 32 | benches (whole.py) | A drive run read no enable window: every h enable sat at VIN and the ring never switched, and the bench still printed a figure. | The controller's d_cosim library was not built; ngspice printed "d_cosim failed to load simulation binary" and went on without the controller, and whole.py did not stop on that message. | whole.py treats that message (and "Cannot open shared library") as a failed run. |
+| 33 | bsw | With the wiring of a drawn core on the kicked latch nodes (the schematic with 10 or 15 fF on c and d, bsw bench at ss_1v40_0c) the l, r and h switches stopped switching (R_on 4.9 kohm for r, the h gate never rose). Bigger kicks that flip through 30 fF (8x8 um) cost 4-5 uW more a switch (r 6.3, h 6.4 uW at ss): a kick capacitor holds the class's level in the on state and is recharged from it every cycle, and Cb's ratio fell to 11. | Each kicked node joined, besides the latch, the pass PMOS and the gate park, which lie across the cell by the power device: its wiring spanned the wells. | The kicked nodes drive only the latch; an inverter e = not S (r: not d) drives the pass PMOS and the gate park, and carries the long wires. The kicks hold with up to ~8 fF on their nodes. Wire loads of a drawn core on S and e (5 fF to GND, 15 fF to CT each) take charge from Cb: Cb r 55 -> 66 um, h 32 -> 40 um for the 25x ratio. bsw rows met at ss, tt and ff (bsw bench, schematic). |
+| 34 | bsw (h) | stress_vgs 3.367 V at ff_1v65_70c: the PRE clamp's MNpb (gate PRE = 0, source and bulk on W) and the hold PMOS MPk (gate S = 0) at 3.307 V, for ~80 ns after each h turn-off; W stood 0.15 V above both terminals, its junctions forward-biased. | At turn-off X = Y = 2 VIN, so neither cross-coupled well tie conducts, and the gate-tied ties let go once G < X + Vt. MNoff parked the gate onto the floating well, and the gate's charge lifted W. | MNoff's source moves to Y; W stays the hold's node through MPk, and with the terminals swapped MNoff ties G to Y = W. The gate's charge goes into VOUT_H: MNpb 3.21 V, MPk 3.20 V, stress_vgs 3.263 V (the h refill PMOS, CT at 3 VIN against VIN). The bsw rows are unchanged at ss and ff (attempt record stress_2). |
+| 35 | bsw (h) | stress_bulk 3.380 V and stress_vgd 3.348 V at ff_1v65_70c: h2's bottom-plate NMOS MNbm1, drain on VOUT_H, bulk CB 0.18 V below ground and gate S at -0.15 V, for ~1 ns at each turn-on. | The turn-on kick pulls c down 1.2 V. Through the gates of MPpass and MPs and the junctions on c it pulls the whole CT..CB domain (~30 fF to ground) down ~0.18 V, just after ENBD has released CB and before S lifts CB to Y. By construction MNbm1 spans Y to that domain, 2 VIN while off. | Open. Holding CB through the kick (a slow-falling gate on the bottom-plate pull-down) halves the dip, but costs Cb 2.3-3.3 mV of droop: DR4 then fails at ss (attempt record stress_5). Direction: a hold that does not draw on Cb, sized with the kick capacitor. |
+| 36 | bsw (in) | 3.309 V for ~3 ns at each INb turn-off at ff_1v65_70c: MNs's drain and MNc's gate (the latch NMOS on CT) over the substrate. | The in class's CT reaches 2 VIN while on, and the turn-off kick lifts the domain by another ~0.09 V; MNs and MNc sit on the substrate. | Open. Direction: an isolated well on CB for the in class's CB-domain NMOS. Its cost: c's n+ forward-biases against that well when CB rises at turn-on, as the h class's MNc does (row 36). |
+| 37 | bsw (h, in) | well_fwd 1.41 V at ff_1v65_70c: the h latch node c stands 1.1-1.4 V above its n-well (CT) for ~10 ns after each turn-off and 1.1 V below CB after each turn-on; the in class's c is 0.7 V above CT. | c is held by its kick capacitor to the ground-referenced ENB. When CB falls (turn-off) or rises (turn-on) by 2 VIN, the weak keepers (MPc, MNc, 0.3/4 um) cannot move c's ~24 fF with the domain, so the junctions carry that charge. A much weaker bottom-plate pull-down (MNcb2 0.3/3 um: CB falls in 5 ns, not 3) took it only to 1.14 V, and it slows the refill. | Open: with the kick capacitors' sizing. Directions: a kick referenced inside the domain, or a keeper that is strong only while the domain moves (attempt record stress_4). |
+| 38 | pitsplit_ctrl, bsw (r), precharge | Device stress at ff_1v65_70c (stress benches, schematic): R1's power NMOS at 3.470 V across T3-B1 over a cold start and 3.562 V over a wake, in the first PHI1, with B1 at -0.42 V while T3 sat near 2 VIN. | R2 could not conduct in the first PHI1. In the precharge its X (B2) sits at the C1+C2 string's midpoint (~2/3 VIN), where its refill PMOS (gate on G = X) sees ~0.5 V: its Cb held 0.38 V (CT 1.51 V). The refresh, every enable off, left B2 there. La then drew the empty VOUT_L's inrush from T1 through C1 alone, and G1 (139 ohm at ff) let B1 fall. | The controller's refresh turns the ground switches on (every B node at GND, so R2's Cb charges to VIN), and in a fourth refresh cycle R2 joins T1 to B2 at GND, which empties C1. The first PHI1 then charges C1 from T1 and pushes B1 up, not down. R1 reads 3.271 V (cold) and 3.385 V (wake) with the ground switches alone. With the join it reads 3.256 V at wake, its steady-state 2 VIN (attempt records stress_1, stress_3). The function bench's post-processor takes the first rising edge of a G enable as the start of RUN, so with the ground switches on in the refresh it reads ok 0 (phases out of order, an overlap at the refresh). Its outputs and start-up are as before: 1.902 and 0.4596 of VIN, 3.34 us at ss_1v40_0c. The bench needs to start its checks at ready, as the nonoverlap bench does. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -73,6 +79,18 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    the architecture's 20 (plates) + 10 (drivers): the drivers' 22 uW (r 8.2, h 7.3 for three
    each: Cb's bottom plate and the isolbox junction on X swing with the ring, and the kicks,
    ~0.23 uW each) and ~27 uW of plates, wells and precharge.
+5. Attempt 4 with the kicked latch nodes kept local (row 33): an inverter e carries the long
+   wires in place of the kicked node, the schematic carries the wire loads that a drawn core gave
+   (S and e 5 fF to GND and 15 fF to CT each, the kicked nodes 5 fF), and Cb grows for them (r
+   66 um, h 40 um). Gate drive at tt g/l/in/r/h = 0.43/1.49/2.17/4.16/3.75 uW a switch, ~32 uW
+   for all 13 (bsw bench); the whole macro (schematic, loaded bench, `signoff sim` at each corner,
+   commit d326d5d): efficiency 59.0 % tt, 59.7 % ss_1v40_0c, 56.0 % ff_1v65_70c; VOUT_H
+   1.891-1.925 x VIN, VOUT_L 0.456-0.471 x VIN; no-load 65.1 uW at tt (ring 56.5). Adopted: the
+   figures of attempt 4 rested on 0.5 fF of wiring on nodes that a drawing gives ~30 fF, with
+   which its latches do not switch at all (row 31); these are the first figures that a drawn
+   core can keep. With those loads and the larger Cb, r's drive rose from 2.74 to 4.16 uW and
+   h's from 2.42 to 3.75 uW a switch at tt: the wiring of the floating domains' nodes is now a
+   leading item of the drivers' power.
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
