@@ -125,12 +125,12 @@ def _sw_devices(wms, ngms, wpass, wpk, to, skip, to_vin):
             N("MNe", "E", "S", "CB", 0.5)]
     near = [N("MNk", "G", "ENB", "X", 1.0), N("MNi", "ENB", "EN", "GND", 0.4),
             N("MNj", "ENBD", "EN", "GND", 0.3)]
-    latch_n = [TAP("GND"), SKIP(skip), N("MNc", "C", "S", "CB", 0.3, l=4.0), N("MNs", "S", "C", "CB", 0.3),
+    latch_n = [TAP("GND"), SKIP(skip), N("MNc", "C", "S", "CB", 0.3, l=4.0), N("MNs", "S", "C", "CB", 1.0),
                N("MNc0", "C", "EN", "CB", 0.3)]
     vin = [TO(to_vin), TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
            P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]
     ct = [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5), P("MPpass", "G", "E", "CT", wpass),
-          P("MPe", "E", "S", "CT", 0.5), P("MPk", "G", "S", "X", wpk)]
+          P("MPe", "E", "S", "CT", 1.0), P("MPk", "G", "S", "X", wpk)]
     latch_p = [TO(to), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0), P("MPs", "S", "C", "CT", 1.0)]
     return nmos, near, latch_n, vin, ct, latch_p
 
@@ -173,7 +173,7 @@ def bsw_h(wms=8, ngms=4, cb=40, ck=4):
             N("MS", "Y", "G", "X", wms, ng=ngms), N("MW1", "W", "Y", "X", 0.3),
             N("MW2", "W", "X", "Y", 0.3), N("MWt", "W", "G", "X", 0.5),
             N("MWt2", "W", "G", "Y", 0.5),
-            N("MNoff", "G", "E", "W", 0.5), N("MNpa", "G", "VIN", "PA", 0.3),
+            N("MNoff", "G", "E", "Y", 0.5), N("MNpa", "G", "VIN", "PA", 0.3),
             N("MNpb", "PA", "PRE", "W", 0.3)]),
                 ("sub", "GND", None, [
             TAP("GND"), N("MNcb1", "CB", "VIN", "N1", 0.6), N("MNcb2", "N1", "ENBD", "GND", 0.6),
@@ -185,7 +185,7 @@ def bsw_h(wms=8, ngms=4, cb=40, ck=4):
         top=[("nw", "G", None, [TAP("G"), P("MPpass2", "G", "W", "K", 1.0),
                                 P("MPk", "G", "S", "W", 0.3)]),
              ("nw", "CT", None, [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5),
-                                 P("MPpass", "K", "E", "CT", 1.0), P("MPe", "E", "S", "CT", 0.5)]),
+                                 P("MPpass", "K", "E", "CT", 1.0), P("MPe", "E", "S", "CT", 1.0)]),
              ("nw", "VIN", None, [TO(33.0), TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
                                   P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]),
              ("nw", "CT", None, [TO(50.9), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0),
