@@ -6,10 +6,14 @@
 # A class cell is drawn in three bands:
 #   bottom row  the NMOS: on the substrate (p+ ties among them) or in the kit's isolbox (its p+ tie
 #               ring is the well's contact, its NWell contact ring the isolation's);
-#   channel     one Metal3 rail a net, the power terminals X and Y lowest and widest;
+#   channel     one Metal3 rail a net in the table's order, from the bottom row's Activ edge (the
+#               rails are Metal3, the bottom row's lines Metal2), X and Y 1 um wide;
 #   top row     the PMOS, one NWell a bulk net with its n+ tie.
-# Every source/drain strip and every gate (a contacted poly bar on the channel side) rises or falls
-# on its own Metal2 line to its net's rail, with a Via2 there. The bootstrap capacitor Cb (and each
+# The latch of each class (l, in, h, r) sits at the cell's right end with its kick capacitor(s) and
+# local inverters beside it, its PMOS in an NWell of their own just over the channel's first
+# ("low") rails, so that the kicked nodes' rails and risers are a few um long (see bsw_r below).
+# Every source/drain strip and every gate (a contacted poly bar on the channel side) rises on its
+# own Metal2 line (bottom row) or falls on its own Metal4 line (top row) to its net's rail. The bootstrap capacitor Cb (and each
 # kick capacitor of the latch) is a cap_cmim over the bands: its Metal5 plate reaches its rail by a
 # via stack under the plate; its TopMetal1 plate reaches its rail through a TopMetal1 stub, a
 # TopVia1 and a via stack beside the plate. The class's ports (X Y EN PRE VIN GND) are rails that
@@ -625,6 +629,3 @@ for k, c in cells.items():
     iso = " ".join(f"isolbox({b},{n}) l={l:.2f}u w={w:.2f}u" for b, n, l, w in c.iso_sizes)
     print(f"core: {c.spec['name']} {c.width:.1f} x {c.top_y - c.bottom_y:.1f} um {iso}")
 print(f"core: {width:.1f} x {height + 2.0:.1f} um = {width * (height + 2.0):.0f} um2, wrote {out}")
-if os.environ.get("CORE_DEVICES"):
-    for k, c in cells.items():
-        print(k, " ".join(f"{n}:{a:.1f}-{b:.1f}" for n, (a, b) in sorted(c.dev_x.items(), key=lambda v: v[1])))

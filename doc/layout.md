@@ -159,94 +159,148 @@ the switches would save most of the device area again; not assumed here.
 
 *`core` (layout/core.py, from build/gds/core.gds by layout/snapshot.py at 300 x 1200 pixels): the
 13 switches in one column, bottom to top G1 G2 G3, R1 R2 R3, INA INB, LA LB, H1 H2 H3; the Metal4
-trunks of the core nets on the left.*
+trunks of the core nets on the left; each latch at its cell's right end under its kick
+capacitor (the probe labels C_, D_ of the kicked nodes).*
 
 One KLayout cell a class (`bsw_g`, `bsw_r`, `bsw_in`, `bsw_l`, `bsw_h`), each drawn from a device
 table that repeats the switch schematic (cells/bsw.spice) device for device (w, l, ng; cap_cmim
 w x l), so a resize is one entry. A class cell has three bands: the NMOS row (on the substrate
 among p+ ties, or in the kit's isolbox with a p+ tie ring), a channel of Metal3 rails (one a net,
-X and Y 1 um wide and lowest, the capacitor nets next), and the PMOS row (one NWell a bulk net,
-each with its n+ tie). Every source/drain strip and every gate (a contacted poly bar on the
-channel side) reaches its rail on its own line: the NMOS row on Metal2, the PMOS row on Metal4
-from a Via2/Via3 stack, so the two rows never meet; the script checks that no two lines of
-different nets on one metal come within 0.24 um. Cb and the kick capacitors lie over the bands:
-the Metal5 plate by a via stack under it, the TopMetal1 plate by a stub, a TopVia1 and a via stack
-beside it. The class's ports are rails that end at its left edge; in the core each meets its
-net's Metal4 trunk with a Via3, and the enables run on Metal3 to the core's left edge. The three
-h cells (and the three r) are the same cell, in the same orientation, with the same trunks
-beside them. The h gate nets carry the labels G_H1, G_H2, G_H3 (Metal3), which the drive bench
-probes.
+starting at the NMOS row's Activ edge: the rails are Metal3, the NMOS row's lines Metal2), and the
+PMOS row (one NWell a bulk net, each with its n+ tie). Every source/drain strip and every gate (a
+contacted poly bar on the channel side) reaches its rail on its own line: the NMOS row on Metal2,
+the PMOS row on Metal4 from a Via2/Via3 stack, so the two rows never meet; the script checks that
+no two lines of different nets on one metal come within 0.24 um. Cb lies over the bands: its
+Metal5 plate reaches its rail by a via stack under it, its TopMetal1 plate by a stub, a TopVia1
+and a via stack beside it. The class's ports are rails that end at its left edge; in the core
+each meets its net's Metal4 trunk with a Via3, and the enables run on Metal3 to the core's left
+edge. The three h cells (and the three r) are the same cell, in the same orientation, with the
+same trunks beside them. The h gate nets carry the labels G_H1, G_H2, G_H3 (Metal3), which the
+drive bench probes; the kicked nodes, S and e carry probe labels too (C_R1, D_R1, S_LA, E_H2, ...).
+
+**The latch.** The switch schematic's buffered latch lets the kicked nodes (c in r, l, in, h; d
+in r) join only the latch devices and the kick capacitor, and the drawing keeps them short:
+
+- the latch NMOS sit at the right end of the NMOS row (r: in the isolbox on X, after the power
+  NMOS; h: at the end of the isolbox on CB), the latch PMOS in an NWell of their own on CT
+  straight above them, ordered so that each kicked net's strips and gates lie side by side;
+- that NWell sits just over the first rails of the channel (the latch's: r E ENB C CT D ENA; l,
+  in EN CB ENB C CT S; h ENB C CT S), 0.62 um from the isolbox's NWell ring under it (the same
+  net CT, NW.b), not over the whole channel; the script stops if any other rail reaches it below
+  its pads;
+- a latch NMOS's strip on its well's net (X in r, CB in h) rises to the well's p+ tie ring, so
+  that rail does not reach the latch;
+- the kick capacitor's top-plate via stack stands on the latch's own riser of the kicked net
+  (h, l, in: between MPc's c strip and MPs's gate; r: c between MPc and MPd, d right of MPd), where
+  the riser leaves out its own Via3; the Metal5 plate on ENB (ENA) by a via stack under it;
+- in r the e inverter (gate d) continues the gate bar of MNc and of MPc, so one riser serves
+  both;
+- the local inverters (EN -> ENB, and in r ENB -> ENA) stand beside the latch, so that the
+  kick's drive nodes ENB and ENA are short too.
 
 What each class holds, as the switch schematic has it now:
 
 - g: the power NMOS and its driver on the substrate, Cb 21 x 21 um from CT to GND.
-- r: one isolbox on X (isolation on CT) with the power NMOS, MNoff, the latch NMOS MNc and MNd
-  and the PRE stack; the latch PMOS MPc, MPd with MPct and MPpass in the NWell on CT; the two local
-  inverters (MPi/MNi: EN -> ENB, MPa/MNa: ENB -> ENA) on the substrate and in the NWell on VIN;
-  Cb 52 x 52 um (CT to X) and the two kick capacitors, 4 x 4 um each (c to ENB, d to ENA).
-- in, l: the substrate NMOS in one row, the NWells on CT and VIN; in's bottom-plate inverter
-  MPcb/MNcb gated by ENBD; Cb 38 x 38 um (in), 33 x 33 um (l), kick 3.5 x 3.5 um.
+- r: one isolbox on X (isolation on CT) with the power NMOS, MNoff (3 um), the PRE stack and the
+  latch NMOS MNe, MNc, MNd; MPct and MPpass in an NWell on CT, the latch PMOS MPe, MPc, MPd in the
+  latch's; the two local inverters (MPi 1.2/MNi 0.4 um: EN -> ENB, MPa 0.6/MNa 0.8 um: ENB -> ENA)
+  on the substrate and in an NWell on VIN right of the latch, reached by EN, VIN and GND on rails
+  that pass over the latch's NWell; Cb 66 x 66 um (CT to X) and the two kick capacitors, 4 x 4 um
+  each (c to ENB over the latch, d to ENA beside it).
+- in, l: the substrate NMOS in one row (the e inverter's MNe by the PRE stack; MNk 1 um and the
+  local inverters' NMOS next to the latch MNc, MNs, MNc0, which have a tie of their own); MPct,
+  MPpass, MPe, MPk in the NWell on CT, the local inverters' PMOS in an NWell on VIN beside the
+  latch's (MPc, MPs); in's bottom-plate inverter MPcb/MNcb gated by ENBD; Cb 38 x 38 um (in),
+  33 x 33 um (l), kick 3.5 x 3.5 um over the latch.
 - h: one isolbox on W (isolation on Y) with the power NMOS, the well selector MW1, MW2, MWt and
-  MWt2 (W to Y, gate G, 0.5/0.45 um), MNoff and the PRE stack; a second isolbox on CB (isolation on
-  CT) with the latch NMOS and the bottom-plate pair MNbm1/MNbm2; the NWells on CT, G and VIN; Cb
-  32 x 32 um, kick 4 x 4 um.
+  MWt2, MNoff and the PRE stack; a second isolbox on CB (isolation on CT) with MNe, the
+  bottom-plate pair MNbm1/MNbm2 and the latch NMOS MNc, MNs; the NWells on G, CT (MPct, MPpass,
+  MPe), VIN (the local inverters, beside the latch) and the latch's (MPc, MPs); Cb 40 x 40 um,
+  kick 4 x 4 um over the latch.
 
-Size: 95.3 x 524.4 um in the script's outline; **48,927 um² as signoff measures it
-(core.area_um2), 0.049 mm²** against the 0.05 mm² budget (architecture §3), a margin of 2 %.
-Class cells: g 26.9 x 22.8, r 74.7 x 53.8, in 51.8 x 39.8, l 50.1 x 34.8, h 62.3 x 33.8 um; r sets
-the column's width (Cb 52 um and its two kick capacitors beside it). Drawn isolbox sizes: r l=26.29u
-w=10.81u; h well l=25.57u w=10.21u; h CB well l=18.11u w=9.21u. The schematic's XISO carry
-w=14u l=6u (r), w=10u l=8u (h), w=6u l=5u (h, CB); neither netgen nor the kit deck compares them,
-and the project's extraction carries the drawn size into simulation.
+Size: 119.5 x 590.4 um in the script's outline; **68,923 um² as signoff measures it
+(core.area_um2), 0.069 mm²**, 38 % over the 0.05 mm² budget (architecture §3). Class cells: g
+26.9 x 22.8, r 98.9 x 67.8, in 56.6 x 39.8, l 54.1 x 34.8, h 65.8 x 41.8 um; r sets the column's
+width (Cb 66 um, then its latch, two kick capacitors and local inverters beside it). Against the
+previous drawing (48,927 um², Cb 52 um in r and 32 um in h) the larger Cb of r and h add about
+13,000 um² of column (the MIM plates alone, with their Metal5 rims, are now 25,500 um²), and the
+r latch and inverters beside Cb widen the column by 24 um. The column leaves 30-90 um beside the
+g, l, in and h cells empty; a second column would take most of the excess back (open). Drawn
+isolbox sizes: r l=30.13u w=11.21u; h well l=25.57u w=10.21u; h CB well l=21.64u w=9.21u. The
+schematic's XISO carry w=14u l=6u (r), w=10u l=8u (h), w=6u l=5u (h, CB); neither netgen nor the
+kit deck compares them, and the project's extraction carries the drawn size into simulation.
 
 What signoff did on the extracted layout of this drawing (signoff 1.6c; build/gds/core.gds from
-`make layout`, build/pex/core.spice from `make pex`):
+`make layout`, build/pex/core.spice from `make pex`, commit 4a89a13):
 
 | check | run | result |
 |---|---|---|
-| drc | `signoff run signoff/core.toml --only drc` | **0 errors**, the kit's KLayout deck (6 s; density and antenna rules not run) |
-| lvs | `signoff run signoff/core.toml --only lvs,pex` | **fails before comparing**: "the schematic holds ideal elements, which can't be drawn: XG1/XWG, XG1/XWCT, XG1/XWENB, XG2/XWG, XG2/XWCT and 125 more" (the 130 cparasitic wire loads of the switch and core schematics; Design failures, row 25). With a scratch copy of the schematics without them (not committed) it stops at the isolbox: "in the schematic, XR1/XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit; ..." (tool, pending row layout_isolbox_lvs) |
-| pex | the same run | **passes**: the project's extraction (9 isolbox restored) matches the schematic uniquely in netgen, 266 devices and 122 nets, every device class (kind and size) in equal numbers on both sides; 2610 fF of wiring capacitance (core.wiring_fF, Magic's, couplings included), 0 resistors |
-| faults | `signoff run signoff/core.toml --only faults` | tgo_per_device (the ThickGateOx runs left out) is caught by drc |
+| drc | `signoff run signoff/core.toml --only drc` | **0 errors**, the kit's KLayout deck (8 s; density and antenna rules not run) |
+| lvs | `signoff run signoff/core.toml --only lvs` | **fails before comparing**: "the schematic holds ideal elements, which can't be drawn: XG1/XWG, XG1/XWCT, XG1/XWENB, XG2/XWG, XG2/XWCT and 152 more" (the 157 cparasitic wire loads of the switch and core schematics; Design failures, row 25); past them it stops at the isolbox (tool, pending row layout_isolbox_lvs) |
+| pex | `signoff run signoff/core.toml --only pex` | **passes**: the project's extraction (9 isolbox restored) matches the schematic uniquely in netgen, 286 devices and 132 nets; 2751 fF of wiring capacitance (core.wiring_fF, Magic's, couplings included), 0 resistors |
+| faults | `signoff run signoff/core.toml --only faults` | tgo_per_device (the ThickGateOx runs left out) is caught by drc (TGO.e, 100 places) |
+
+### The kicked nets on the extracted core
+
+Wiring capacitance of each latch net in build/pex/core.spice of commit 4a89a13 (the sum of
+Magic's C lines that name the net, couplings included; the three r and three h, and the two l
+and two in, are alike), and the part of it to the kick capacitor's own Metal5 plate (ENB, ENA:
+in parallel with the kick, it helps it):
+
+| class | kicked net | wiring | of it to the kick's plate | S | e | ENB (ENA) |
+|---|---|---|---|---|---|---|
+| h | c | **4.37 fF** | 0.51 | 40.1 | 17.7 | 8.8 |
+| l | c | **4.71 fF** | 0.38 | 33.7 | 10.6 | 10.2 |
+| in | c | **4.75 fF** | 0.38 | 32.6 | 11.2 | 10.8 |
+| r | c | **5.31 fF** | 0.77 | - | 10.1 | 9.4 |
+| r | d | **7.40 fF** | 0.50 | - | - | (5.1) |
+
+The schematic gives c and d 5 fF each, S and e 5 fF to GND and 15 fF to CT, ENB 1 fF and its
+plate 0.55 fF. c of h, l and in meets the 5 fF aim; c and d of r do not (below the 8 fF at which
+the switch schematic still switches; Design failures, row 35). S of h, l and in (32.6-40.1 fF)
+carries more than the schematic's 20 fF: S runs to the refill, park and bottom-plate devices and
+over the CB well. EN of r carries 28.8 fF (its rail crosses the cell to the local inverters; 9.9
+fF before), the other enables 11.8-24.9 fF, on top of the 15 fF that the macro's schematic puts
+on each enable.
+
+The previous drawing put 23-30 fF on every kicked net; the first drawing of this driver (each
+latch at its cell's end, its PMOS NWell over the whole channel) 6.3-8.1 fF on c and 10.8 fF on r's
+d (Design failures, row 33).
 
 ### Gate drive of the h switches on the extracted core
 
-`signoff sim signoff/core.toml drive --corner tt` (the whole macro with the extracted core, rated
-loads, 7 us; 12.5 min): **vgs_h_ratio = -0.0175** against >= 0.90, **missed**. Least Vgs over the
-windows from 4 to 7 us: h1 -0.010 V (12 windows), h2 0.034 V (12), h3 -0.027 V (11); VIN 1.549 V.
-No h gate rises at any enable and VOUT_H stays at 2 mV, while T3 swings 1.54-3.09 V: the ring
-runs, the h switches never turn on.
+`signoff sim signoff/core.toml drive --corner CORNER` (the whole macro with the extracted core,
+rated loads, 7 us; 13-20 min a run), from the extracted layout:
 
-The same bench on the schematic core (a scratch configuration without the layout, the probes
-renamed to the schematic's hierarchy, not committed): **0.960** (least Vgs 1.487 V). The
-difference is the wiring on the h switch's latch: the extraction puts 30.2 fF on c and 29.5 fF on
-S, where the schematic estimates 0.5 fF each. At the turn-on edge ENB falls by VIN through the 4 x
-4 um kick capacitor (about 25 fF) onto c; with the extracted load c falls by 0.60 V instead of
-1.20 V (design review CR2 asks at least 1.1 V), MPs never lifts S, and the latch stays as it was.
-The schematic core with only h's c and S wire loads raised (drive at tt, scratch runs):
+| drawing | corner | vgs_h_ratio | least Vgs (h1, h2, h3) | VIN | VOUT_H, mean over 6-7 us |
+|---|---|---|---|---|---|
+| 4a89a13 | tt | **0.916** (met, >= 0.90) | 1.418, 1.418, 1.423 V | 1.547 V | 2.86 V |
+| 4a89a13 | ss_1v40_0c | 0.913 (met, but see below) | 1.286, 1.264, 1.284 V | 1.385 V | 0.75 V |
+| 299eec7 | tt | 0.919 | 1.417, 1.424, 1.439 V | 1.543 V | 2.52 V (still rising) |
+| 299eec7 | ss_1v40_0c | 0.938 (met, but see below) | 1.295, 1.305, 1.300 V | 1.381 V | 0.74 V |
+| 299eec7 | ff_1v65_70c | **0.920** (met) | 1.517, 1.517, 1.515 V | 1.647 V | 3.06 V |
+| 35828b0 | tt | 0.886 (missed) | 1.365, 1.377, 1.364 V | 1.539 V | 1.55 V |
 
-| c, S wire load in the h switch | gate_drive_h | c's fall at the turn-on kick |
-|---|---|---|
-| 0.5, 0.5 fF (the schematic) | 0.960 | 1.20 V, the latch flips |
-| 10, 10 fF | -0.0003 | 0.93 V |
-| 10, 29.5 fF | -0.0003 | 0.92 V |
-| 15, 15 fF | -0.0002 | 0.82 V |
-| 30, 29.5 fF (the extraction's) | -0.0002 | 0.60 V |
-| every h net at the extraction's | -0.0001 | 0.47 V |
+299eec7 is the drawing before the local inverters moved beside the latches (ENB and ENA 13-18
+fF), 35828b0 the first one (kicked nets 6.3-10.8 fF). The same bench on the schematic core (a
+scratch configuration, the probes renamed to the schematic's hierarchy, not committed): **0.960**
+at tt (least Vgs 1.486 V), VOUT_H 2.97 V by 3 us.
 
-So the h latch turns on only with less than about 5 fF on c, and c joins the CT NWell, the W well,
-the CB well and the kick capacitor: no drawing of this driver holds that. Every kicked node of the
-core carries 23-30 fF in this drawing (c and d of r, c of in, l and h), from rails of 35-66 um and
-risers of 7-12 um a net. The fix is the switch schematic's (a kick that holds with realistic
-wiring, or a turn-on path that needs no kick, and wire loads from this extraction); the drawing
-keeps the kicked nodes short once the schematic says what they must be (Design failures, row 29).
+**The macro does not run at ss_1v40_0c with the drawn core**: VOUT_H stays at 0.7-1.2 V, below
+VIN, and the row's figure there measures the gate against VOUT_H, the lower terminal, so it
+reads met while the converter fails. A run with the latch nodes probed (scratch deck, 4 us at
+ss_1v40_0c, commit 4a89a13) shows the l switch's latch not holding its off state: after the
+turn-off kick c rises to 1.58 V and falls back to CB within 25 ns, so LA conducts out of its
+window (Design failures, row 36). At tt VOUT_H settles at 2.86 V (1.85 VIN) against 2.97 V on the
+schematic. The ff run was made on 299eec7 only.
 
 ## Problems met
 
-Each is a numbered row of Design failures (13-16 for the flow's proof, 23-25 and 27-30 for the
+Each is a numbered row of Design failures (13-16 for the flow's proof, 23-25 and 27-36 for the
 core); the signoff and kit items are reported, not worked round:
 
-- signoff's LVS stops on any schematic with isolbox (tool).
+- signoff's LVS stops on any schematic with isolbox (tool), and before that on the schematic's
+  cparasitic wire loads.
 - The kit's KLayout LVS deck cannot put the isolbox's NWell terminal on a labelled net, so a
   port on the isolation (NI) is reported missing; this will meet the core's LVS once the first is
   mended.
@@ -254,11 +308,9 @@ core); the signoff and kit items are reported, not worked round:
   0.5 um long now.
 - The extraction script put an unlabelled substrate under two names (`sub!`, `sub`); it now
   takes ext2spice's.
-- The core's script needed drawing pieces (`via`, `cell`, `place`, `label`, the Via3 to TopMetal1
-  layers) that draw.py had lost; restored.
-- The r class's second kick capacitor: its rails were in the wrong order for the plate's stub
-  (the script's own check); rail order ENA, D.
-- gate_drive_h misses on the extracted core: the h latch's kick can't move c through its wiring
-  (above; open, the switch schematic's).
+- The kicked nets: 23-30 fF in the previous drawing, 6-11 fF in this driver's first; now 4.4-5.3
+  fF on c and 7.4 fF on r's d (rows 31, 33, 35).
+- Kit DRC on the kick stacks standing on the latch's risers (V3.b, M3.b, TM1.b; row 34).
+- The macro fails at ss_1v40_0c with the drawn core, and gate_drive_h does not show it (row 36).
 - The drive bench ran once without the controller (its d_cosim library not built): ngspice went
   on, and the macro's own runner does not stop on it; drive.py now does.

@@ -36,6 +36,10 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 30 | bsw (r) | The r class's Cb ratio fell to 21.6 at ss_1v40_0c (row 25) with the (c, d) latch. | The second kick and the cross-coupled pair take ~25 % more charge from Cb at each edge. | Cb 46 -> 52 um square: 27.3. |
 | 31 | core, bsw | The core redrawn to the adopted switch (commits c2c2e1f, c29200c, not in the product: kit DRC clean, 48,927 um2, the project's extraction matches the schematic, 266 devices, 122 nets) read gate_drive_h -0.0175 x VIN at tt on its extraction (drive bench; 0.960 on the schematic core): no h gate rose and VOUT_H stayed at 2 mV. | The drawn wiring on the h latch nodes, 30.2 fF on c and 29.5 fF on S (Magic), against the schematic's 0.5 fF each: the 4x4 um kick capacitor (~25 fF) moved c by 0.60 V instead of 1.20 V and the latch never flipped. With only those two loads raised in the schematic the row reads -0.0002, with 10 fF each -0.0003. c joins the CT n-well, the W well, the CB well and the kick capacitor; every kicked node of that drawing carries 23-30 fF (c, d of r; c of in, l, h). The schematic's wire-load estimates on the kicked nodes are far too small, so its figures for the kicked latches are optimistic. | Open: a turn-on that holds with ~30 fF on its kicked nodes (a kick in proportion to the node, or a path that needs no kick), the schematic's loads taken from the extraction, then the drawing keeps those nodes short. |
 | 32 | benches (whole.py) | A drive run read no enable window: every h enable sat at VIN and the ring never switched, and the bench still printed a figure. | The controller's d_cosim library was not built; ngspice printed "d_cosim failed to load simulation binary" and went on without the controller, and whole.py did not stop on that message. | whole.py treats that message (and "Cannot open shared library") as a failed run. |
+| 33 | layout (core) | The core's first drawing of the buffered-latch driver (commit 35828b0: each latch at its cell's right end, its PMOS in the row's NWell over the whole channel) put 6.3-8.1 fF on c and 10.8 fF on r's d; the drive bench read gate_drive_h 0.886 x VIN at tt on its extraction, VOUT_H stayed at VIN. | Every latch riser crossed the whole channel (14-19 rails), the kick capacitor's top-plate via stack stood beside the latch with the kicked rail running across the latch to it, and the rails of the latch NMOS sources (X, CB) ran into the latch. | The latch PMOS in an NWell of their own just over the latch's few rails, the rails from the NMOS row's edge, the latch NMOS's well strips to the well's tie ring, the kick stack on the latch's own riser, r's e inverter on the gate bar of MNc/MPc: c 4.4-5.3 fF, r's d 7.4-7.8 fF; gate_drive_h 0.919 at tt (commit 299eec7). Tighter latch rails (0.24 um), the PMOS gate bars on the far side, and the e inverter joined to MNc past MNd by poly each raised the kicked nets and were left out. |
+| 34 | layout (core) | Kit DRC on the kick stacks standing on the latch's risers: 82 x V3.b (Via3 space 0.22 um) and 3 x M3.b (Metal3 notch 0.21 um), then 6 x TM1.b (TopMetal1 space 1.64 um). | The riser's own Via3 at its rail sat among the stack's Via3 cuts; in r the stack's Metal3 pad came 0.155 um under the gate pad of the same net (d the top latch rail); the two r kick stubs' TopMetal1 came 1.35 um apart. | A riser leaves out its Via3 where a stack of its net joins it; d below ENA; the second stub kept 1.64 um from the first: 0 errors. |
+| 35 | layout (core), bsw (r) | r's kicked nodes stay above the 5 fF aim: c 5.3 fF, d 7.4 fF (below the 8 fF at which its latch still switches in the switch schematic). | The r latch holds six devices and two kick capacitors inside the isolbox on X: each kicked net has three or four risers over the isolated well (2-3 fF of its wiring couples to the well and the nBuLay under it), the cross-coupled pair interleaves c and d, and each kick capacitor's top plate brings its TopMetal1 stub, TopVia1 island and via stack (1.5-2 fF, 0.6 fF of it to the substrate). | Open: larger r kick capacitors in the switch schematic for ~8 fF of wiring on d, or fewer devices on d. |
+| 36 | layout (core), bsw (l) | With the drawn core the macro does not run at ss_1v40_0c: drive bench (commits 299eec7, 4a89a13) VOUT_H 0.7-1.2 V after 7 us, while gate_drive_h reads 0.938 and 0.913 (it measures the gate against the lower terminal, VOUT_H). At tt VOUT_H was 2.52 V and rising at 7 us (299eec7), 2.86 V (4a89a13), against 2.97 V by 3 us on the schematic core. | 299eec7 at tt (latch nodes probed, scratch deck): R1's latch did not flip at its turn-on kick (c fell 0.5 V, d rose 0.11 V), its ENB and ENA carrying 18 fF each of 80 um rails from the local inverters at the cell's left end to the kick capacitors at its right end, slow edges against the latch's restoring PMOS. 4a89a13 at ss_1v40_0c: the l switch's latch does not hold its off state (after the turn-off kick c rises to 1.58 V and falls back to CB within 25 ns); its S carries 33.7 fF of wiring against the schematic's 20 fF. | The local inverters of every class beside the latch (ENB, ENA 5-11 fF): VOUT_H settles at tt (2.86 V, 4a89a13). Open at ss: the l latch's hold with the drawn S (S shorter, or the schematic's keeper and S loads from this extraction), and a drive row that cannot read met while VOUT_H is below its level. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
