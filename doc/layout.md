@@ -276,6 +276,7 @@ rated loads, 7 us; 13-20 min a run), from the extracted layout:
 |---|---|---|---|---|---|
 | 4a89a13 | tt | **0.916** (met, >= 0.90) | 1.418, 1.418, 1.423 V | 1.547 V | 2.86 V |
 | 4a89a13 | ss_1v40_0c | 0.913 (met, but see below) | 1.286, 1.264, 1.284 V | 1.385 V | 0.75 V |
+| 4a89a13 | ff_1v65_70c | **0.921** (met) | 1.517, 1.519, 1.516 V | 1.647 V | 3.09 V |
 | 299eec7 | tt | 0.919 | 1.417, 1.424, 1.439 V | 1.543 V | 2.52 V (still rising) |
 | 299eec7 | ss_1v40_0c | 0.938 (met, but see below) | 1.295, 1.305, 1.300 V | 1.381 V | 0.74 V |
 | 299eec7 | ff_1v65_70c | **0.920** (met) | 1.517, 1.517, 1.515 V | 1.647 V | 3.06 V |
@@ -292,7 +293,7 @@ reads met while the converter fails. A run with the latch nodes probed (scratch 
 ss_1v40_0c, commit 4a89a13) shows the l switch's latch not holding its off state: after the
 turn-off kick c rises to 1.58 V and falls back to CB within 25 ns, so LA conducts out of its
 window (Design failures, row 36). At tt VOUT_H settles at 2.86 V (1.85 VIN) against 2.97 V on the
-schematic. The ff run was made on 299eec7 only.
+schematic, and at ff_1v65_70c at 3.09 V.
 
 ## Problems met
 
