@@ -227,15 +227,15 @@ XMPpass k e ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMPpass2 g w k g sg13_hv_pmos w=1u l=0.4u ng=1
 * latch (c, S) in CT..CB; its NMOS in the CB well
 XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
-XMNs s c cb cb sg13_hv_nmos w=0.6u l=0.45u ng=1
+XMNs s c cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
 XCK c enb cap_cmim w=4u l=4u
 XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
 * e = not S (= c): drives the pass PMOS and MNoff, so the kicked node c drives only the latch
 * and stays short in the drawing; its NMOS in the CB well
-* turn-off runs c -> S -> e: MNs 0.6 um and MPe 1 um (a wider MNs slows the turn-on, which S
-* must win against it)
+* turn-off runs c -> S -> e: MPe 1 um; MNs stays 0.3 um (at 0.6 um the drawn core's h latches,
+* with ~40 fF of wiring on S, did not turn on at ss_1v40_0c: S must win against MNs)
 XMPe e s ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMNe e s cb cb sg13_hv_nmos w=0.5u l=0.45u ng=1
 * gate park: NMOS gated by e (at turn-off e = CT) into Y, PMOS gated by S (hold) onto W.
