@@ -9,7 +9,9 @@ the lower of each switch's two terminals (T and VOUT_H), from 20 ns after each r
 at the switch until that enable falls, over the mean VIN at the pin; taken over the whole
 windows from 4.0 to 7.0 us, after the outputs have settled (cold start to 95 % in under 3 us)
 and at least 6 steady 4 MHz cycles. The gate nets are labelled G_H1..G_H3 in the layout
-(architecture PC4). Any failed simulation or measurement exits non-zero."""
+(architecture PC4). Any failed simulation or measurement exits non-zero, and so does a run whose
+VOUT_H, averaged over the windows, stays below 1.5 VIN (the macro not running as a doubler: the
+row's case, full overdrive at 2 VIN, is then undecided)."""
 import os
 import re
 import sys
@@ -26,6 +28,7 @@ from pmeas.wave import column, read_wrdata     # noqa: E402
 whole.LISTED = {"core"}        # the core from SIGNOFF_NETLIST; lvlshift and precharge from cells/
 T_END, T0 = 7e-6, 4e-6
 H = {"h1": "t3", "h2": "t1", "h3": "t2"}       # each h switch's X terminal in the ring (Y = VOUT_H)
+VH_RUNNING = 1.5    # x VIN: VOUT_H below this, the doubler has collapsed and the row's case is not met
 
 
 def main():
@@ -57,6 +60,15 @@ def main():
         print(f"note: {h}: least Vgs {v:.4f} V over {n} windows", file=sys.stderr)
         worst = v if worst is None else min(worst, v)
     print(f"note: VIN mean {vin:.4f} V", file=sys.stderr)
+    # the row's case is the running macro, each h switch conducting at its 2 VIN level: with
+    # VOUT_H collapsed below 1.5 VIN the windows still hold a gate drive against VOUT_H, which no
+    # longer tells whether the bootstrap holds at 2 VIN, so no figure is given
+    vh_mean = m.mean(t, vh, T0, T_END)
+    print(f"note: VOUT_H mean {vh_mean:.4f} V = {vh_mean / vin:.4f} x VIN", file=sys.stderr)
+    if vh_mean < VH_RUNNING * vin:
+        sys.exit(f"drive.py: VOUT_H {vh_mean / vin:.3f} x VIN from {T0 * 1e6:g} to {T_END * 1e6:g} us, "
+                 f"below {VH_RUNNING} x VIN: the macro is not running as a doubler, so the h "
+                 f"switches' gate drive at 2 VIN is undecided (least Vgs {worst / vin:.4f} x VIN)")
     print(f"vgs_h_ratio = {worst / vin:.5f}")
 
 
