@@ -274,6 +274,11 @@ rated loads, 7 us; 13-20 min a run), from the extracted layout:
 
 | drawing | corner | vgs_h_ratio | least Vgs (h1, h2, h3) | VIN | VOUT_H, mean over 6-7 us |
 |---|---|---|---|---|---|
+| f0547e8 (the product's) | tt | **0.915** (met, >= 0.90) | 1.416, 1.420, 1.424 V | 1.547 V | 2.85 V (1.844 VIN) |
+| f0547e8 (the product's) | ss_1v40_0c | no figure (the bench now stops: VOUT_H below 1.5 VIN); 0.922 before that check | 1.289, 1.279, 1.284 V | 1.388 V | 0.70 V |
+| f0547e8 (the product's) | ff_1v65_70c | **0.921** (met) | 1.517, 1.521, 1.526 V | 1.647 V | 3.04 V (1.845 VIN) |
+| f0547e8 with h's MNs 0.6 um | ss_1v40_0c | 0.025: no h latch turns on | 0.247, 0.126, 0.035 V | 1.388 V | - |
+| f0547e8 with h's kick 5 x 5 um and MNs 0.6 um | ss_1v40_0c | 0.768 (missed) | 1.069, 1.142, 1.173 V | 1.391 V | - |
 | 4a89a13 | tt | **0.916** (met, >= 0.90) | 1.418, 1.418, 1.423 V | 1.547 V | 2.86 V |
 | 4a89a13 | ss_1v40_0c | 0.913 (met, but see below) | 1.286, 1.264, 1.284 V | 1.385 V | 0.75 V |
 | 4a89a13 | ff_1v65_70c | **0.921** (met) | 1.517, 1.519, 1.516 V | 1.647 V | 3.09 V |
@@ -282,7 +287,8 @@ rated loads, 7 us; 13-20 min a run), from the extracted layout:
 | 299eec7 | ff_1v65_70c | **0.920** (met) | 1.517, 1.517, 1.515 V | 1.647 V | 3.06 V |
 | 35828b0 | tt | 0.886 (missed) | 1.365, 1.377, 1.364 V | 1.539 V | 1.55 V |
 
-299eec7 is the drawing before the local inverters moved beside the latches (ENB and ENA 13-18
+f0547e8 is 4a89a13 with the switch schematic's later sizes (MNs 1 um in l and in, MPe 1 um,
+h's gate park MNoff into Y; scratch copies of that commit for the two variants). 299eec7 is the drawing before the local inverters moved beside the latches (ENB and ENA 13-18
 fF), 35828b0 the first one (kicked nets 6.3-10.8 fF). The same bench on the schematic core (a
 scratch configuration, the probes renamed to the schematic's hierarchy, not committed): **0.960**
 at tt (least Vgs 1.486 V), VOUT_H 2.97 V by 3 us.
@@ -293,12 +299,15 @@ reads met while the converter fails. A run with the latch nodes probed (scratch 
 ss_1v40_0c, commit 4a89a13) shows the l switch's latch not holding its off state: after the
 turn-off kick c rises to 1.58 V and falls back to CB within 25 ns, so LA conducts out of its
 window (Design failures, row 42). At tt VOUT_H settles at 2.86 V (1.85 VIN) against 2.97 V on the
-schematic, and at ff_1v65_70c at 3.09 V.
+schematic, and at ff_1v65_70c at 3.09 V. With the product's drawing (f0547e8) the l latch's
+wider MNs (1 um) does not mend it: VOUT_H 0.70 V at ss_1v40_0c, and 1.844 / 1.845 VIN at tt / ff,
+under the vout_h row's 1.85. The drive bench now gives no figure while VOUT_H stays under 1.5
+VIN, so the row no longer reads met on a collapsed converter.
 
 ## Problems met
 
-Each is a numbered row of Design failures (13-16 for the flow's proof, 23-25 and 27-36 for the
-core); the signoff and kit items are reported, not worked round:
+Each is a numbered row of Design failures (13-16 for the flow's proof, 23-25, 27-31 and 39-42
+for the core); the signoff and kit items are reported, not worked round:
 
 - signoff's LVS stops on any schematic with isolbox (tool), and before that on the schematic's
   cparasitic wire loads.
@@ -310,7 +319,7 @@ core); the signoff and kit items are reported, not worked round:
 - The extraction script put an unlabelled substrate under two names (`sub!`, `sub`); it now
   takes ext2spice's.
 - The kicked nets: 23-30 fF in the previous drawing, 6-11 fF in this driver's first; now 4.4-5.3
-  fF on c and 7.4 fF on r's d (rows 31, 33, 35).
+  fF on c and 7.4 fF on r's d (rows 31, 39, 41).
 - Kit DRC on the kick stacks standing on the latch's risers (V3.b, M3.b, TM1.b; row 40).
 - The macro fails at ss_1v40_0c with the drawn core, and gate_drive_h does not show it (row 42).
 - The drive bench ran once without the controller (its d_cosim library not built): ngspice went
