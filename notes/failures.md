@@ -42,6 +42,10 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 36 | bsw (in) | 3.309 V for ~3 ns at each INb turn-off at ff_1v65_70c: MNs's drain and MNc's gate (the latch NMOS on CT) over the substrate. | The in class's CT reaches 2 VIN while on, and the turn-off kick lifts the domain by another ~0.09 V; MNs and MNc sit on the substrate. | Open. Direction: an isolated well on CB for the in class's CB-domain NMOS. Its cost: c's n+ forward-biases against that well when CB rises at turn-on, as the h class's MNc does (row 36). |
 | 37 | bsw (h, in) | well_fwd 1.41 V at ff_1v65_70c: the h latch node c stands 1.1-1.4 V above its n-well (CT) for ~10 ns after each turn-off and 1.1 V below CB after each turn-on; the in class's c is 0.7 V above CT. | c is held by its kick capacitor to the ground-referenced ENB. When CB falls (turn-off) or rises (turn-on) by 2 VIN, the weak keepers (MPc, MNc, 0.3/4 um) cannot move c's ~24 fF with the domain, so the junctions carry that charge. A much weaker bottom-plate pull-down (MNcb2 0.3/3 um: CB falls in 5 ns, not 3) took it only to 1.14 V, and it slows the refill. | Open: with the kick capacitors' sizing. Directions: a kick referenced inside the domain, or a keeper that is strong only while the domain moves (attempt record stress_4). |
 | 38 | pitsplit_ctrl, bsw (r), precharge | Device stress at ff_1v65_70c (stress benches, schematic): R1's power NMOS at 3.470 V across T3-B1 over a cold start and 3.562 V over a wake, in the first PHI1, with B1 at -0.42 V while T3 sat near 2 VIN. | R2 could not conduct in the first PHI1. In the precharge its X (B2) sits at the C1+C2 string's midpoint (~2/3 VIN), where its refill PMOS (gate on G = X) sees ~0.5 V: its Cb held 0.38 V (CT 1.51 V). The refresh, every enable off, left B2 there. La then drew the empty VOUT_L's inrush from T1 through C1 alone, and G1 (139 ohm at ff) let B1 fall. | The controller's refresh turns the ground switches on (every B node at GND, so R2's Cb charges to VIN), and in a fourth refresh cycle R2 joins T1 to B2 at GND, which empties C1. The first PHI1 then charges C1 from T1 and pushes B1 up, not down. R1 reads 3.271 V (cold) and 3.385 V (wake) with the ground switches alone. With the join it reads 3.256 V at wake, its steady-state 2 VIN (attempt records stress_1, stress_3). The function bench's post-processor takes the first rising edge of a G enable as the start of RUN, so with the ground switches on in the refresh it reads ok 0 (phases out of order, an overlap at the refresh). Its outputs and start-up are as before: 1.902 and 0.4596 of VIN, 3.34 us at ss_1v40_0c. The bench needs to start its checks at ready, as the nonoverlap bench does. |
+| 39 | layout (core) | The core's first drawing of the buffered-latch driver (commit 35828b0: each latch at its cell's right end, its PMOS in the row's NWell over the whole channel) put 6.3-8.1 fF on c and 10.8 fF on r's d; the drive bench read gate_drive_h 0.886 x VIN at tt on its extraction, VOUT_H stayed at VIN. | Every latch riser crossed the whole channel (14-19 rails), the kick capacitor's top-plate via stack stood beside the latch with the kicked rail running across the latch to it, and the rails of the latch NMOS sources (X, CB) ran into the latch. | The latch PMOS in an NWell of their own just over the latch's few rails, the rails from the NMOS row's edge, the latch NMOS's well strips to the well's tie ring, the kick stack on the latch's own riser, r's e inverter on the gate bar of MNc/MPc: c 4.4-5.3 fF, r's d 7.4-7.8 fF; gate_drive_h 0.919 at tt (commit 299eec7). Tighter latch rails (0.24 um), the PMOS gate bars on the far side, and the e inverter joined to MNc past MNd by poly each raised the kicked nets and were left out. |
+| 40 | layout (core) | Kit DRC on the kick stacks standing on the latch's risers: 82 x V3.b (Via3 space 0.22 um) and 3 x M3.b (Metal3 notch 0.21 um), then 6 x TM1.b (TopMetal1 space 1.64 um). | The riser's own Via3 at its rail sat among the stack's Via3 cuts; in r the stack's Metal3 pad came 0.155 um under the gate pad of the same net (d the top latch rail); the two r kick stubs' TopMetal1 came 1.35 um apart. | A riser leaves out its Via3 where a stack of its net joins it; d below ENA; the second stub kept 1.64 um from the first: 0 errors. |
+| 41 | layout (core), bsw (r) | r's kicked nodes stay above the 5 fF aim: c 5.3 fF, d 7.4 fF (below the 8 fF at which its latch still switches in the switch schematic). | The r latch holds six devices and two kick capacitors inside the isolbox on X: each kicked net has three or four risers over the isolated well (2-3 fF of its wiring couples to the well and the nBuLay under it), the cross-coupled pair interleaves c and d, and each kick capacitor's top plate brings its TopMetal1 stub, TopVia1 island and via stack (1.5-2 fF, 0.6 fF of it to the substrate). | Open: larger r kick capacitors in the switch schematic for ~8 fF of wiring on d, or fewer devices on d. |
+| 42 | layout (core), bsw (l) | With the drawn core the macro does not run at ss_1v40_0c: drive bench (commits 299eec7, 4a89a13) VOUT_H 0.7-1.2 V after 7 us, while gate_drive_h reads 0.938 and 0.913 (it measures the gate against the lower terminal, VOUT_H). At tt VOUT_H was 2.52 V and rising at 7 us (299eec7), 2.86 V (4a89a13), against 2.97 V by 3 us on the schematic core. | 299eec7 at tt (latch nodes probed, scratch deck): R1's latch did not flip at its turn-on kick (c fell 0.5 V, d rose 0.11 V), its ENB and ENA carrying 18 fF each of 80 um rails from the local inverters at the cell's left end to the kick capacitors at its right end, slow edges against the latch's restoring PMOS. 4a89a13 at ss_1v40_0c: the l switch's latch does not hold its off state (after the turn-off kick c rises to 1.58 V and falls back to CB within 25 ns); its S carries 33.7 fF of wiring against the schematic's 20 fF. | The local inverters of every class beside the latch (ENB, ENA 5-11 fF): VOUT_H settles at tt (2.86 V, 4a89a13). Open at ss: the l latch's hold with the drawn S (S shorter, or the schematic's keeper and S loads from this extraction), and a drive row that cannot read met while VOUT_H is below its level. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
