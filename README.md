@@ -43,8 +43,10 @@ come first; the controller always leaves power-down from reset (design review CR
 
 ## Results
 
-All figures are from the **schematic** (the drawn core is not in the product yet): `signoff run
-signoff/pitsplit.toml` by `.ci/run` on a clean clone of commit 99cca29, ngspice with the kit's
+All figures are from the **schematic** (the macro's rows do not yet run on the drawn core): `signoff run
+signoff/pitsplit.toml` by `.ci/run` on a clean clone of commit 99cca29 (the switch driver before
+its kicked latch nodes were kept local and the schematic carried a drawn core's wire loads; the
+figures of the present driver, where they differ, stand in `signoff/pending` with their runs), ngspice with the kit's
 models at the three locked corners, the logic acting through d_cosim and the synthesised
 controller's own supply power from its sg13g2 netlist in transistors. The worst of each row is
 over the corners (and samples) that the row names; a row that is not met stands in
@@ -98,6 +100,28 @@ microsecond before it rises).
 *Cold start at tt with rated loads, from the function bench of the same run (schematic); thin
 lines the outputs, grey their running means over one 4 MHz period (CI run of 99cca29). Drawn by
 `scripts/plot_startup.py` from the run's `function.txt`.*
+
+## The drawn core
+
+![The drawn core](doc/core_layout.png)
+
+*`core`, the 13 bootstrapped switches with their drivers and bootstrap capacitors, drawn by
+`layout/core.py` (the kit's PCells, the script's own wires; `make layout`), the picture from its
+GDS by `layout/snapshot.py`: bottom to top G1-G3, R1-R3, INa, INb, La, Lb, H1-H3.*
+
+`signoff run signoff/core.toml` (in CI) judges it alone: the kit's DRC finds no error, the
+project's extraction (`layout/extract.py`, `make pex`: Magic's devices and wiring with the kit's
+isolbox restored) matches the schematic (286 devices, 132 nets, 2751 fF of wiring), the planted
+layout fault (the ThickGateOx runs left out) is caught by DRC, and LVS stops before comparing (the
+schematic's wire-load estimates, then signoff's reader on isolbox: both in `signoff/pending`).
+Area 68,923 um² (0.069 mm², over the architecture's 0.05 mm²). On the extraction, in the whole
+macro (the `drive` bench, commit f0547e8, extracted layout), the h switches keep 0.915 VIN of gate
+drive at tt and 0.921 at ff_1v65_70c (row gate_drive_h, >= 0.90); at ss_1v40_0c the macro with
+the drawn core does not run (VOUT_H 0.70 V: an l latch loses its off state with the drawn wiring),
+and VOUT_H reads 1.844-1.845 VIN at tt and ff against 1.85, so the macro's own rows still run on
+the schematic core (`layout_core`, `extracted_rows` in `signoff/pending`). The kicked latch nodes
+carry 4.4-7.4 fF of drawn wiring, against the 23-30 fF that stopped the previous drawing's
+latches. How the core is drawn, checked and extracted: `doc/layout.md`.
 
 ## Layout of the project
 
