@@ -35,7 +35,7 @@ schematic; the run that made each is named.
 | CR2 | DR1's planned fix alone cannot close no-load power | the bsw bench splits the drive by source and time window; no current through the pass PMOS at turn-off (the suspected shoot-through is ruled out at tt); the adopted driver parks each gate on its lower terminal, puts r and h in isolated wells (r 46 -> 26 um, h 24 -> 8 um) and kicks every latch by ~0.73 VIN (an estimate from the capacitances: 1.0 V at 1.40 V, 1.2 V at 1.65 V); the kicked nodes drive only the latch, a buffer carries the long wires (design failures, row 33); the macro converges with it once three faults found on a ring bench of ideal enables were mended (design failures, rows 27-29) | `noload` prints where the power goes (ring, level shifters, VLOGIC, logic); notes/failures.md rows 20-22, 33 and the efficiency attempts 3-5 | open: efficiency 59.0 / 59.7 / 56.0 % at tt / ss / ff (loaded bench, signoff sim of commit d326d5d, schematic with a drawn core's wire loads; 57.7 / 60.5 / 54.6 with the first cut), no-load 65.1 uW at tt (from 69.9), both pending |
 | CR3 | power-down current was LV leakage on VLOGIC | PD level-shifted into the VIN domain (pdshift); an hv PMOS header (lheader) cuts the controller, the 14 kit inverters and the shifters' LV stages from VLOGIC; the shifters' hold inputs force every enable off and PRE on | `pdn_current` row (the controller's netlist behind the header in the same run) | handled: 3.37 nA at ff_1v65_70c (pdn bench, schematic), from 235 |
 | CR4 | enables undefined without VLOGIC | the VIN-domain hold also holds while the cut rail is below its working level (vlcpor's detector watches the rail, with no bias current) | `supply_order` bench and its rows `supply_order_off`, `supply_order_iin`, `supply_order_start`, `supply_order_vout_h`, `supply_order_vout_l` at every corner | handled: no switch conducts while VLOGIC is absent; 1.7-69 nA from VIN in the last microsecond before VLOGIC rises |
-| CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); a core drawn from the attempt-3 driver (0.038 mm2, DRC clean) is kept in history, not in the product | `stress`, `stress_wake` rows; doc/layout.md | partly: r and h sit in isolated wells in the schematic; the core redrawn to the adopted switch (commit c29200c, kept in history) is kit DRC clean and its extraction matches, but the kicked latches lose to its wiring (gate_drive_h -0.0175 at tt; design failures, row 31), so it is not in the product (`layout_core`) |
+| CR5 | the drawn core would fail its ratings or lose margins | isolated p-wells proven on one switch (hsw_iso: kit DRC clean, the project's extraction with the isolbox restored, bulk on the well); the core drawn to the buffered-latch switch (layout/core.py) and judged by signoff/core.toml in CI: kit DRC clean, the extraction matches, the kicked latch nodes 4.4-7.4 fF of wiring | `stress`, `stress_wake` rows; signoff/core.toml (drc, pex, faults, gate_drive_h on the extraction); doc/layout.md | partly: gate_drive_h 0.915 / 0.921 at tt / ff on the extraction (drive bench, commit f0547e8), but the macro with the drawn core does not run at ss_1v40_0c and its VOUT_H is 1.844 VIN at tt, so the macro's rows stay on the schematic (`layout_core`, `extracted_rows`); stress rows on the schematic: vds 3.248 V and vgd 3.281 V met, vgs and bulk 3.343 V (the h PRE clamp) pending |
 | PC1 | "off gate at the lower terminal" fails where terminals swap | attempt 3 parks the h gate on its well at min(X, Y) and overrides it with PRE; its DR6 case held (0.007 nA) on the bsw bench | `bsw_dr6` row; notes/failures.md attempt 3 | handled on the bsw bench (bsw_dr6 met at every corner, 0.008 nA at tt); the adopted driver overrides the park with PRE |
 | PC2 | one well for the switch and its drivers forward-biases | attempt 3 keeps every driver n+ at or above its well (a second isolated well for the h bottom-plate NMOS) | `well_fwd`, `well_fwd_wake` rows (every hv MOS and isolbox junction, `stress` and `stress_wake` benches) | open: no isolated well is in the product; 0.723 V over a cold start and 0.735 V over a wake at ff_1v65_70c (schematic), against 0.3 V: the refill PMOS's well lags VIN in the supply ramp and C1 kicks B1 below ground at the first phase (Design failures, row 26) |
 | PC3 | the controller could restart from an unknown state | the detector watches the header's output (VLC), a VIN-domain power-on reset holds the controller's rst_n until the rail is up and ~0.3-0.5 us more, and the hold lets go ~0.4 ns after rst_n rises | `supply_order_start`; `wake` row (2.36-2.92 us with the reset delay); `function` | handled |
