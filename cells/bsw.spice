@@ -80,8 +80,8 @@ XWENB ENB GND cparasitic c=1f
 XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
 XISO X CT GND isolbox w=14u l=6u
 * Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V, with the wire loads below
-XCB CT X cap_cmim w=66u l=66u
-XCBP X GND cparasitic c={7.136e-18*4356 + 27.5e-18*264}
+XCB CT X cap_cmim w=68u l=68u
+XCBP X GND cparasitic c={7.136e-18*4624 + 27.5e-18*272}
 * refill from VIN while G = X = 0 (n-well on CT >= VIN)
 XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * G from e = not d (= c): MPpass (CT -> G) and MNoff (G -> X), both gated by e (e low =
@@ -102,11 +102,13 @@ XMPc c d CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMNc c d X X sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPd d c CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMNd d c X X sg13_hv_nmos w=0.5u l=0.45u ng=1
-* kicks: 4x4 um each (~25 fF), ~2x the rest of their node's capacitance with 5 fF of wiring
-XCK c ENB cap_cmim w=4u l=4u
-XCKP ENB GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
-XCK2 d ENA cap_cmim w=4u l=4u
-XCKP2 ENA GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
+* kicks: 5x5 um each (~38 fF), ~3x the rest of their node's capacitance with the drawn core's
+* 5-7 fF of wiring; at 4x4 um the r switches at level 0 stayed on through their turn-off at ss,
+* 1.40 V (nonoverlap bench)
+XCK c ENB cap_cmim w=5u l=5u
+XCKP ENB GND cparasitic c={7.136e-18*25 + 27.5e-18*20}
+XCK2 d ENA cap_cmim w=5u l=5u
+XCKP2 ENA GND cparasitic c={7.136e-18*25 + 27.5e-18*20}
 * PRE clamp: G -> X through two stacked NMOS in the well (upper gate VIN: G - VIN <= 1.5 VIN)
 XMNpa G VIN pa X sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMNpb pa PRE X X sg13_hv_nmos w=0.3u l=0.45u ng=1

@@ -91,7 +91,7 @@ def SKIP(dx):
 # bottom row, the latch PMOS in an NWell of their own straight above them ("latch": that NWell
 # sits just over the first `low` rails, the only rails that reach the latch), and the kick
 # capacitors over the latch, their top-plate via stacks beside it ("left" or "right" of it).
-def bsw_r(wms=26, ngms=10, cb=66, ck=4):
+def bsw_r(wms=26, ngms=10, cb=68, ck=5):
     # latch (c, d) kicked from ENB (c) and ENA (d); e = not d drives MPpass and MNoff
     return dict(
         name="bsw_r",

@@ -114,7 +114,7 @@ project's extraction (`layout/extract.py`, `make pex`: Magic's devices and wirin
 isolbox restored) matches the schematic (286 devices, 132 nets, 2751 fF of wiring), the planted
 layout fault (the ThickGateOx runs left out) is caught by DRC, and LVS stops before comparing (the
 schematic's wire-load estimates, then signoff's reader on isolbox: both in `signoff/pending`).
-Area 68,923 um² (0.069 mm², over the architecture's 0.05 mm²). On the extraction, in the whole
+Area 72,445 um² in the script's outline (0.072 mm², over the architecture's 0.05 mm²). On the extraction, in the whole
 macro (the `drive` bench, commit f0547e8, extracted layout), the h switches keep 0.915 VIN of gate
 drive at tt and 0.921 at ff_1v65_70c (row gate_drive_h, >= 0.90); at ss_1v40_0c the macro with
 the drawn core does not run (VOUT_H 0.70 V: an l latch loses its off state with the drawn wiring),

@@ -205,7 +205,7 @@ What each class holds, as the switch schematic has it now:
   latch NMOS MNe, MNc, MNd; MPct and MPpass in an NWell on CT, the latch PMOS MPe, MPc, MPd in the
   latch's; the two local inverters (MPi 1.2/MNi 0.4 um: EN -> ENB, MPa 0.6/MNa 0.8 um: ENB -> ENA)
   on the substrate and in an NWell on VIN right of the latch, reached by EN, VIN and GND on rails
-  that pass over the latch's NWell; Cb 66 x 66 um (CT to X) and the two kick capacitors, 4 x 4 um
+  that pass over the latch's NWell; Cb 68 x 68 um (CT to X) and the two kick capacitors, 5 x 5 um
   each (c to ENB over the latch, d to ENA beside it).
 - in, l: the substrate NMOS in one row (the e inverter's MNe by the PRE stack; MNk 1 um and the
   local inverters' NMOS next to the latch MNc, MNs, MNc0, which have a tie of their own); MPct,
@@ -218,7 +218,8 @@ What each class holds, as the switch schematic has it now:
   MPe), VIN (the local inverters, beside the latch) and the latch's (MPc, MPs); Cb 40 x 40 um,
   kick 4 x 4 um over the latch.
 
-Size: 119.5 x 590.4 um in the script's outline; **68,923 um² as signoff measures it
+Size (commit 4a89a13, before r's Cb grew to 68 um and its kicks to 5 um: 121.5 x 596.4 um, 72,445 um² in
+the script's outline since): 119.5 x 590.4 um in the script's outline; **68,923 um² as signoff measures it
 (core.area_um2), 0.069 mm²**, 38 % over the 0.05 mm² budget (architecture §3). Class cells: g
 26.9 x 22.8, r 98.9 x 67.8, in 56.6 x 39.8, l 54.1 x 34.8, h 65.8 x 41.8 um; r sets the column's
 width (Cb 66 um, then its latch, two kick capacitors and local inverters beside it). Against the
