@@ -7,17 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pmeas import measure as m                      # noqa: E402
-from pmeas.schedule import SWITCHES, edge_pairs  # noqa: E402
+from pmeas.schedule import SKIP_FIRST_EDGE, SWITCHES, edge_pairs  # noqa: E402
 from pmeas.wave import column, read_wrdata          # noqa: E402
 
 SETTLED_WINDOW = 1e-6      # the last microsecond gives the settled values
 LIMIT_H, LIMIT_L = 1.85, 0.44
 PERIOD = 250e-9            # one 4 MHz cycle of the ring
 READY_THRESHOLD = 0.5      # V: the logic's 0/1.2 V ready output (as the nonoverlap bench reads it)
-# the first RUN edge (ready) is not a phase edge: the bootstrap refresh had G1, G2, G3 and R2 on,
-# and at ready G2, G3 open while G1 and R2 stay on; the overlap check starts half a 12 MHz clock
-# period later (the same pairs recur at the third edge after it)
-SKIP_FIRST_EDGE = 41.7e-9
 
 
 def main():

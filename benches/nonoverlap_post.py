@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pmeas import measure as m                      # noqa: E402
-from pmeas.schedule import SWITCHES, edge_pairs     # noqa: E402
+from pmeas.schedule import SKIP_FIRST_EDGE, SWITCHES, edge_pairs     # noqa: E402
 from pmeas.wave import column, read_wrdata          # noqa: E402
 
 THRESHOLD = 1e-6
@@ -17,11 +17,6 @@ RUN_CYCLES = 6     # whole RUN cycles that the run must hold (design review CR1)
 # Y for g, r, in and l, where X also feeds the driver (r: Cb's bottom plate and the latch sit on
 # X; l, in: the gate parks on X); X for h, where Y also feeds the bottom-plate switch and the well
 METER = {"G": "vy", "R": "vy", "I": "vy", "L": "vy", "H": "vx"}
-# The first RUN edge (ready) is not a phase edge: the bootstrap refresh had G1, G2, G3 and R2 on,
-# and at ready G2, G3 open while G1 and R2 simply stay on (nothing closes onto them). The gaps
-# are read from the next edge on, half a 12 MHz clock period later; every pair of that first
-# edge recurs at the third edge after it.
-SKIP_FIRST_EDGE = 41.7e-9
 
 
 def main():

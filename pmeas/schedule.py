@@ -9,6 +9,12 @@ ON = {
     3: {"G3", "INB", "H3", "R1", "R2"},
 }
 
+# The first RUN edge (the controller's ready) is not a phase edge: the bootstrap refresh had G1,
+# G2, G3 and R2 on, and at ready G2, G3 open while G1 and R2 simply stay on (nothing closes onto
+# them). Gaps are read from the next edge on, half a 12 MHz clock period after ready; every pair
+# of that first edge recurs at the third edge after it.
+SKIP_FIRST_EDGE = 41.7e-9
+
 
 def edge_pairs():
     """Every (opening, closing) pair at each of the three phase edges Φk -> Φk+1: each switch
