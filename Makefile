@@ -6,6 +6,7 @@
 #   make pex      build/pex/CELL.spice: the project's own extraction of each drawn cell that holds an
 #                 isolated p-well (layout/extract.py: Magic's devices and wiring, the kit's isolbox)
 #   make test     the tests of the project's measurements (pytest, tests/)
+#   make logic    the controller's bench and reset test in Icarus, RTL and netlist (benches/logic.py)
 #   make crossings  each block's shortest bench at the crossings beyond the locked corners (not
 #                 in CI): writes notes/crossings.md (scripts/crossings.sh)
 #   make clean    removes what these targets built
@@ -26,7 +27,7 @@ COSIM_WORK  := build/cosim/vlnggen
 LOGIC_DIR   := build/logic
 NETLIST     := $(LOGIC_DIR)/pitsplit_ctrl.spice
 
-.PHONY: all cosim netlist layout pex test crossings clean
+.PHONY: all cosim netlist layout pex test logic crossings clean
 all: cosim netlist layout pex
 
 cosim: $(COSIM_SO)
@@ -75,6 +76,12 @@ build/pex/%.spice: build/gds/%.gds $$(or $$(SCHEMATIC_$$*),cells/$$*.spice) layo
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Each run synthesises the RTL as it stands into its own folder (signoff's runs do the same).
+logic:
+	rm -rf $(LOGIC_DIR)/bench $(LOGIC_DIR)/reset
+	PDK_ROOT=$(PDK_ROOT) SIGNOFF_DIR=$(LOGIC_DIR)/bench $(PYTHON) benches/logic.py bench
+	PDK_ROOT=$(PDK_ROOT) SIGNOFF_DIR=$(LOGIC_DIR)/reset $(PYTHON) benches/logic.py reset
 
 crossings: all
 	scripts/crossings.sh

@@ -73,7 +73,9 @@ period, since the ripple has a row of its own.
 | VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.921 | tt | - | met |
 | VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.469 | tt | - | met |
 | efficiency, 4 mismatch samples | >= 60 % | 61.8 % | tt | 61.8-61.9 % | met |
-| logic bench, reset test, flow (5 rows) | - | - | - | - | not built (pending) |
+| controller against its reference model, RTL and netlist (Icarus) | 0 failures | 0 | tt | - | met |
+| controller pins unknown after reset and pd, RTL and netlist (Icarus) | 0 bits | 0 | tt | - | met |
+| logic flow: routing, setup and hold slack (3 rows) | - | - | - | - | not built (pending) |
 
 The switches park each gate on their lower terminal while off and put the r and h power NMOS in
 isolated p-wells (the fourth attempt of the design failures' efficiency section): against the first
@@ -129,7 +131,7 @@ latches. How the core is drawn, checked and extracted: `doc/layout.md`.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: `bsw` (the bootstrapped switch, five size classes), `maxsel`, `core` (13 switches), `lvlshift`, `precharge`, `ring`, `pitsplit` (top) |
 | `rtl/` | `pitsplit_ctrl.sv` (phases and wake order) and its one-vector d_cosim wrapper |
-| `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations |
+| `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations; `ctrl_tb.sv` and `ctrl_reset_tb.sv`, the controller's Icarus benches, run by `logic.py` (`make logic`) |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
 | `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
 | `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
