@@ -13,7 +13,7 @@ block is drawn yet). "pitsplit.toml" rows run in CI through `signoff run`.
 | DR4 | max selector's dead zone at turn-on onto equal terminals | the switch's Cb is referred to Y by the NMOS gated by the boosted gate, with no selector in the switch, so there is no dead zone to fall into | `bsw` bench `vgx_equal_h_v` (h class closing onto X = Y = 2 VIN at ss, 0 C: G - X >= VIN - 55 mV); project row `bsw_dr4` | handled (1.352 V against 1.345 V at ss: 7 mV of margin) |
 | DR5 | bootstrap capacitor too small | Cb sized from the gate and driver charge: Cb VIN / charge given >= 25 (r, h), >= 15 (others) | `bsw` bench `cbq_*`, `droop_*_mv`, `vov_*_v` at ss 0 C 1.40 V; project rows `bsw_cbq_*`, `bsw_vov_*` | handled |
 | DR6 | off gate at a fixed X conducts when X and Y swap | the off gate sits at GND, below both terminals; PRE clamps it there through the stack | `bsw` bench `ioff_swap_h_na`; `pdn` and `wake` rows | handled |
-| DR7 | enable polarity across the kit inverter | RTL outputs active-low, `pre_n` low in reset and pd | project rows `ctrl_reset_safe`, `ctrl_pd_safe`, `ctrl_phases` (`logic_smoke` bench: the controller in d_cosim with its kit inverters, at every corner); `pdn` row | handled |
+| DR7 | enable polarity across the kit inverter | RTL outputs active-low, `pre_n` low in reset and pd | project rows `ctrl_reset_safe`, `ctrl_pd_safe`, `ctrl_phases` (`logic_smoke` bench: the controller in d_cosim with its kit inverters, at every corner); `pdn` row; locked rows `logic_reset` (Icarus, RTL and synthesised netlist on the kit's cell models: no unknown output bit after reset or pd) and `logic_bench` (every output against a reference model at every clock edge and 1 ns after each reset or pd edge) | handled |
 | DR8 | logic power understated | 3-flop one-hot ring on the free clock; synchroniser and wake counter behind the kit's sg13g2_lgcp_1 | `benches/logic_power.sp` p_ctrl_uw (2.86 uW at tt, netlist alone); `build/logic/pitsplit_ctrl_stat.txt` (11 flops, 3 clocked in RUN) | handled in structure; the ring flops' own toggling puts logic + inverters at 3.4 uW against a 3 uW line |
 | DR9 | ring parasitics over their line | 5/10/10 separate cap_cmim instances, each with its Metal5 plate to substrate from the kit's figures | `cells/ring.spice`; `noload` row | handled in the netlist; the no-load row is open (DR1) |
 | DR10 | VOUT_L drop ignored switch resistance | l and in switches <= 100 ohm at ss 0 C 1.40 V | `bsw` bench `ron_l_ohm`, `ron_in_ohm`; project rows `bsw_ron_*`; `vout_l` row at ss_1v40_0c | handled |
