@@ -5,6 +5,8 @@
 #   make layout   build/gds/CELL.gds: each drawn cell from its KLayout script (layout/CELL.py)
 #   make pex      build/pex/CELL.spice: the project's own extraction of each drawn cell that holds an
 #                 isolated p-well (layout/extract.py: Magic's devices and wiring, the kit's isolbox)
+#   make flow     build/flow/: the controller through the kit's stock OpenROAD flow, routed, with
+#                 its route violations and slack at the slow and fast Liberty (flow/run.py)
 #   make test     the tests of the project's measurements (pytest, tests/)
 #   make crossings  each block's shortest bench at the crossings beyond the locked corners (not
 #                 in CI): writes notes/crossings.md (scripts/crossings.sh)
@@ -26,7 +28,7 @@ COSIM_WORK  := build/cosim/vlnggen
 LOGIC_DIR   := build/logic
 NETLIST     := $(LOGIC_DIR)/pitsplit_ctrl.spice
 
-.PHONY: all cosim netlist layout pex test crossings clean
+.PHONY: all cosim netlist layout pex flow test crossings clean
 all: cosim netlist layout pex
 
 cosim: $(COSIM_SO)
@@ -73,6 +75,10 @@ build/pex/%.spice: build/gds/%.gds $$(or $$(SCHEMATIC_$$*),cells/$$*.spice) layo
 	mkdir -p build/pex
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/extract.py $* $< $(or $(SCHEMATIC_$*),cells/$*.spice) $@
 
+# Three cores at most (NUM_CORES in flow/run.py).
+flow:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/run.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -80,4 +86,4 @@ crossings: all
 	scripts/crossings.sh
 
 clean:
-	rm -rf build/cosim build/logic build/gds build/pex
+	rm -rf build/cosim build/logic build/gds build/pex build/flow

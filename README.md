@@ -132,6 +132,7 @@ latches. How the core is drawn, checked and extracted: `doc/layout.md`.
 | `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
 | `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
+| `flow/` | the controller in the kit's stock OpenROAD flow: `config.mk`, `pitsplit_ctrl.sdc`, its track and routing-layer Tcl, and `run.py` (synthesis to the final route in build/flow, then route violations and slack at the slow and fast Liberty with `slack.tcl`; `make flow`, bench `logic_flow`) |
 | `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
 | `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases), `layout.md` (the layout flow) |
