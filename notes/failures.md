@@ -47,6 +47,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 41 | layout (core), bsw (r) | r's kicked nodes stay above the 5 fF aim: c 5.3 fF, d 7.4 fF (below the 8 fF at which its latch still switches in the switch schematic). | The r latch holds six devices and two kick capacitors inside the isolbox on X: each kicked net has three or four risers over the isolated well (2-3 fF of its wiring couples to the well and the nBuLay under it), the cross-coupled pair interleaves c and d, and each kick capacitor's top plate brings its TopMetal1 stub, TopVia1 island and via stack (1.5-2 fF, 0.6 fF of it to the substrate). | Open: larger r kick capacitors in the switch schematic for ~8 fF of wiring on d, or fewer devices on d. |
 | 42 | layout (core), bsw (l) | With the drawn core the macro does not run at ss_1v40_0c: drive bench (commits 299eec7, 4a89a13) VOUT_H 0.7-1.2 V after 7 us, while gate_drive_h reads 0.938 and 0.913 (it measures the gate against the lower terminal, VOUT_H). At tt VOUT_H was 2.52 V and rising at 7 us (299eec7), 2.86 V (4a89a13), against 2.97 V by 3 us on the schematic core. | 299eec7 at tt (latch nodes probed, scratch deck): R1's latch did not flip at its turn-on kick (c fell 0.5 V, d rose 0.11 V), its ENB and ENA carrying 18 fF each of 80 um rails from the local inverters at the cell's left end to the kick capacitors at its right end, slow edges against the latch's restoring PMOS. 4a89a13 at ss_1v40_0c: the l switch's latch does not hold its off state (after the turn-off kick c rises to 1.58 V and falls back to CB within 25 ns); its S carries 33.7 fF of wiring against the schematic's 20 fF. | The local inverters of every class beside the latch (ENB, ENA 5-11 fF): VOUT_H settles at tt (2.86 V, 4a89a13). Open at ss: the l latch's hold with the drawn S (S shorter, or the schematic's keeper and S loads from this extraction), and a drive row that cannot read met while VOUT_H is below its level. |
 | 43 | bsw (r) | A CI run on a clean clone (commit de776b8, schematic) read nonoverlap -1491 ns at ss_1v40_0c and -245 ns on one of the 20 mismatch samples at tt: an r switch at level 0 (the nonoverlap bench's R1-R3, X = 0) stayed on through its turn-off and conducted for ~1.5 us. | The r latch's kicks (4x4 um, ~25 fF) against 5 fF of wiring on c and d and the e inverter's gate on d moved the nodes by ~0.73 VIN, 1.0 V at 1.40 V: too little to flip the strong cross-coupled pair at ss (with 0.5 fF on c and d, or 5x5 um kicks, the same run reads 4.05 ns). | Kicks 5x5 um (~38 fF) in r, and Cb 66 -> 68 um for its ratio (26.1 at ss); the core's drawing follows (r ck 5, cb 68). |
+| 44 | pitsplit_ctrl (stock flow) | With the RTL's 15 kit cells marked dont_touch before floorplanning, the flow stopped in its timing-driven global placement: "InsertBufferBeforeLoads: Load pin 'g_out2\[0\].u_in/A' is dont_touch" (ODB-1211, RSZ-3006). | OpenROAD will not insert a buffer at a pin of a dont_touch instance, and the placement's repair buffers `run`, which feeds ten of those gates. | No dont_touch: the platform's MATCH_CELL_FOOTPRINT keeps every resize within the gate's function, port buffers are left out (DONT_BUFFER_PORTS), and flow/run.py fails unless each of the 15 is placed by its name with its function; the flow resized none of them. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
