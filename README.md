@@ -75,7 +75,7 @@ period, since the ripple has a row of its own.
 | efficiency, 4 mismatch samples | >= 60 % | 61.8 % | tt | 61.8-61.9 % | met |
 | controller against its reference model, RTL and netlist (Icarus) | 0 failures | 0 | tt | - | met |
 | controller pins unknown after reset and pd, RTL and netlist (Icarus) | 0 bits | 0 | tt | - | met |
-| logic flow: routing, setup and hold slack (3 rows) | - | - | - | - | not built (pending) |
+| controller in the stock OpenROAD flow: route violations / setup / hold slack (slow and fast Liberty, 5 % derate; `signoff sim ... logic_flow`) | 0 / >= 0 / >= 0 ns | 0 / 7.996 / 0.127 ns | hold at fast | - | met |
 
 The switches park each gate on their lower terminal while off and put the r and h power NMOS in
 isolated p-wells (the fourth attempt of the design failures' efficiency section): against the first
@@ -134,6 +134,7 @@ latches. How the core is drawn, checked and extracted: `doc/layout.md`.
 | `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations; `ctrl_tb.sv` and `ctrl_reset_tb.sv`, the controller's Icarus benches, run by `logic.py` (`make logic`) |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
 | `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
+| `flow/` | the controller in the kit's stock OpenROAD flow: `config.mk`, `pitsplit_ctrl.sdc`, its track and routing-layer Tcl, and `run.py` (synthesis to the final route in build/flow, then route violations and slack at the slow and fast Liberty with `slack.tcl`; `make flow`, bench `logic_flow`) |
 | `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
 | `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases), `layout.md` (the layout flow) |
