@@ -134,6 +134,7 @@ latches. How the core is drawn, checked and extracted: `doc/layout.md`.
 | `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations; `ctrl_tb.sv` and `ctrl_reset_tb.sv`, the controller's Icarus benches, run by `logic.py` (`make logic`) |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
 | `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
+| `model/` | the converter model in Python (`pitsplit_model.py`: slow-switching output impedance from the schedule's charge flows, fast-switching from each class's on-resistance and window, the switched network solved exactly between the two for the ripple, bottom-plate, drive, level-shifter and logic power; `python3 -m model PARAMS.json OUT.csv` sweeps from no load to the rated currents); bench `model` (`benches/model.py`) takes its parameters from block runs at the corner and sets it beside a transistor run of the whole macro |
 | `flow/` | the controller in the kit's stock OpenROAD flow: `config.mk`, `pitsplit_ctrl.sdc`, its track and routing-layer Tcl, and `run.py` (synthesis to the final route in build/flow, then route violations and slack at the slow and fast Liberty with `slack.tcl`; `make flow`, bench `logic_flow`) |
 | `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
