@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # datasheet_table.py: the datasheet's table of rows from a sign-off run
 # ---------------------------------------------------------------------------
-# usage: python3 scripts/datasheet_table.py CONFIG.toml RUN/spec/values.csv PENDING SOURCE
+# usage: python3 scripts/datasheet_table.py CONFIG.toml RUN/spec/values.csv PENDING
 import csv
 import sys
 import tomllib
@@ -32,21 +32,34 @@ def cell(text):
     return str(text).replace("|", "\\|")
 
 
+# the netlist a figure was taken on, as signoff's values.csv names it
+SOURCES = {"schematic": "schematic", "extracted": "extracted layout",
+           "configured": "the bench's own netlists"}
+
+
+def source_of(spec, netlist):
+    """What a row's figure comes from; a model row's figure sets the model against a run."""
+    if netlist not in SOURCES:
+        sys.exit(f"datasheet_table.py: row {spec['name']}: unknown netlist {netlist!r}")
+    src = SOURCES[netlist]
+    return f"model against the {src}" if spec["figure"].startswith("model.") else src
+
+
 def fmt(x):
     return f"{x:.4g}"
 
 
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: datasheet_table.py CONFIG.toml VALUES.csv PENDING SOURCE")
-    config, values, pending, source = sys.argv[1:]
+    if len(sys.argv) != 4:
+        sys.exit("usage: datasheet_table.py CONFIG.toml VALUES.csv PENDING")
+    config, values, pending = sys.argv[1:]
     name = Path(config).stem
     pend = pending_keys(pending)
     got = {}
     with open(values) as f:
         for rec in csv.DictReader(f):
             try:
-                got.setdefault(rec["row"], []).append((float(rec["value"]), rec["where"]))
+                got.setdefault(rec["row"], []).append((float(rec["value"]), rec["where"], rec["netlist"]))
             except ValueError:
                 sys.exit(f"datasheet_table.py: {values}: row {rec['row']} has no number ({rec['value']!r})")
     print("| row | what | limit | worst | where | range | source | status |")
@@ -70,7 +83,7 @@ def main():
             status = "met (listed)"
         span = f"{fmt(min(vals)[0])}-{fmt(max(vals)[0])}" if len(vals) > 1 else "-"
         print(f"| {row} | {cell(spec.get('about', ''))} | {limit.strip()} | {fmt(worst[0])} | {worst[1]} | "
-              f"{span} | {source} | {status} |")
+              f"{span} | {source_of(spec, worst[2])} | {status} |")
 
 
 if __name__ == "__main__":

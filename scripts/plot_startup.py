@@ -1,8 +1,8 @@
-"""Plots a cold start of the function bench: VIN, VOUT_H and VOUT_L against time, and the
-outputs' levels (running means over one 4 MHz period). Writes a small PNG for the datasheet.
-
-    python3 scripts/plot_startup.py RUN_FOLDER/function.txt OUT.png "title"
-"""
+# ---------------------------------------------------------------------------
+# plot_startup.py: VIN and both outputs over a start
+# ---------------------------------------------------------------------------
+# usage: python3 scripts/plot_startup.py RUN/function.txt OUT.png TITLE (or a wake run's wake.txt)
+# thin lines the nodes, grey the outputs' running means over one 4 MHz period
 import sys
 from pathlib import Path
 
@@ -16,7 +16,9 @@ from pmeas.wave import column, read_wrdata     # noqa: E402
 
 
 def main():
-    src, out, title = sys.argv[1], sys.argv[2], sys.argv[3]
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_startup.py RUN/function.txt OUT.png TITLE")
+    src, out, title = sys.argv[1:]
     w = read_wrdata(src)
     t = w["time"]
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)

@@ -22,6 +22,12 @@ name = "power"
 figure = "b.p"
 max = 10
 unit = "uW"
+
+[[spec]]
+name = "agree"
+figure = "model.err"
+max = 2
+unit = "%"
 '''
 
 
@@ -32,7 +38,7 @@ def table(tmp_path, values, pending=""):
     csv.write_text("row,where,value,unit,netlist\n" + values)
     pend = tmp_path / "pending"
     pend.write_text(pending)
-    r = subprocess.run([sys.executable, str(SCRIPT), str(cfg), str(csv), str(pend), "schematic"],
+    r = subprocess.run([sys.executable, str(SCRIPT), str(cfg), str(csv), str(pend)],
                        capture_output=True, text=True)
     return r
 
@@ -67,3 +73,19 @@ def test_missed_and_pending(tmp_path):
 def test_garbled_value_fails(tmp_path):
     r = table(tmp_path, "gain,tt,abc,,configured\n")
     assert r.returncode != 0 and "no number" in r.stderr
+
+
+def test_source_follows_each_figures_netlist(tmp_path):
+    r = table(tmp_path, "gain,tt,3,,schematic\npower,tt,4,uW,extracted\npower,ff,9,uW,schematic\n"
+                        "agree,ss,0.5,%,schematic\n")
+    assert r.returncode == 0, r.stderr
+    assert line(r.stdout, "gain")[6] == "schematic"
+    assert line(r.stdout, "power")[6] == "schematic"          # the worst (ff) is on the schematic
+    assert line(r.stdout, "agree")[6] == "model against the schematic"
+    r = table(tmp_path, "gain,tt,3,,schematic\npower,tt,9,uW,extracted\npower,ff,4,uW,schematic\n")
+    assert line(r.stdout, "power")[6] == "extracted layout"
+
+
+def test_unknown_netlist_fails(tmp_path):
+    r = table(tmp_path, "gain,tt,3,,guessed\n")
+    assert r.returncode != 0 and "unknown netlist" in r.stderr

@@ -43,64 +43,55 @@ come first; the controller always leaves power-down from reset (design review CR
 
 ## Results
 
-All figures are from the **schematic** (the macro's rows do not yet run on the drawn core): `signoff run
-signoff/pitsplit.toml` by `.ci/run` on a clean clone of commit 99cca29 (the switch driver before
-its kicked latch nodes were kept local and the schematic carried a drawn core's wire loads; the
-figures of the present driver, where they differ, stand in `signoff/pending` with their runs), ngspice with the kit's
-models at the three locked corners, the logic acting through d_cosim and the synthesised
-controller's own supply power from its sg13g2 netlist in transistors. The worst of each row is
-over the corners (and samples) that the row names; a row that is not met stands in
-`signoff/pending` with its figure. The run's own table is `build/signoff/pitsplit/spec/table.md`.
-Settling (cold start, wake) is that of each output's level, its running mean over one 4 MHz
-period, since the ripple has a row of its own.
+The datasheet, `doc/datasheet.md`, holds every row with its limit, worst figure, corner and
+source, the main curves, area, power-down, wake and supply order. The specification's rows
+below are from `.ci/run` on a clean clone of commit fec6c2e (`signoff run` on both
+configurations), ngspice 45 with the kit's models at the three locked corners, the logic acting
+through d_cosim and the synthesised controller's own supply power from its sg13g2 netlist in
+transistors. Every figure is from the **schematic** (the macro's rows do not yet run on the
+drawn core) except the model's, which sets the Python model beside a transistor run of the whole
+macro at the same corner. The worst of each row is over the corners (and samples) that it names;
+a row that is not met stands in `signoff/pending` with its figure and reason. Settling (cold
+start, wake) is that of each output's level, its running mean over one 4 MHz period.
 
 | row (specification) | limit | worst | where | range over corners | status |
 |---|---|---|---|---|---|
-| VOUT_H / VIN at 20 uA, VOUT_L at 50 uA | >= 1.85 | 1.902 | ss_1v40_0c | 1.902-1.928 | met |
-| VOUT_L / VIN at 50 uA, VOUT_H at 20 uA | >= 0.44 | 0.4596 | ss_1v40_0c | 0.460-0.473 | met |
-| efficiency, both outputs at rated load | >= 60 % | 58.9 % | ff_1v65_70c | 58.9-64.2 % | **missed** (pending) |
-| no-load input power | <= 40 uW | 58.0 uW | tt | - | **missed** (pending) |
-| wake from power-down to 95 % | <= 10 us | 3.14 us | ss_1v40_0c | 2.52-3.14 us | met |
-| power-down current, ff 1.65 V 70 C | <= 150 nA | 2.96 nA | ff_1v65_70c | - | met |
-| model VOUT_H against transistors | <= 2 % | - | - | - | not built (pending) |
-| VOUT_L ripple (stretch) | <= 40 mV | 59.4 mV | tt | 58.4-59.4 mV | missed, stretch |
-| efficiency at typical (stretch) | >= 75 % | 61.8 % | tt | - | missed, stretch |
+| VOUT_H / VIN at 20 uA, VOUT_L at 50 uA | >= 1.85 | 1.894 | ss_1v40_0c | 1.894-1.923 | met |
+| VOUT_L / VIN at 50 uA, VOUT_H at 20 uA | >= 0.44 | 0.4562 | ss_1v40_0c | 0.456-0.472 | met |
+| efficiency, both outputs at rated load | >= 60 % | 54.40 % | ff_1v65_70c | 54.40-60.81 % | **missed** (pending) |
+| no-load input power | <= 40 uW | 67.94 uW | tt | - | **missed** (pending) |
+| wake from power-down to 95 % | <= 10 us | 3.15 us | ss_1v40_0c | 2.63-3.15 us | met |
+| power-down current, ff 1.65 V 70 C | <= 150 nA | 3.0 nA | ff_1v65_70c | - | met |
+| model VOUT_H against transistors (model bench) | <= 2 % | 0.69 % | ss_1v40_0c | 0.49-0.69 % | met |
+| VOUT_L ripple (stretch) | <= 40 mV | 62.2 mV | tt | 60.1-62.2 mV | missed, stretch |
+| efficiency at typical (stretch) | >= 75 % | 58.07 % | tt | - | missed, stretch |
 | function at typical (cold start, outputs above limits, phases in order) | 1 | 1 | tt | - | met |
 | function at every corner | 1 | 1 | all | - | met |
-| cold start to 95 % | <= 20 us | 3.33 us | ss_1v40_0c | 2.70-3.33 us | met |
-| non-overlap at the power switches | >= 1 ns | 2.07 ns | ff_1v65_70c | 2.07-5.63 ns | met |
-| non-overlap, 20 mismatch samples at tt | >= 1 ns | 2.96 ns | tt | 2.96-3.51 ns | met |
-| VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.921 | tt | - | met |
-| VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.469 | tt | - | met |
-| efficiency, 4 mismatch samples | >= 60 % | 61.8 % | tt | 61.8-61.9 % | met |
-| controller against its reference model, RTL and netlist (Icarus) | 0 failures | 0 | tt | - | met |
-| controller pins unknown after reset and pd, RTL and netlist (Icarus) | 0 bits | 0 | tt | - | met |
-| controller in the stock OpenROAD flow: route violations / setup / hold slack (slow and fast Liberty, 5 % derate; `signoff sim ... logic_flow`) | 0 / >= 0 / >= 0 ns | 0 / 7.996 / 0.127 ns | hold at fast | - | met |
+| cold start to 95 % | <= 20 us | 3.33 us | ss_1v40_0c | 2.80-3.33 us | met |
+| non-overlap at the power switches | >= 1 ns | 1.77 ns | ff_1v65_70c | 1.77-4.05 ns | met |
+| non-overlap, 20 mismatch samples at tt | >= 1 ns | 2.47 ns | tt | 2.47-2.96 ns | met |
+| VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.916 | tt | - | met |
+| VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.4672 | tt | - | met |
+| efficiency, 4 mismatch samples | >= 60 % | 58.02 % | tt | 58.02-58.10 % | **missed** (pending) |
+| controller against its reference model, RTL and netlist (Icarus) | 0 failures | 0 | - | - | met |
+| controller pins unknown after reset and pd, RTL and netlist (Icarus) | 0 bits | 0 | - | - | met |
+| controller in the stock OpenROAD flow: route violations / setup / hold slack (slow and fast Liberty, 5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 7.996 / 0.127 ns | hold at fast | - | met |
 
-The switches park each gate on their lower terminal while off and put the r and h power NMOS in
-isolated p-wells (the fourth attempt of the design failures' efficiency section): against the first
-cut (CI run of de58b4a) efficiency rose from 54.6-60.5 % to 58.9-64.2 % and no-load power fell
-from 69.8 to 58.0 uW, both still short of their rows. Where the no-load power goes (tt, `noload`
-bench of the same run): the ring 49.4 uW (the 13 switches' drivers ~22 uW of it on the bsw bench,
-the rest the flying capacitors' plates, the wells and the precharge), the 14 level shifters 5.1,
-the VLOGIC pin 0.7 and the controller's netlist 2.9.
-
-The project's own rows (architecture budgets) hold at the slow corner for the switches (R_on
-171/90/90/142/449 ohm for g/l/in/r/h against 200/100/100/200/600, bootstrap ratio 29 and 28.5 for
-r and h at tt, an r switch keeps 0.96 VIN of gate drive when its terminals fall by VIN inside its
-window), for the level shifter's dead time and hold, and for the precharge. The device stress
-check over a cold start and a wake at ff (`stress`, `stress_wake`) finds R1's power NMOS at
-3.47-3.56 V across its open 2·VIN span (from 4.82 V over grounded bulks in the first cut) and the h
-switches' PRE clamp at 3.37 V gate to source; the well-junction rows (`well_fwd`, `well_fwd_wake`,
-every hv MOS and isolbox junction against 0.3 V of forward bias) read 1.41 V, the h latch's kicked
-node above its n-well: all pending, with their reasons in `signoff/pending`. The supply-order rows
-hold at every corner (no switch conducts while VLOGIC is absent; 48-74 nA from VIN in the last
-microsecond before it rises).
+Where the no-load power goes (tt, `noload` bench of the same run): the ring 59.1 uW (the 13
+switches' drivers ~35 uW of it on the bsw bench, the rest the flying capacitors' plates, the
+wells and the precharge), the 14 level shifters 5.1, the VLOGIC pin 0.7 and the controller's
+netlist 3.1. The project's own rows (architecture budgets) hold at the slow corner for the
+switches (R_on 171/93/95/153/449 ohm for g/l/in/r/h against 200/100/100/200/600), for the level
+shifter's dead time and hold, and for the precharge. The device stress check over a cold start
+and a wake at ff (`stress`, `stress_wake`) finds the h switches' PRE clamp at 3.323 V gate to
+source and bulk against 3.3, and the well-junction rows read 1.37 V (the h latch's kicked node
+above its n-well): pending, with their reasons in `signoff/pending`. The supply-order rows hold at
+every corner.
 
 ![Cold start at tt](doc/startup_tt.png)
 
 *Cold start at tt with rated loads, from the function bench of the same run (schematic); thin
-lines the outputs, grey their running means over one 4 MHz period (CI run of 99cca29). Drawn by
+lines the nodes, grey the outputs' running means over one 4 MHz period. Drawn by
 `scripts/plot_startup.py` from the run's `function.txt`.*
 
 ## The drawn core
@@ -113,17 +104,16 @@ GDS by `layout/snapshot.py`: bottom to top G1-G3, R1-R3, INa, INb, La, Lb, H1-H3
 
 `signoff run signoff/core.toml` (in CI) judges it alone: the kit's DRC finds no error, the
 project's extraction (`layout/extract.py`, `make pex`: Magic's devices and wiring with the kit's
-isolbox restored) matches the schematic (286 devices, 132 nets, 2751 fF of wiring), the planted
+isolbox restored) matches the schematic (286 devices, 132 nets, 2776 fF of wiring), the planted
 layout fault (the ThickGateOx runs left out) is caught by DRC, and LVS stops before comparing (the
 schematic's wire-load estimates, then signoff's reader on isolbox: both in `signoff/pending`).
-Area 72,445 um² in the script's outline (0.072 mm², over the architecture's 0.05 mm²). On the extraction, in the whole
-macro (the `drive` bench, commit f0547e8, extracted layout), the h switches keep 0.915 VIN of gate
-drive at tt and 0.921 at ff_1v65_70c (row gate_drive_h, >= 0.90); at ss_1v40_0c the macro with
-the drawn core does not run (VOUT_H 0.70 V: an l latch loses its off state with the drawn wiring),
-and VOUT_H reads 1.844-1.845 VIN at tt and ff against 1.85, so the macro's own rows still run on
-the schematic core (`layout_core`, `extracted_rows` in `signoff/pending`). The kicked latch nodes
-carry 4.4-7.4 fF of drawn wiring, against the 23-30 fF that stopped the previous drawing's
-latches. How the core is drawn, checked and extracted: `doc/layout.md`.
+Area 70,817 um² as signoff reads it (72,445 um² in the script's outline; over the architecture's
+0.05 mm²). On the extraction, in the whole macro (the `drive` bench, CI run of fec6c2e, extracted
+layout), the h switches keep 0.913 VIN of gate drive at tt and 0.920 at ff_1v65_70c (row
+gate_drive_h, >= 0.90) with VOUT_H at 1.894 and 1.904 VIN; at ss_1v40_0c the macro with the drawn
+core does not convert (VOUT_H 0.770 VIN: an l latch loses its off state with the drawn wiring,
+design failures row 42), so the macro's own rows still run on the schematic core (`layout_core`,
+`extracted_rows` in `signoff/pending`). How the core is drawn, checked and extracted: `doc/layout.md`.
 
 ## Layout of the project
 
@@ -133,12 +123,12 @@ latches. How the core is drawn, checked and extracted: `doc/layout.md`.
 | `rtl/` | `pitsplit_ctrl.sv` (phases and wake order) and its one-vector d_cosim wrapper |
 | `benches/` | plain ngspice decks and their post-processors; `whole.py` is the command bench for the rows that need two simulations; `ctrl_tb.sv` and `ctrl_reset_tb.sv`, the controller's Icarus benches, run by `logic.py` (`make logic`) |
 | `pmeas/` | the project's measurements (mean power, efficiency, ripple, settling, crossings, non-overlap), with tests in `tests/` |
-| `scripts/` | synthesis of the controller and its SPICE netlist; `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
+| `scripts/` | synthesis of the controller and its SPICE netlist; the datasheet's table (`datasheet_table.py`) and curves (`plot_load.py`, `plot_ripple.py`, `plot_startup.py`, each from a run's files); `crossings.sh` and `crossings.toml` (`make crossings`, outside CI, table in `notes/crossings.md`) |
 | `model/` | the converter model in Python (`pitsplit_model.py`: slow-switching output impedance from the schedule's charge flows, fast-switching from each class's on-resistance and window, the switched network solved exactly between the two for the ripple, bottom-plate, drive, level-shifter and logic power; `python3 -m model PARAMS.json OUT.csv` sweeps from no load to the rated currents); bench `model` (`benches/model.py`) takes its parameters from block runs at the corner and sets it beside a transistor run of the whole macro |
 | `flow/` | the controller in the kit's stock OpenROAD flow: `config.mk`, `pitsplit_ctrl.sdc`, its track and routing-layer Tcl, and `run.py` (synthesis to the final route in build/flow, then route violations and slack at the slow and fast Liberty with `slack.tcl`; `make flow`, bench `logic_flow`) |
 | `layout/` | KLayout scripts (the isolated-well test cell hsw_iso) and the project's extraction of cells with isolated wells (`make layout`, `make pex`; `doc/layout.md`) |
 | `signoff/` | `pitsplit.toml` (cells, benches, rows), the locked limits, and `pending`: every row not met and every part not built yet |
-| `doc/` | the documents: `review.md` (the design review table), `design_review.rst` (the second review's cases), `layout.md` (the layout flow) |
+| `doc/` | the documents: `datasheet.md` (the datasheet, with its PNG curves), `review.md` (the design review table), `design_review.rst` (the second review's cases), `layout.md` (the layout flow) |
 | `notes/` | `failures.md`, the design failures met, with cause and fix; `crossings.md`, the crossings run; `attempts/`, the records of a row's three attempts where it stands out of reach |
 
 ## Tools
