@@ -12,7 +12,7 @@ silver-oxide cell.
 - Every NMOS power switch driven from its own bootstrap capacitor; the r and h switches in
   isolated p-wells; the off gate parked on the switch's lower terminal.
 - Power-down held in the VIN domain, with the logic supply cut behind a header; wake in about
-  3 µs; VIN may come before VLOGIC.
+  3 µs (section 6); VIN may come before VLOGIC.
 
 ## 2. Pins
 
