@@ -4,7 +4,6 @@
 # python3 benches/model.py, through signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
 # Figures on stdout only, notes on stderr; any failed run or unread figure exits non-zero.
 import json
-import os
 import re
 import sys
 import time
@@ -12,8 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+# the project root first: its model package, not this file, is "model"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import whole                                               # noqa: E402
 from model import pitsplit_model as pm                     # noqa: E402
 from pmeas import measure as m                             # noqa: E402
@@ -81,14 +81,6 @@ def caps_deck(geoms):
     lines += ["meas tran qp integ i(VP) from=0 to=100n", "let c_para_scale = -qp / 0.5e-12",
               "echo \"c_para_scale = $&c_para_scale\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def logic_deck():
-    net = ROOT / "build/logic/pitsplit_ctrl.spice"
-    if not net.exists():
-        sys.exit(f"model.py: {net} is missing: run make first")
-    return ("pitsplit_ctrl in transistors\n" + whole.header()
-            + whole.inline(ROOT / "benches/logic_power.sp").split("\n", 1)[1])
 
 
 VECS = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l)"
@@ -163,16 +155,11 @@ def transistor(folder, p_ctrl, vdd):
     if t[-1] < T_END * (1 - 1e-6):
         sys.exit(f"model.py: the macro run stopped at {t[-1]:.3g} s")
     t0, t1 = m.whole_periods(T_END, PERIOD, 4)
-    vin, vlg = column(w, "v(vin)"), column(w, "v(vlogic)")
-    i_in, i_lg = -column(w, "i(vin_src)"), -column(w, "i(vlg_src)")
-    p_in = m.supply_power(t, vin, i_in, t0, t1) + m.supply_power(t, vlg, i_lg, t0, t1) + p_ctrl
-    vh, vl = column(w, "v(vout_h)"), column(w, "v(vout_l)")
-    rh, rl = 1.85 * vdd / 20e-6, 0.44 * vdd / 50e-6
-    p_o = m.load_power(t, vh, rh, 100e-12, t0, t1) + m.load_power(t, vl, rl, 100e-12, t0, t1)
-    return {"vin_pin": m.mean(t, vin, t0, t1), "vout_h": m.mean(t, vh, t0, t1),
-            "vout_l": m.mean(t, vl, t0, t1), "efficiency_pct": m.efficiency_pct(p_o, p_in),
-            "ripple_l": m.ripple_pp(t, vl, t0, t1), "ripple_h": m.ripple_pp(t, vh, t0, t1),
-            "p_in": p_in, "p_out": p_o}
+    p_in = whole.pin_power(w, t0, t1)[1] + p_ctrl
+    o = whole.rated_outputs(w, t0, t1, vdd)
+    return {"vin_pin": m.mean(t, column(w, "v(vin)"), t0, t1), "vout_h": o["vout_h"],
+            "vout_l": o["vout_l"], "efficiency_pct": m.efficiency_pct(o["p_out"], p_in),
+            "ripple_l": o["ripple_l"], "ripple_h": o["ripple_h"], "p_in": p_in, "p_out": o["p_out"]}
 
 
 def params(fig, arrays, c_node, c_vin, c_en, vdd):
@@ -211,7 +198,7 @@ def main():
     geoms = sorted({g for inst in arrays.values() for g in inst})
     # the macro first: it is the longest; the blocks share the other two workers
     decks = [("macro", macro_deck(), 3 * 3600), ("bsw", bsw_deck(), 1800),
-             ("logic", logic_deck(), 1800), ("lvlshift", lvlshift_deck(), 1800),
+             ("logic", whole.logic_deck(), 1800), ("lvlshift", lvlshift_deck(), 1800),
              ("caps", caps_deck(geoms), 600)]
     logs = simulate(decks)
     names = {"bsw": BSW, "lvlshift": LVLSHIFT, "logic": LOGIC,

@@ -82,21 +82,44 @@ def header():
             f".include {env('SIGNOFF_NETLIST')}\n")
 
 
+def logic_deck():
+    """The synthesised controller in transistors at this corner (benches/logic_power.sp)."""
+    net = ROOT / "build/logic/pitsplit_ctrl.spice"
+    if not net.exists():
+        sys.exit(f"{Path(sys.argv[0]).name}: {net} is missing: run make first")
+    return (f"pitsplit_ctrl in transistors\n{header()}"
+            + inline(ROOT / "benches/logic_power.sp").split("\n", 1)[1])
+
+
 def logic_figures(run):
-    """Runs the synthesised controller at this corner (benches/logic_power.sp): its mean power
+    """Runs the synthesised controller at this corner (logic_deck): its mean power
     in RUN (W), from its own supply (the pdn mode takes the controller's leakage behind the
     macro's header instead). The kit inverters that it drives are in the macro's run already, on
     the VLOGIC pin, so only the netlist's own figure (p_ctrl_uw) is taken."""
-    net = ROOT / "build/logic/pitsplit_ctrl.spice"
-    if not net.exists():
-        sys.exit(f"whole.py: {net} is missing: run make first")
-    deck = (f"pitsplit_ctrl in transistors\n{header()}"
-            + inline(ROOT / "benches/logic_power.sp").split("\n", 1)[1])
-    body = ngspice(run, "logic", deck, 1800)
+    body = ngspice(run, "logic", logic_deck(), 1800)
     vals = re.findall(r"^\s*p_ctrl_uw\s*=\s*([-+0-9.eE]+)", body, re.M)
     if len(vals) != 1:
         sys.exit(f"whole.py: the logic deck printed {len(vals)} values of p_ctrl_uw")
     return float(vals[0]) * 1e-6
+
+
+def pin_power(w, t0, t1):
+    """Mean power that the VIN and VLOGIC pins deliver over [t0, t1] (W): (VIN's, both)."""
+    t = w["time"]
+    # ngspice's source current flows into the source's + node: delivered current is its negative
+    p_vin = m.supply_power(t, column(w, "v(vin)"), -column(w, "i(vin_src)"), t0, t1)
+    return p_vin, p_vin + m.supply_power(t, column(w, "v(vlogic)"), -column(w, "i(vlg_src)"), t0, t1)
+
+
+def rated_outputs(w, t0, t1, vdd):
+    """Both outputs on RATED_LOADS (and 100 pF) over [t0, t1]: means (V), ripple (V p-p) and
+    the power the loads take (W)."""
+    t = w["time"]
+    vh, vl = column(w, "v(vout_h)"), column(w, "v(vout_l)")
+    rh, rl = 1.85 * vdd / 20e-6, 0.44 * vdd / 50e-6
+    return {"vout_h": m.mean(t, vh, t0, t1), "vout_l": m.mean(t, vl, t0, t1),
+            "ripple_h": m.ripple_pp(t, vh, t0, t1), "ripple_l": m.ripple_pp(t, vl, t0, t1),
+            "p_out": m.load_power(t, vh, rh, 100e-12, t0, t1) + m.load_power(t, vl, rl, 100e-12, t0, t1)}
 
 
 RATED_LOADS = "RLH VOUT_H 0 {1.85*vdd/20u}\nRLL VOUT_L 0 {0.44*vdd/50u}\n"
@@ -187,25 +210,23 @@ def main():
     t = w["time"]
     if t[-1] < t_end * (1 - 1e-6):
         sys.exit(f"whole.py: the run stopped at {t[-1]:.3g} s")
-    vin, vlg = column(w, "v(vin)"), column(w, "v(vlogic)")
-    # ngspice's source current flows into the source's + node: delivered current is its negative
-    i_in, i_lg = -column(w, "i(vin_src)"), -column(w, "i(vlg_src)")
     if mode == "pdn":
         # both pins, with the controller's netlist behind the header in the same run
         t0, t1 = t_end - 2e-6, t_end
-        i_vin, i_vlg = m.mean(t, i_in, t0, t1), m.mean(t, i_lg, t0, t1)
+        # ngspice's source current flows into the source's + node: delivered current is its negative
+        i_vin = m.mean(t, -column(w, "i(vin_src)"), t0, t1)
+        i_vlg = m.mean(t, -column(w, "i(vlg_src)"), t0, t1)
         print(f"note: VIN pin {i_vin * 1e9:.3f} nA, VLOGIC pin {i_vlg * 1e9:.3f} nA (the controller's "
               f"netlist behind the header included), cut rail VLC at {column(w, 'v(vlc)')[-1]:.4f} V",
               file=sys.stderr)
         print(f"i_total_na = {(i_vin + i_vlg) * 1e9:.4f}")
         return
     t0, t1 = m.whole_periods(t_end, PERIOD, 4)
-    p_vin = m.supply_power(t, vin, i_in, t0, t1)
-    p_pins = p_vin + m.supply_power(t, vlg, i_lg, t0, t1)
+    vin = column(w, "v(vin)")
+    p_vin, p_pins = pin_power(w, t0, t1)
     p_logic = logic_figures(run)
     p_in = p_pins + p_logic
     vin_mean = m.mean(t, vin, t0, t1)
-    vh, vl = column(w, "v(vout_h)"), column(w, "v(vout_l)")
     print(f"note: VIN and VLOGIC pins {p_pins * 1e6:.2f} uW, logic netlist {p_logic * 1e6:.2f} uW",
           file=sys.stderr)
     if mode == "noload":
@@ -219,14 +240,13 @@ def main():
               f"logic netlist {p_logic * 1e6:.2f} uW", file=sys.stderr)
         print(f"p_in_uw = {p_in * 1e6:.4f}")
         return
-    rh, rl = 1.85 * vdd / 20e-6, 0.44 * vdd / 50e-6
-    vh_m, vl_m = m.mean(t, vh, t0, t1), m.mean(t, vl, t0, t1)
-    p_o = m.load_power(t, vh, rh, 100e-12, t0, t1) + m.load_power(t, vl, rl, 100e-12, t0, t1)
-    print(f"note: outputs {p_o * 1e6:.2f} uW, VOUT_H {vh_m:.4f} V, VOUT_L {vl_m:.4f} V", file=sys.stderr)
-    print(f"vout_h_ratio = {vh_m / vin_mean:.5f}")
-    print(f"vout_l_ratio = {vl_m / vin_mean:.5f}")
-    print(f"efficiency_pct = {m.efficiency_pct(p_o, p_in):.4f}")
-    print(f"ripple_l_mv = {m.ripple_pp(t, vl, t0, t1) * 1e3:.4f}")
+    o = rated_outputs(w, t0, t1, vdd)
+    print(f"note: outputs {o['p_out'] * 1e6:.2f} uW, VOUT_H {o['vout_h']:.4f} V, VOUT_L {o['vout_l']:.4f} V",
+          file=sys.stderr)
+    print(f"vout_h_ratio = {o['vout_h'] / vin_mean:.5f}")
+    print(f"vout_l_ratio = {o['vout_l'] / vin_mean:.5f}")
+    print(f"efficiency_pct = {m.efficiency_pct(o['p_out'], p_in):.4f}")
+    print(f"ripple_l_mv = {o['ripple_l'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

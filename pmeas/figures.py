@@ -53,27 +53,24 @@ def _params(rest):
 
 def subckt_body(text, name):
     """The lines of one .subckt, continuation lines joined; missing is an error."""
-    lines, cur = [], None
+    lines = []
     for ln in text.splitlines():
         if ln.startswith("+") and lines:
             lines[-1] += " " + ln[1:]
         else:
             lines.append(ln)
-    body, inside = [], False
+    body, inside, ended = [], False, False
     for ln in lines:
         w = ln.split()
-        if w[:2] and w[0].lower() == ".subckt" and len(w) > 1 and w[1] == name:
-            if inside or body:
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == name:
+            if inside or ended:
                 raise MeasureError(f"subcircuit {name} defined twice")
             inside = True
-            continue
-        if inside and w and w[0].lower() == ".ends":
-            inside = False
-            cur = True
-            continue
-        if inside:
+        elif inside and w and w[0].lower() == ".ends":
+            inside, ended = False, True
+        elif inside:
             body.append(ln)
-    if cur is None:
+    if not ended:
         raise MeasureError(f"subcircuit {name} is not in the netlist")
     return body
 
