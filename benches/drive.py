@@ -7,12 +7,10 @@ controller in d_cosim, benches/fixture.inc, rated loads) with the core as signof
 Prints vgs_h_ratio: the least gate-to-source voltage of the three h switches, the source being
 the lower of each switch's two terminals (T and VOUT_H), from 20 ns after each rise of its enable
 at the switch until that enable falls, over the mean VIN at the pin; taken over the whole
-windows from 4.0 to 7.0 us, after the outputs have settled (cold start to 95 % in under 3 us)
-and at least 6 steady 4 MHz cycles. The gate nets are labelled G_H1..G_H3 in the layout
-(architecture PC4). Any failed simulation or measurement exits non-zero, and so does a run whose
-VOUT_H, averaged over the windows, stays below 1.5 VIN (the macro not running as a doubler: the
-row's case, full overdrive at 2 VIN, is then undecided)."""
-import os
+windows from 4.0 to 7.0 us, 12 steady 4 MHz cycles. The gate nets are labelled G_H1..G_H3 in the
+layout (architecture PC4). Any failed simulation or measurement exits non-zero, and so does a
+run whose VOUT_H period means move by more than 2 mV over that window or sit below 1.85 VIN
+(design review DC4: the row's case, full overdrive at the running 2 VIN, is then undecided)."""
 import re
 import sys
 from pathlib import Path
@@ -22,13 +20,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import whole                                   # noqa: E402
 from pmeas import measure as m                 # noqa: E402
-from pmeas.drive import least_vgs              # noqa: E402
+from pmeas.drive import doubler_settled, least_vgs   # noqa: E402
 from pmeas.wave import column, read_wrdata     # noqa: E402
 
 whole.LISTED = {"core"}        # the core from SIGNOFF_NETLIST; lvlshift and precharge from cells/
 T_END, T0 = 7e-6, 4e-6
 H = {"h1": "t3", "h2": "t1", "h3": "t2"}       # each h switch's X terminal in the ring (Y = VOUT_H)
-VH_RUNNING = 1.5    # x VIN: VOUT_H below this, the doubler has collapsed and the row's case is not met
+VH_RUNNING = 1.85   # x VIN: the vout_h row's limit; below it the doubler is not at its level
+VH_DRIFT = 2e-3     # V: VOUT_H's period means over the window; a few mV moves no gate drive
 
 
 def main():
@@ -60,15 +59,13 @@ def main():
         print(f"note: {h}: least Vgs {v:.4f} V over {n} windows", file=sys.stderr)
         worst = v if worst is None else min(worst, v)
     print(f"note: VIN mean {vin:.4f} V", file=sys.stderr)
-    # the row's case is the running macro, each h switch conducting at its 2 VIN level: with
-    # VOUT_H collapsed below 1.5 VIN the windows still hold a gate drive against VOUT_H, which no
-    # longer tells whether the bootstrap holds at 2 VIN, so no figure is given
-    vh_mean = m.mean(t, vh, T0, T_END)
-    print(f"note: VOUT_H mean {vh_mean:.4f} V = {vh_mean / vin:.4f} x VIN", file=sys.stderr)
-    if vh_mean < VH_RUNNING * vin:
-        sys.exit(f"drive.py: VOUT_H {vh_mean / vin:.3f} x VIN from {T0 * 1e6:g} to {T_END * 1e6:g} us, "
-                 f"below {VH_RUNNING} x VIN: the macro is not running as a doubler, so the h "
-                 f"switches' gate drive at 2 VIN is undecided (least Vgs {worst / vin:.4f} x VIN)")
+    # the row's case is the running macro, each h switch conducting at its 2 VIN level: a
+    # collapsed or still-moving VOUT_H gives a gate drive against the wrong level
+    try:
+        ratio, d = doubler_settled(t, vh, vin, T0, T_END, whole.PERIOD, VH_DRIFT, VH_RUNNING)
+    except m.MeasureError as e:
+        sys.exit(f"drive.py: {e} (least Vgs {worst / vin:.4f} x VIN)")
+    print(f"note: VOUT_H mean {ratio:.4f} x VIN, drift {d * 1e3:.3f} mV", file=sys.stderr)
     print(f"vgs_h_ratio = {worst / vin:.5f}")
 
 

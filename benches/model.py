@@ -21,7 +21,7 @@ from pmeas.figures import mim_arrays, node_caps, read_figures, subckt_body   # n
 from pmeas.wave import column, read_wrdata                 # noqa: E402
 
 PERIOD = 250e-9
-T_END = 6.5e-6                   # as the loaded bench: last four periods, 5.5-6.5 us
+T_END = whole.T_RUN              # as the loaded bench: last four periods, 5.5-6.5 us
 WORKERS = 3                      # ngspice runs at once
 CLASSES = pm.CLASSES
 BSW = ([f"ron_{c}_ohm" for c in CLASSES] + [f"ton_{c}_ns" for c in CLASSES]
@@ -30,6 +30,8 @@ BSW = ([f"ron_{c}_ohm" for c in CLASSES] + [f"ton_{c}_ns" for c in CLASSES]
 LVLSHIFT = ["t_rise_delay_ns", "t_fall_delay_ns", "p_self_uw", "i_static_na"]
 LOGIC = ["p_logic_uw", "p_ctrl_uw"]
 CAPS = ["c_mim_pf", "c_para_scale"]
+FLYING = (("T1", "B1"), ("T2", "B2"), ("T3", "B3"))
+DECAP_L = ("VL", "GND")          # cells/ring.spice: VOUT_L's on-chip decoupling
 
 
 def note(msg):
@@ -131,20 +133,22 @@ def ring_netlist():
 
 
 def capacitances():
-    """Flying capacitors (instances of each size between T and B), each ring node's cparasitic
+    """Flying capacitors (instances of each size between T and B) and VOUT_L's on-chip
+    decoupling, each ring node's cparasitic
     to ground (ring plates and straps, core wiring), the VIN pin's wiring, the enables' wires."""
     ring, core, top = ring_netlist()
     rb = subckt_body(ring, "ring")
     cb = subckt_body(core, "core")
-    arrays = mim_arrays(rb, [("T1", "B1"), ("T2", "B2"), ("T3", "B3")])
-    for pair, inst in arrays.items():
-        if not inst:
+    arrays = mim_arrays(rb, list(FLYING) + [DECAP_L])
+    for pair in FLYING:
+        if not arrays[pair]:
             sys.exit(f"model.py: no cap_cmim between {pair} in cells/ring.spice")
     nodes = pm.RING_NODES
     c_ring = node_caps(rb, nodes)
     c_core = node_caps(cb, nodes + ("VIN",))
     tb = subckt_body(top, "pitsplit")
-    c_en = node_caps(tb, [f"EN_{s[0]}" for s in pm.RING["switches"]])
+    # each switch's enable wire (VIN swing) and its shifter's input wire L_ (VLOGIC swing)
+    c_en = node_caps(tb, [f"{k}_{s[0]}" for s in pm.RING["switches"] for k in ("EN", "L")])
     return arrays, {n: c_ring[n] + c_core[n] for n in nodes}, c_core["VIN"], c_en
 
 
@@ -155,6 +159,7 @@ def transistor(folder, p_ctrl, vdd):
     if t[-1] < T_END * (1 - 1e-6):
         sys.exit(f"model.py: the macro run stopped at {t[-1]:.3g} s")
     t0, t1 = m.whole_periods(T_END, PERIOD, 4)
+    whole.settled(w, t0, t1)
     p_in = whole.pin_power(w, t0, t1)[1] + p_ctrl
     o = whole.rated_outputs(w, t0, t1, vdd)
     return {"vin_pin": m.mean(t, column(w, "v(vin)"), t0, t1), "vout_h": o["vout_h"],
@@ -162,22 +167,25 @@ def transistor(folder, p_ctrl, vdd):
             "ripple_l": o["ripple_l"], "ripple_h": o["ripple_h"], "p_in": p_in, "p_out": o["p_out"]}
 
 
-def params(fig, arrays, c_node, c_vin, c_en, vdd):
+def params(fig, arrays, c_node, c_vin, c_en, vdd, vlogic):
     """The model's parameters from the block figures at this corner (pitsplit_model.NEEDED)."""
     b, ls, lg, cp = fig["bsw"], fig["lvlshift"], fig["logic"], fig["caps"]
     scale = cp["c_para_scale"]
     geoms = sorted({g for inst in arrays.values() for g in inst})
     c_of = {g: cp[f"c_mim{j}_pf"] * 1e-12 for j, g in enumerate(geoms)}
-    c_fly = [sum(c_of[g] for g in arrays[(f"T{i}", f"B{i}")]) for i in (1, 2, 3)]
+    c_fly = [sum(c_of[g] for g in arrays[pair]) for pair in FLYING]
     f_sw = 1.0 / PERIOD
     # one shifter a switch: its own power, its enable wire and the switch's enable input
     cls = {s[0]: s[3] for s in pm.RING["switches"]}
     c_load = {s: c_en[f"EN_{s}"] * scale + b[f"cen_{cls[s]}_ff"] * 1e-15 for s in cls}
-    p_ls = ls["p_self_uw"] * 1e-6 + sum(c_load.values()) * vdd ** 2 * f_sw / len(cls)
+    c_in = sum(c_en[f"L_{s}"] for s in cls) * scale
+    p_ls = (ls["p_self_uw"] * 1e-6 + sum(c_load.values()) * vdd ** 2 * f_sw / len(cls)
+            + c_in * vlogic ** 2 * f_sw / len(cls))
     return {
         "vin": vdd, "r_src": 20.0, "f_sw": f_sw, "c_fly": c_fly,
         "c_node": [c_node[n] * scale for n in pm.RING_NODES], "c_vin": c_vin * scale,
-        "c_out": [100e-12, 100e-12],
+        # the 100 pF loads of the fixture; VOUT_L's own decoupling beside its load
+        "c_out": [100e-12, 100e-12 + sum(c_of[g] for g in arrays[DECAP_L])],
         "ron": {c: b[f"ron_{c}_ohm"] for c in CLASSES},
         "t_ls_rise": ls["t_rise_delay_ns"] * 1e-9, "t_ls_fall": ls["t_fall_delay_ns"] * 1e-9,
         "t_gate_on": {c: b[f"ton_{c}_ns"] * 1e-9 for c in CLASSES},
@@ -210,7 +218,7 @@ def main():
         sys.exit(f"model.py: {e}")
     if abs(fig["bsw"]["vsup"] - vdd) > 1e-6 * vdd:
         sys.exit(f"model.py: the bsw deck ran at {fig['bsw']['vsup']} V, the corner is {vdd} V")
-    p = params(fig, arrays, c_node, c_vin, c_en, vdd)
+    p = params(fig, arrays, c_node, c_vin, c_en, vdd, float(whole.env("SIGNOFF_VLOGIC")))
     try:
         mo = pm.operate(p, r_load=(1.85 * vdd / 20e-6, 0.44 * vdd / 50e-6))
         rows = pm.sweep(p)

@@ -22,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from pmeas import measure as m                 # noqa: E402
+from pmeas.figures import node_caps, subckt_body   # noqa: E402
 from pmeas.wave import column, read_wrdata     # noqa: E402
 
 LISTED = {"core", "lvlshift", "precharge"}     # supplied by SIGNOFF_NETLIST
@@ -77,9 +78,9 @@ def ngspice(run, name, text, timeout_s):
     return body
 
 
-def header():
+def header(netlist=None):
     return (f".include {env('SIGNOFF_HEADER')}\n.include {os.path.expandvars(STDCELLS)}\n"
-            f".include {env('SIGNOFF_NETLIST')}\n")
+            f".include {netlist or env('SIGNOFF_NETLIST')}\n")
 
 
 def logic_deck():
@@ -125,12 +126,73 @@ def rated_outputs(w, t0, t1, vdd):
 RATED_LOADS = "RLH VOUT_H 0 {1.85*vdd/20u}\nRLL VOUT_L 0 {0.44*vdd/50u}\n"
 RUNNING = ".param pd_start=0 t_pd1=1 clk_stop=0 t_vlg=0\n"
 
+# the steady-state window: the last four periods of a cold start, refused unless both outputs'
+# period means move by at most SETTLED_V across it: 1 mV a microsecond on 100 pF at 2 VIN is
+# 0.3 uW, under 1 % of the no-load row and 0.3 % of the rated output power
+T_RUN = 6.5e-6
+SETTLED_V = 1e-3
+
+
+def settled(w, t0, t1):
+    """Refuses (exits) a run whose outputs still move: each output's period means over
+    [t0, t1] must lie within SETTLED_V of each other. Returns the two drifts (V)."""
+    t = w["time"]
+    d = {n: m.drift(t, column(w, f"v({n})"), t0, t1, PERIOD) for n in ("vout_h", "vout_l")}
+    print(f"note: drift over the window: VOUT_H {d['vout_h'] * 1e3:.3f} mV, VOUT_L "
+          f"{d['vout_l'] * 1e3:.3f} mV (at most {SETTLED_V * 1e3:g} mV)", file=sys.stderr)
+    for n, v in d.items():
+        if v > SETTLED_V:
+            sys.exit(f"{Path(sys.argv[0]).name}: {n.upper()} not settled: its period means move "
+                     f"{v * 1e3:.3f} mV over {t0 * 1e6:g}-{t1 * 1e6:g} us (at most {SETTLED_V * 1e3:g} mV)")
+    return d
+
 
 # Where the no-load power goes: in the noload run the 14 level shifters' VIN pins and the ring's
 # VIN pin (the 13 switches' drivers, the precharge and the input switches) are each fed through a
 # 0 V meter inside the macro. A meter changes no node voltage; the row's figure is still the pins'.
 METERS = (("VM_LS", "VIN_LS", re.compile(r"^(XS_\w+ L_\w+ VLC) VIN (GND EN_\w+ )", re.M)),
           ("VM_RING", "VIN_RING", re.compile(r"^(Xring) VIN (GND VOUT_H )", re.M)))
+
+
+# each switch class's VIN pins (its drivers: local inverters, refills, the in class's plate)
+# behind a meter of its own inside the core
+CLASS_METER = re.compile(r"^(X\w+ \S+ \S+ EN_\w+ PRE) VIN (GND bsw_(g|r|in|l|h))\s*$", re.M)
+CLASSES = ("g", "l", "in", "r", "h")
+
+
+def metered_core(run):
+    """SIGNOFF_NETLIST with each class's switch VIN pins on a meter VM_<class> inside the core;
+    written to the run folder. Every class must be found (a meter that reads nothing is no zero)."""
+    text = Path(env("SIGNOFF_NETLIST")).read_text()
+    found = {mt.group(3) for mt in CLASS_METER.finditer(text)}
+    text, n = CLASS_METER.subn(lambda mt: f"{mt.group(1)} VIN_{mt.group(3).upper()} {mt.group(2)}", text)
+    if found != set(CLASSES) or n != 13:
+        sys.exit(f"whole.py: the core netlist has {n} switch VIN pins for the meters, classes "
+                 f"{sorted(found)} (13 switches of {', '.join(CLASSES)} expected)")
+    meters = "".join(f"VM_{c.upper()} VIN VIN_{c.upper()} 0\n" for c in CLASSES)
+    text, k = re.subn(r"^(\.ends core\b)", meters + r"\1", text, count=1, flags=re.M)
+    if k != 1:
+        sys.exit("whole.py: no .ends core in the core netlist")
+    path = run / "core_metered.spice"
+    path.write_text(text)
+    return path
+
+
+RING_NODES = ("B1", "T1", "B2", "T2", "B3", "T3")
+# the 13 switches' budgets for each class (architecture section 4a, a switch at tt, times count)
+DRIVE_BUDGET = {"g": 3 * 0.45, "l": 2 * 1.2, "in": 2 * 2.2, "r": 3 * 4.5, "h": 3 * 1.5}
+
+
+def ring_node_caps():
+    """Each ring node's capacitance to GND from the netlists at cap_cpara = 1 (F): the flying
+    capacitors' Metal5 plates (the ring's XP instances) and the wiring (the ring's straps and the
+    core's wires)."""
+    ring = subckt_body(inline(ROOT / "cells/ring.spice"), "ring")
+    core = subckt_body(Path(env("SIGNOFF_NETLIST")).read_text(), "core")
+    plates = node_caps([ln for ln in ring if ln.startswith("XP")], RING_NODES)
+    strap = node_caps([ln for ln in ring if not ln.startswith("XP")], RING_NODES)
+    wires = node_caps(core, RING_NODES)
+    return plates, {n: strap[n] + wires[n] for n in RING_NODES}
 
 
 def metered(text):
@@ -149,7 +211,7 @@ def deck(title, params, loads, tran, control, extra="", meters=False):
     params sets the fixture's power-down, clock and logic-supply start; loads, tran and extra
     are SPICE lines; control is the .control block; meters puts the METERS in the macro."""
     macro = inline(ROOT / "cells/pitsplit.spice")
-    return (f"pitsplit {title}\n{header()}"
+    return (f"pitsplit {title}\n{header(metered_core(Path(env('SIGNOFF_DIR'))) if meters else None)}"
             + (metered(macro) if meters else macro) + "\n"
             + inline(ROOT / "benches/ctrl_cosim.inc").replace("$ROOT", str(ROOT)) + "\n"
             + params + inline(ROOT / "benches/fixture.inc") + "\n" + loads + extra + tran + control
@@ -187,16 +249,41 @@ def whole(run, mode):
         # 6.5 us: the slowest corner's cold start settles in 3.3 us (ss_1v40_0c); the window is
         # the last four 4 MHz periods, 5.5-6.5 us, where at tt the output ratios lie within 1e-5
         # of a 7 us run's, the efficiency within 0.001 points and the no-load power 0.01 uW above
-        tran, t_end = ".tran 1n 6.5u 0 2n uic\n", 6.5e-6
+        tran, t_end = f".tran 1n {T_RUN * 1e6:g}u 0 2n uic\n", T_RUN
     vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l) v(vlc)"
     if mode == "noload":
         vecs += "".join(f" i(v.xdut.{meter.lower()})" for meter, _, _ in METERS)
+        vecs += "".join(f" i(v.xdut.xring.xcore.vm_{c})" for c in CLASSES)
+        vecs += "".join(f" v(xdut.xring.{n.lower()})" for n in RING_NODES)
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
                + f"save {vecs}\nrun\nwrdata {mode}.txt {vecs}\n.endc\n")
     ngspice(run, mode, deck(mode, params, loads, tran, control, extra, meters=mode == "noload"),
             3 * 3600)
     w = read_wrdata(run / f"{mode}.txt")
     return w, t_end
+
+
+def where_it_goes(w, t0, t1, p_vin, p_pins, p_ls, p_ring, p_logic):
+    """Notes: the no-load power item by item (meters, and the ring nodes' steps times their
+    netlist capacitance) beside the architecture's budgets (sections 4a and 7)."""
+    t, vin = w["time"], column(w, "v(vin)")
+    drv = {c: m.supply_power(t, vin, column(w, f"i(v.xdut.xring.xcore.vm_{c})"), t0, t1) for c in CLASSES}
+    plates, wires = ring_node_caps()
+    e = {n: m.step_energy(t, column(w, f"v(xdut.xring.{n.lower()})"), t0, t1, PERIOD) for n in RING_NODES}
+    p_plate = sum(plates[n] * e[n] for n in RING_NODES) / PERIOD
+    p_wire = sum(wires[n] * e[n] for n in RING_NODES) / PERIOD
+    rows = [(f"{c} drivers, VIN pins ({n} switches)", drv[c], f"<= {DRIVE_BUDGET[c]:.2f} with their terminal part")
+            for c, n in zip(CLASSES, (3, 2, 2, 3, 3))]
+    rows += [("flying-capacitor plates (steps x netlist C)", p_plate, "~11 (model-sized ring)"),
+             ("ring wiring (steps x netlist C)", p_wire, "~7 with junctions and wells"),
+             ("rest of the ring's VIN (terminal parts of the drivers, junctions, wells, precharge)",
+              p_ring - sum(drv.values()) - p_plate - p_wire, "ring parasitics <= 20 in all"),
+             ("14 level shifters' VIN pins", p_ls, "<= 3.4 with the enable wires"),
+             ("rest of VIN (power-down path)", p_vin - p_ring - p_ls, "-"),
+             ("VLOGIC pin (kit inverters, shifters' LV stages, input wires)", p_pins - p_vin, "<= 3 with the logic"),
+             ("logic netlist", p_logic, "<= 3 with the VLOGIC pin")]
+    for name, val, budget in rows:
+        print(f"note: power: {name}: {val * 1e6:.2f} uW (architecture budget {budget} uW)", file=sys.stderr)
 
 
 def main():
@@ -222,6 +309,7 @@ def main():
         print(f"i_total_na = {(i_vin + i_vlg) * 1e9:.4f}")
         return
     t0, t1 = m.whole_periods(t_end, PERIOD, 4)
+    settled(w, t0, t1)
     vin = column(w, "v(vin)")
     p_vin, p_pins = pin_power(w, t0, t1)
     p_logic = logic_figures(run)
@@ -233,11 +321,7 @@ def main():
         # the meters' current flows from VIN into the instances (ngspice: into the + node)
         p_ls, p_ring = (m.supply_power(t, vin, column(w, f"i(v.xdut.{meter.lower()})"), t0, t1)
                         for meter, _, _ in METERS)
-        print(f"note: where the power goes: ring (13 switches' drivers, precharge, bottom plates "
-              f"and wells) {p_ring * 1e6:.2f} uW, 14 level shifters' VIN {p_ls * 1e6:.2f} uW, "
-              f"the rest of VIN (power-down path, wires) {(p_vin - p_ring - p_ls) * 1e6:.2f} uW, "
-              f"VLOGIC pin (kit inverters, shifters' LV stages) {(p_pins - p_vin) * 1e6:.2f} uW, "
-              f"logic netlist {p_logic * 1e6:.2f} uW", file=sys.stderr)
+        where_it_goes(w, t0, t1, p_vin, p_pins, p_ls, p_ring, p_logic)
         print(f"p_in_uw = {p_in * 1e6:.4f}")
         return
     o = rated_outputs(w, t0, t1, vdd)

@@ -55,21 +55,37 @@ XI_H3 L_H3 CTL_H3 VLC GND sg13g2_inv_1
 XS_H3 L_H3 VLC VIN GND EN_H3 HOLD GND lvlshift
 XI_PRE L_PRE CTL_PRE VLC GND sg13g2_inv_1
 XS_PRE L_PRE VLC VIN GND EN_PRE GND HOLD lvlshift
-* wire: each enable runs ~150 um from its shifter to its switch (~0.1 fF/um)
-XW_G1 EN_G1 GND cparasitic c=15f
-XW_G2 EN_G2 GND cparasitic c=15f
-XW_G3 EN_G3 GND cparasitic c=15f
-XW_R1 EN_R1 GND cparasitic c=15f
-XW_R2 EN_R2 GND cparasitic c=15f
-XW_R3 EN_R3 GND cparasitic c=15f
-XW_INA EN_INA GND cparasitic c=15f
-XW_INB EN_INB GND cparasitic c=15f
-XW_LA EN_LA GND cparasitic c=15f
-XW_LB EN_LB GND cparasitic c=15f
-XW_H1 EN_H1 GND cparasitic c=15f
-XW_H2 EN_H2 GND cparasitic c=15f
-XW_H3 EN_H3 GND cparasitic c=15f
-XW_PRE EN_PRE GND cparasitic c=15f
+* wires: each shifter beside its switch, ~50 um of enable (~0.1 fF/um); the ~100 um
+* run from the kit inverters on the shifter's VLOGIC-side input L_* (architecture
+* section 7: the long wire swings VLOGIC, not VIN)
+XW_G1 EN_G1 GND cparasitic c=5f
+XWL_G1 L_G1 GND cparasitic c=10f
+XW_G2 EN_G2 GND cparasitic c=5f
+XWL_G2 L_G2 GND cparasitic c=10f
+XW_G3 EN_G3 GND cparasitic c=5f
+XWL_G3 L_G3 GND cparasitic c=10f
+XW_R1 EN_R1 GND cparasitic c=5f
+XWL_R1 L_R1 GND cparasitic c=10f
+XW_R2 EN_R2 GND cparasitic c=5f
+XWL_R2 L_R2 GND cparasitic c=10f
+XW_R3 EN_R3 GND cparasitic c=5f
+XWL_R3 L_R3 GND cparasitic c=10f
+XW_INA EN_INA GND cparasitic c=5f
+XWL_INA L_INA GND cparasitic c=10f
+XW_INB EN_INB GND cparasitic c=5f
+XWL_INB L_INB GND cparasitic c=10f
+XW_LA EN_LA GND cparasitic c=5f
+XWL_LA L_LA GND cparasitic c=10f
+XW_LB EN_LB GND cparasitic c=5f
+XWL_LB L_LB GND cparasitic c=10f
+XW_H1 EN_H1 GND cparasitic c=5f
+XWL_H1 L_H1 GND cparasitic c=10f
+XW_H2 EN_H2 GND cparasitic c=5f
+XWL_H2 L_H2 GND cparasitic c=10f
+XW_H3 EN_H3 GND cparasitic c=5f
+XWL_H3 L_H3 GND cparasitic c=10f
+XW_PRE EN_PRE GND cparasitic c=5f
+XWL_PRE L_PRE GND cparasitic c=10f
 Xring VIN GND VOUT_H VOUT_L EN_G1 EN_G2 EN_G3 EN_R1 EN_R2 EN_R3 EN_INA EN_INB EN_LA EN_LB
 + EN_H1 EN_H2 EN_H3 EN_PRE ring
 .ends pitsplit

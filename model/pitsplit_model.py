@@ -215,7 +215,7 @@ def fsl(topo, ron, t_on, f):
         m = np.array([qs[j][n] for j in range(nv)])        # nv x nk
         h += ron[cls[n]] * (m / t_on) @ m.T
     # constraints: KCL on groups without a source, zero net charge, output totals
-    rows, rhs_cols = [], []
+    rows = []
     for k in range(nk):
         grp = _groups(topo, k)
         for g in sorted(set(grp.values())):

@@ -3,7 +3,7 @@ PC4): the least gate-to-source voltage, the source being the lower of the switch
 over the windows from t_delay after each rise of its enable until that enable falls."""
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, drift, mean
 
 
 def on_windows(t, en, threshold, t_delay, t0, t1):
@@ -49,3 +49,20 @@ def least_vgs(t, vg, vx, vy, en, threshold, t_delay, t0, t1):
         ends = np.interp([a, b], t, vgs)
         worst = min(worst, float(np.min(np.concatenate((ends, vgs[inside])))))
     return worst, len(windows)
+
+
+def doubler_settled(t, vh, vin, t0, t1, period, bound, floor):
+    """VOUT_H's state over [t0, t1] (design review DC4): (mean / vin, drift of its period means).
+    Raises MeasureError when the period means move by more than bound (V) or the mean sits below
+    floor x vin: the gate drive of such a run is no figure of the steady doubler."""
+    if not vin > 0:
+        raise MeasureError(f"VIN mean {vin!r} is not positive")
+    d = drift(t, vh, t0, t1, period)
+    ratio = mean(t, vh, t0, t1) / vin
+    if d > bound:
+        raise MeasureError(f"VOUT_H not settled: its period means move {d * 1e3:.3f} mV over "
+                           f"{t0 * 1e6:g}-{t1 * 1e6:g} us (at most {bound * 1e3:g} mV)")
+    if ratio < floor:
+        raise MeasureError(f"VOUT_H at {ratio:.4f} x VIN over {t0 * 1e6:g}-{t1 * 1e6:g} us, below "
+                           f"{floor} x VIN: not the running doubler")
+    return ratio, d

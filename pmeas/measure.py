@@ -105,6 +105,50 @@ def period_average(t, y, period, step=None):
     return grid[n:], (integ[n:] - integ[:-n]) / (grid[n:] - grid[:-n])
 
 
+def period_means(t, y, t0, t1, period):
+    """Mean of y over each whole period from t0 to t1 (a whole number of periods, at least two)."""
+    n = (t1 - t0) / period
+    if period <= 0 or round(n) < 2 or abs(n - round(n)) > 1e-6:
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s is not two or more whole periods of {period:.4g} s")
+    return [mean(t, y, t0 + k * period, t0 + (k + 1) * period) for k in range(int(round(n)))]
+
+
+def drift(t, y, t0, t1, period):
+    """Spread (max - min) of y's period means over [t0, t1]: how far a level still moves across
+    the window, its switching ripple taken out."""
+    pm = period_means(t, y, t0, t1, period)
+    return float(max(pm) - min(pm))
+
+
+def step_energy(t, v, t0, t1, period, n=12, offsets=16):
+    """Half the sum of the squared steps of a stepping node over one period (V^2), the mean over
+    the whole periods of [t0, t1]: C times it times f is what charging the node's capacitance
+    to ground through switches dissipates. The node is sampled n times a period, its steps being
+    shorter than period / n; the sampling phase that gives the most is kept, so that no step is
+    split between two samples."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    _window(t, t0, t1)
+    k = (t1 - t0) / period
+    if round(k) < 1 or abs(k - round(k)) > 1e-6 or n < 3:
+        raise MeasureError("step energy needs whole periods and at least 3 samples a period")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("garbled record: non-finite values or time not increasing")
+    k = int(round(k))
+    dt = period / n
+    best = 0.0
+    for o in np.arange(offsets) * dt / offsets:
+        ts = t0 + o + dt * np.arange(n * k + 1)
+        ts = ts[ts <= t1 + 1e-15]
+        if ts.size < n * k:
+            continue
+        vs = np.interp(ts, t, v)
+        # whole periods from this phase: n * (k - 1) steps when the offset leaves the last short
+        steps = np.diff(vs)[: n * (k - (1 if ts.size <= n * k else 0))]
+        best = max(best, 0.5 * float(np.sum(steps ** 2)) / (steps.size / n))
+    return best
+
+
 def settle_time(t, y, t_ref, final, frac=0.95):
     """Time from t_ref until y enters and stays within (1 - frac) of |final| around final, to
     the end of the record. Raises if y is outside that band at the last point (never settled)

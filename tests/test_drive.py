@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from pmeas.drive import least_vgs, on_windows   # noqa: E402
+from pmeas.drive import doubler_settled, least_vgs, on_windows   # noqa: E402
 from pmeas.measure import MeasureError          # noqa: E402
 
 T = 250e-9                   # one 4 MHz cycle
@@ -98,3 +98,45 @@ def test_missing_or_garbled_input_fails():
         measure(t[::-1].copy(), vg, vx, vy, en)
     with pytest.raises(MeasureError):
         measure(np.array([]), np.array([]), np.array([]), np.array([]), np.array([]), t1=1e-6)
+
+
+# ---- DC4: the drive bench refuses a run that is not the settled doubler ----
+PER = 250e-9
+
+
+def _vout_h(t, final, tau, ripple=0.02):
+    """VOUT_H rising from 0 toward final with time constant tau, under a 4 MHz ripple."""
+    return final * (1 - np.exp(-t / tau)) + ripple * np.sin(2 * np.pi * t / PER)
+
+
+def test_settled_doubler_gives_its_ratio_and_drift():
+    t = np.linspace(0, 4.5e-6, 90001)
+    vh = _vout_h(t, 2.98, 0.2e-6)
+    ratio, d = doubler_settled(t, vh, 1.55, 3.0e-6, 4.5e-6, PER, 2e-3, 1.85)
+    assert ratio == pytest.approx(2.98 / 1.55, rel=1e-4)
+    assert d < 1e-5
+
+
+def test_run_cut_short_is_refused():
+    # the same rise, its window taken early (a run cut short at 1.5 us): still climbing
+    t = np.linspace(0, 1.5e-6, 30001)
+    vh = _vout_h(t, 2.98, 0.5e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        doubler_settled(t, vh, 1.55, 0.0, 1.5e-6, PER, 2e-3, 1.85)
+
+
+def test_settled_below_the_limit_is_refused():
+    t = np.linspace(0, 4.5e-6, 90001)
+    vh = _vout_h(t, 1.80 * 1.55, 0.2e-6)
+    with pytest.raises(MeasureError, match="below 1.85"):
+        doubler_settled(t, vh, 1.55, 3.0e-6, 4.5e-6, PER, 2e-3, 1.85)
+    # just above it passes
+    ok = _vout_h(t, 1.86 * 1.55, 0.2e-6)
+    assert doubler_settled(t, ok, 1.55, 3.0e-6, 4.5e-6, PER, 2e-3, 1.85)[0] > 1.85
+
+
+@pytest.mark.parametrize("vin,t1", [(0.0, 4.5e-6), (1.55, 3.1e-6), (1.55, 5e-6)])
+def test_refusal_on_garbled_input(vin, t1):
+    t = np.linspace(0, 4.5e-6, 9001)
+    with pytest.raises(MeasureError):
+        doubler_settled(t, _vout_h(t, 2.98, 0.2e-6), vin, 3.0e-6, t1, PER, 2e-3, 1.85)

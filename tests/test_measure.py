@@ -262,3 +262,58 @@ def test_a_current_through_zero_is_not_an_opening():
     # a switch on together with a at an earlier edge, then off, is not this edge's overlap
     g, *_ = m.min_gap({"a": a, "d": d, "c": c}, [("a", "d"), ("a", "c")], 1e-6, t, min_off=2e-9)
     assert g == pytest.approx(4e-9, abs=2e-12)
+
+
+def test_drift_of_a_rippling_ramp_is_its_slope_times_the_span():
+    # 1 mV a period of drift under a 50 mV ripple: the period means step by 1 mV, 3 steps
+    t = np.linspace(0.0, 1e-6, 40001)
+    per = 250e-9
+    y = 1.0 + 1e-3 * t / per + 0.05 * np.sin(2 * np.pi * t / per)
+    assert m.drift(t, y, 0.0, 1e-6, per) == pytest.approx(3e-3, rel=1e-3)
+    # falling the same way: the spread has no sign
+    assert m.drift(t, 2.0 - 1e-3 * t / per, 0.0, 1e-6, per) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_drift_of_a_settled_ripple_is_zero():
+    t = np.linspace(0.0, 1e-6, 40001)
+    y = 1.0 + 0.05 * np.sin(2 * np.pi * t / 250e-9)
+    assert m.drift(t, y, 0.0, 1e-6, 250e-9) < 1e-6
+
+
+@pytest.mark.parametrize("t0,t1", [(0.0, 250e-9), (0.0, 0.6e-6), (0.5e-6, 1.5e-6)])
+def test_drift_needs_two_whole_periods_inside_the_record(t0, t1):
+    t = np.linspace(0.0, 1e-6, 4001)
+    with pytest.raises(m.MeasureError):
+        m.drift(t, np.ones_like(t), t0, t1, 250e-9)
+
+
+def _staircase(levels, per=250e-9, n_per=8, edge=2e-9):
+    """A node stepping through levels (one a third of a period) with edge-long ramps."""
+    i = np.arange(n_per * 3000 + 1)            # 3000 points a period, 1000 a phase
+    t = i * per / 3000
+    k = (i // 1000) % 3
+    prev = np.array(levels)[(k - 1) % 3]
+    cur = np.array(levels)[k]
+    frac = np.clip((i % 1000) * (per / 3000) / edge, 0.0, 1.0)
+    return t, prev + (cur - prev) * frac
+
+
+def test_step_energy_of_b1_is_1p75_vin2():
+    # B1's levels 0, 1.5, 1.0 x VIN (architecture section 2): 1/2 (1.5^2 + 0.5^2 + 1^2) = 1.75
+    t, v = _staircase([0.0, 1.5, 1.0])
+    assert m.step_energy(t, v, 0.5e-6, 1.5e-6, 250e-9) == pytest.approx(1.75, rel=0.02)
+    # B3's 0, 0.5, 1.0: 0.75; scaled by VIN = 1.5 V: x 2.25
+    t, v = _staircase([0.0, 0.5, 1.0])
+    assert m.step_energy(t, 1.5 * v, 0.5e-6, 1.5e-6, 250e-9) == pytest.approx(0.75 * 2.25, rel=0.02)
+
+
+def test_step_energy_of_a_still_node_is_zero_and_bad_windows_fail():
+    t = np.linspace(0.0, 1e-6, 4001)
+    assert m.step_energy(t, np.full_like(t, 1.2), 0.0, 1e-6, 250e-9) == 0.0
+    for t0, t1 in ((0.0, 0.3e-6), (0.5e-6, 1.5e-6)):
+        with pytest.raises(m.MeasureError):
+            m.step_energy(t, np.ones_like(t), t0, t1, 250e-9)
+    bad = np.ones_like(t)
+    bad[10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.step_energy(t, bad, 0.0, 1e-6, 250e-9)
