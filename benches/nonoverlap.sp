@@ -32,49 +32,63 @@ XBRST RST_N rst_in vbench 0 sg13g2_buf_1
 VPD PD 0 0
 Xctrl CLK RST_N PD CTL_G1 CTL_G2 CTL_G3 CTL_R1 CTL_R2 CTL_R3 CTL_INA CTL_INB CTL_LA CTL_LB
 + CTL_H1 CTL_H2 CTL_H3 CTL_PRE READY vbench 0 ctrl_cosim
-* the chain of each switch as in the macro: kit inverter, level shifter, switch
+* the chain of each switch as in the macro: kit inverter, input wire, level shifter, enable wire, switch
 XI_G1 L_G1 CTL_G1 VLOGIC 0 sg13g2_inv_1
 XS_G1 L_G1 VLOGIC VIN 0 EN_G1 0 0 lvlshift
-XW_G1 EN_G1 0 cparasitic c=15f
+XW_G1 EN_G1 0 cparasitic c=5f
+XWL_G1 L_G1 0 cparasitic c=10f
 XI_G2 L_G2 CTL_G2 VLOGIC 0 sg13g2_inv_1
 XS_G2 L_G2 VLOGIC VIN 0 EN_G2 0 0 lvlshift
-XW_G2 EN_G2 0 cparasitic c=15f
+XW_G2 EN_G2 0 cparasitic c=5f
+XWL_G2 L_G2 0 cparasitic c=10f
 XI_G3 L_G3 CTL_G3 VLOGIC 0 sg13g2_inv_1
 XS_G3 L_G3 VLOGIC VIN 0 EN_G3 0 0 lvlshift
-XW_G3 EN_G3 0 cparasitic c=15f
+XW_G3 EN_G3 0 cparasitic c=5f
+XWL_G3 L_G3 0 cparasitic c=10f
 XI_R1 L_R1 CTL_R1 VLOGIC 0 sg13g2_inv_1
 XS_R1 L_R1 VLOGIC VIN 0 EN_R1 0 0 lvlshift
-XW_R1 EN_R1 0 cparasitic c=15f
+XW_R1 EN_R1 0 cparasitic c=5f
+XWL_R1 L_R1 0 cparasitic c=10f
 XI_R2 L_R2 CTL_R2 VLOGIC 0 sg13g2_inv_1
 XS_R2 L_R2 VLOGIC VIN 0 EN_R2 0 0 lvlshift
-XW_R2 EN_R2 0 cparasitic c=15f
+XW_R2 EN_R2 0 cparasitic c=5f
+XWL_R2 L_R2 0 cparasitic c=10f
 XI_R3 L_R3 CTL_R3 VLOGIC 0 sg13g2_inv_1
 XS_R3 L_R3 VLOGIC VIN 0 EN_R3 0 0 lvlshift
-XW_R3 EN_R3 0 cparasitic c=15f
+XW_R3 EN_R3 0 cparasitic c=5f
+XWL_R3 L_R3 0 cparasitic c=10f
 XI_INA L_INA CTL_INA VLOGIC 0 sg13g2_inv_1
 XS_INA L_INA VLOGIC VIN 0 EN_INA 0 0 lvlshift
-XW_INA EN_INA 0 cparasitic c=15f
+XW_INA EN_INA 0 cparasitic c=5f
+XWL_INA L_INA 0 cparasitic c=10f
 XI_INB L_INB CTL_INB VLOGIC 0 sg13g2_inv_1
 XS_INB L_INB VLOGIC VIN 0 EN_INB 0 0 lvlshift
-XW_INB EN_INB 0 cparasitic c=15f
+XW_INB EN_INB 0 cparasitic c=5f
+XWL_INB L_INB 0 cparasitic c=10f
 XI_LA L_LA CTL_LA VLOGIC 0 sg13g2_inv_1
 XS_LA L_LA VLOGIC VIN 0 EN_LA 0 0 lvlshift
-XW_LA EN_LA 0 cparasitic c=15f
+XW_LA EN_LA 0 cparasitic c=5f
+XWL_LA L_LA 0 cparasitic c=10f
 XI_LB L_LB CTL_LB VLOGIC 0 sg13g2_inv_1
 XS_LB L_LB VLOGIC VIN 0 EN_LB 0 0 lvlshift
-XW_LB EN_LB 0 cparasitic c=15f
+XW_LB EN_LB 0 cparasitic c=5f
+XWL_LB L_LB 0 cparasitic c=10f
 XI_H1 L_H1 CTL_H1 VLOGIC 0 sg13g2_inv_1
 XS_H1 L_H1 VLOGIC VIN 0 EN_H1 0 0 lvlshift
-XW_H1 EN_H1 0 cparasitic c=15f
+XW_H1 EN_H1 0 cparasitic c=5f
+XWL_H1 L_H1 0 cparasitic c=10f
 XI_H2 L_H2 CTL_H2 VLOGIC 0 sg13g2_inv_1
 XS_H2 L_H2 VLOGIC VIN 0 EN_H2 0 0 lvlshift
-XW_H2 EN_H2 0 cparasitic c=15f
+XW_H2 EN_H2 0 cparasitic c=5f
+XWL_H2 L_H2 0 cparasitic c=10f
 XI_H3 L_H3 CTL_H3 VLOGIC 0 sg13g2_inv_1
 XS_H3 L_H3 VLOGIC VIN 0 EN_H3 0 0 lvlshift
-XW_H3 EN_H3 0 cparasitic c=15f
+XW_H3 EN_H3 0 cparasitic c=5f
+XWL_H3 L_H3 0 cparasitic c=10f
 XI_PRE L_PRE CTL_PRE VLOGIC 0 sg13g2_inv_1
 XS_PRE L_PRE VLOGIC VIN 0 EN_PRE 0 0 lvlshift
-XW_PRE EN_PRE 0 cparasitic c=15f
+XW_PRE EN_PRE 0 cparasitic c=5f
+XWL_PRE L_PRE 0 cparasitic c=10f
 * X at the level through its own source (its current is the channel's), Y 50 mV above; both
 * ramp with the supplies, so that no junction starts forward-biased
 VX_G1 X_G1 0 PWL(0 0 200n {0*vdd})
