@@ -29,7 +29,9 @@ adopted ring; 25 instances in all, the MIM area of the first ring):
 | **16/64/64** | **56** | **65.39** | **40.5** | **18.9** | **41.0** |
 | 24/64/64 (that run; transistors) | 48 | 65.20 (61.64) | 42.3 | 20.2 | 42.8 (43.6) |
 
-Adopted: 16/64/64 pF with 56 pF on VOUT_L (`cells/ring.spice`). The first five rows gain under
+Adopted: 16/64/64 pF with 56 pF on VOUT_L (`cells/ring.spice`). The transistor run of the model
+bench on it at ss_1v40_0c (schematic, commit 9f9145d) leaves 39.0 mV above the `vout_h` limit,
+19.2 mV above `vout_l`, and 41.8 mV of VOUT_L ripple, as the table foretold. The first five rows gain under
 0.1 point over it and leave VOUT_L 3–4 mV less; the C1 + C2 and C3 plates swing 1.75, 1.75 and
 0.75·VIN² a cycle (architecture, section 7), so C1 and C2 are where capacitance costs most. The
 first ring, 40/80/80 pF with no decoupling, read 64.28 % in the model and 60.81 % in the
