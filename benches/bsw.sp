@@ -42,13 +42,13 @@
 *                  (design review DR6): current through the switch into Y's source, averaged over the last 200 ns
 *   vgx_move_r_ratio  an r switch whose terminals fall from 1.5 to 0.5 VIN inside its on window
 *                  (as R2's at the phase edge): (V(G) - V(X)) / VIN late in the window, after the fall
-*   kick_r_v       the step that one kick gives the r latch's kicked node pair, on the r switch (Xr)
-*                  at its turn-off edge in the last cycle (X still at its level: the terminals move
-*                  6 ns later): for c, V(c) - V(X) from ENB at 10 % to ENB at 90 % of the class's
-*                  supply, over 0.8 (its step for a full supply step of ENB); for d the same with ENA
-*                  falling from 90 % to 10 %, sign turned; the lesser of the two. The latch's own
-*                  fight and regeneration inside that interval count: c is kicked first (ENA follows
-*                  ENB by one inverter), so c's step has no help from the latch, d's has some
+*   kick_r_v       the step that one kick gives the r latch's kicked node pair: the main kick, ENB
+*                  onto c, the node that decides the latch (d's small kick from ENA comes one
+*                  inverter earlier and only lowers the gate of MNc, which fights c's). On the r
+*                  switch (Xr) at its turn-off edge in the last cycle (X still at its level: the
+*                  terminals move 6 ns later): V(c) - V(X) from ENB at 10 % to ENB at 90 % of the
+*                  class's supply, over 0.8 (the step for a full supply step of ENB). The latch's
+*                  fight inside that interval counts
 *   vin_v          the level that the VIN pins see (after 20 ohm), for reference
 
 .include ../cells/bsw.spice
@@ -456,27 +456,17 @@ let pgd_h_y_uw = 1e6 * 4e6 * eth
 meas tran vgm find v(xm.g) at=$&tmr
 meas tran vxm find v(Xm) at=$&tmr
 let vgx_move_r_ratio = (vgm - vxm) / vin_v
-* ---- r: the kicks' step at the turn-off edge of the last cycle ----
+* ---- r: the main kick's step at the turn-off edge of the last cycle ----
 let tk = tl + 150e-9
 meas tran vsupr find v(vin_r) at=$&tp
 let k10 = 0.1 * vsupr
 let k90 = 0.9 * vsupr
 let kcx = v(xr.c) - v(Xr)
-let kdx = v(xr.d) - v(Xr)
 meas tran tkc0 when v(xr.enb)=$&k10 rise=1 td=$&tk
 meas tran tkc1 when v(xr.enb)=$&k90 rise=1 td=$&tk
 meas tran kc0 find kcx at=$&tkc0
 meas tran kc1 find kcx at=$&tkc1
-meas tran tkd0 when v(xr.ena)=$&k90 fall=1 td=$&tk
-meas tran tkd1 when v(xr.ena)=$&k10 fall=1 td=$&tk
-meas tran kd0 find kdx at=$&tkd0
-meas tran kd1 find kdx at=$&tkd1
-let kick_c = (kc1 - kc0) / 0.8
-let kick_d = (kd0 - kd1) / 0.8
-let kick_r_v = kick_c
-if kick_d < kick_c
-  let kick_r_v = kick_d
-end
+let kick_r_v = (kc1 - kc0) / 0.8
 * ---- DR4: closing onto equal terminals ----
 meas tran vge find v(xe.g) at=$&tm
 meas tran vxe find v(Xe) at=$&tm

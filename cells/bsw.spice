@@ -28,8 +28,8 @@
 *      0.5-1.5 VIN. CB is X itself: Cb refills from VIN while Bk is grounded and lifts G with X
 *      when the ring charges Bk, so gate - X = VIN - droop; G is driven from a latch (c, d) in
 *      the X..CT domain, kicked from both enable polarities (X falls by up to VIN inside the on
-*      window, a common-mode move for the two kicked nodes), so G parks at X; e is buffered
-*      from c through f, so c and d carry only the latch. Power NMOS and the
+*      window), so G parks at X; e is buffered from d through two small inverters, so c and d
+*      carry only the latch and one minimum gate. Power NMOS and the
 *      X-domain NMOS in an isolated p-well on X (kit isolbox), its isolation NWell on CT
 *      (X + VIN while Cb holds, never below X).
 *   l  X = VOUT_L (static 0.5 VIN), Y = T1/T2. CB switched GND <-> X (MNcb, MNbm); G parks at X
@@ -48,9 +48,9 @@
 * charge it gives up a cycle over VIN (design review DR5); driver devices near the kit minimum.
 * Wire loads: the kit's cparasitic on each internal net (estimates before layout); CT's counts
 * the n-wells of the PMOS that sit on it. The kicked latch nodes (c; c and d of r) drive only the
-* latch and must stay short in the drawing: 5 fF each here (r: 8 fF on c, 6 fF on d, as a drawn
-* core gave 7.4 and 5.3 fF with one gate beside the latch on one node), and each kick is sized to
-* its node's load (at 10 fF the l and h classes stop switching at ss, 1.40 V). The nodes that carry
+* latch and must stay short in the drawing: 5 fF each here (r: 6 fF on c, 8 fF on d, as a drawn
+* core gave 5.3 fF on the latch-only node and 7.4 fF on the one with a gate beside the latch), and
+* each kick is sized to its node's load (at 10 fF the l and h classes stop switching at ss, 1.40 V). The nodes that carry
 * the long wires to the power device (S, and e = the buffered c) get 5 fF to GND and 15 fF to CT,
 * as a drawn core gave (~30 fF each, most of it to the wells of the domain).
 
@@ -81,56 +81,64 @@ XWENB ENB GND cparasitic c=1f
 * power switch in its own p-well on X: no body effect, R_on <= 200 ohm at 1.5 VIN
 XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
 XISO X CT GND isolbox w=14u l=6u
-* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V (cbq_r 26.4, bsw bench)
-XCB CT X cap_cmim w=64u l=64u
-XCBP X GND cparasitic c={7.136e-18*4096 + 27.5e-18*256}
+* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V (cbq_r 27.9, bsw bench)
+XCB CT X cap_cmim w=59u l=59u
+XCBP X GND cparasitic c={7.136e-18*3481 + 27.5e-18*236}
 * refill from VIN while G = X = 0 (n-well on CT >= VIN)
 XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
-* G from e (= c, buffered twice): MPpass (CT -> G) and MNoff (G -> X), both gated by e (e low =
-* conduct); e carries the long wires to the power device
+* G from e (= not d, three inverters): MPpass (CT -> G) and MNoff (G -> X), both gated by e
+* (e low = conduct); e carries the long wires to the power device
 XMPpass G e CT CT sg13_hv_pmos w=1u l=0.4u ng=1
 XMNoff G e X X sg13_hv_nmos w=3u l=0.45u ng=1
-* f = not c: minimum, the only load besides the latch on a kicked node; f is not kicked
-XMPf f c CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
-XMNf f c X X sg13_hv_nmos w=0.3u l=0.45u ng=1
-* e = not f: 1 um PMOS turns MNoff (3 um) on at turn-off within ~2 ns
-XMPe e f CT CT sg13_hv_pmos w=1u l=0.4u ng=1
-XMNe e f X X sg13_hv_nmos w=0.5u l=0.45u ng=1
-* latch (c, d) in the X..CT domain, flipped by two kicks in opposite directions: ENB -> c
-* (first) and ENA (= EN) -> d. X moves by up to VIN inside the on window (R2: 1.5 -> 0.5 VIN);
-* the cross-coupled pair rides that common-mode move, the kicks move c and d apart.
-* MPc, MNc (gates on d) 1 um long: they fight c's kick (kick_r_v 0.94 V against 0.63 V at
-* 0.5/0.45 um, 5x5 um kicks, bsw bench, ss_1v40_0c) and still hold c through the move (r_move 0.957 there)
+* f = not d: minimum, the one gate beside the latch on a kicked node, on d (c carries the main
+* kick and only the latch); f and f2 are not kicked
+XMPf f d CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMNf f d X X sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMPf2 f2 f CT CT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMNf2 f2 f X X sg13_hv_nmos w=0.3u l=0.45u ng=1
+* e = not f2: 1 um PMOS turns MNoff (3 um) on at turn-off within ~2 ns
+XMPe e f2 CT CT sg13_hv_pmos w=1u l=0.4u ng=1
+XMNe e f2 X X sg13_hv_nmos w=0.5u l=0.45u ng=1
+* latch (c, d) in the X..CT domain. c is low while on and carries the main kick (ENB); d gets a
+* small kick (ENA) one inverter earlier, which lowers the gate of the device that fights c's.
+* X moves by up to VIN inside the on window (R2: 1.5 -> 0.5 VIN): MNc holds c on X against c's
+* kick capacitor through that fall.
+* MPc, MNc (gates on d) 1 um long: weaker against c's kick, still strong enough for the move
+* (at 1.5 um an r switch lost its gate through a 5 ns move at ff_1v65_70c, bsw bench)
 XMPc c d CT CT sg13_hv_pmos w=0.3u l=1u ng=1
 XMNc c d X X sg13_hv_nmos w=0.3u l=1u ng=1
 * MPd, MNd (gates on c) minimum: c's load
 XMPd d c CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMNd d c X X sg13_hv_nmos w=0.3u l=0.45u ng=1
-* kicks sized to their nodes (design review DC3): >= 1.2 V at ss_1v40_0c, cap bcs, with 8 fF of
-* wiring on c (f's gate on it) and 6 fF on d. c: 8x8 um (~97 fF), kick_r_v 1.21 V there
-* (7x7 um: 1.14 V); d: 6x6 um (~55 fF)
-XCK c ENB cap_cmim w=8u l=8u
-XCKP ENB GND cparasitic c={7.136e-18*64 + 27.5e-18*32}
-XCK2 d ENA cap_cmim w=6u l=6u
-XCKP2 ENA GND cparasitic c={7.136e-18*36 + 27.5e-18*24}
+* c's kick for >= 1.2 V at ss_1v40_0c, cap bcs, with 6 fF of wiring (design review DC3): 6x6 um
+* (~55 fF), kick_r_v 1.21 V there (c's own load 7 fF at cap bcs, the rest is the fight of MNc);
+* d's 2x2 um (~6 fF) moves d by ~0.4 V before c's kick comes
+XCK c ENB cap_cmim w=6u l=6u
+XCKP ENB GND cparasitic c={7.136e-18*36 + 27.5e-18*24}
+XCK2 d ENA cap_cmim w=2u l=2u
+XCKP2 ENA GND cparasitic c={7.136e-18*4 + 27.5e-18*8}
 * PRE clamp: G -> X through two stacked NMOS in the well (upper gate VIN: G - VIN <= 1.5 VIN)
 XMNpa G VIN pa X sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMNpb pa PRE X X sg13_hv_nmos w=0.3u l=0.45u ng=1
-* local inverter EN -> ENB: drives c's kick; 2.4/0.8 um for a fast edge, so the latch fights
-* the kick for less time
-XMPi ENB EN VIN VIN sg13_hv_pmos w=2.4u l=0.4u ng=1
-XMNi ENB EN GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
-* second local inverter ENB -> ENA: drives d's kick, so the enable line sees one gate
-XMPa ENA ENB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
-XMNa ENA ENB GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
+* local inverters: EN -> en1 (the enable line sees one small gate) -> ENA (d's kick, and the
+* input of the ENB stage) -> ENB (c's kick, 2.4/0.8 um for a fast edge: the latch fights the
+* kick for less time)
+XMPi0 en1 EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNi0 en1 EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XMPa ENA en1 VIN VIN sg13_hv_pmos w=1.2u l=0.4u ng=1
+XMNa ENA en1 GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
+XMPi ENB ENA VIN VIN sg13_hv_pmos w=2.4u l=0.4u ng=1
+XMNi ENB ENA GND GND sg13_hv_nmos w=0.8u l=0.45u ng=1
 XWG G GND cparasitic c=3f
 XWCT CT GND cparasitic c=3f
-XWC c GND cparasitic c=8f
-XWD d GND cparasitic c=6f
-XWF f GND cparasitic c=2f
+XWC c GND cparasitic c=6f
+XWD d GND cparasitic c=8f
+XWF f GND cparasitic c=1f
+XWF2 f2 GND cparasitic c=1f
 XWE e GND cparasitic c=5f
 XWEC e CT cparasitic c=15f
 XWPA pa GND cparasitic c=0.2f
+XWEN1 en1 GND cparasitic c=0.5f
 XWENB ENB GND cparasitic c=1f
 XWENA ENA GND cparasitic c=1f
 .ends bsw_r
