@@ -49,6 +49,9 @@
 *                  terminals move 6 ns later): V(c) - V(X) from ENB at 10 % to ENB at 90 % of the
 *                  class's supply, over 0.8 (the step for a full supply step of ENB). The latch's
 *                  fight inside that interval counts
+*   hold_l_v       the l latch's hold of its off state (design failures row 42): the least
+*                  V(c) - V(CB) of the l switch from 25 ns after its enable falls to 5 ns before the
+*                  next rise, last cycle (c = CT while off; a lost state falls to CB)
 *   vin_v          the level that the VIN pins see (after 20 ohm), for reference
 
 .include ../cells/bsw.spice
@@ -467,6 +470,12 @@ meas tran tkc1 when v(xr.enb)=$&k90 rise=1 td=$&tk
 meas tran kc0 find kcx at=$&tkc0
 meas tran kc1 find kcx at=$&tkc1
 let kick_r_v = (kc1 - kc0) / 0.8
+* ---- l: hold of the off state, last cycle ----
+let th0 = tl + 100e-9
+let th1 = tl + per - 5e-9
+let hlc = v(xl.xsw.c) - v(xl.cb)
+meas tran mhold_l min hlc from=$&th0 to=$&th1
+let hold_l_v = mhold_l
 * ---- DR4: closing onto equal terminals ----
 meas tran vge find v(xe.g) at=$&tm
 meas tran vxe find v(Xe) at=$&tm
@@ -558,5 +567,6 @@ echo "vgx_equal_h_v = $&vgx_equal_h_v"
 echo "ioff_swap_h_na = $&ioff_swap_h_na"
 echo "vgx_move_r_ratio = $&vgx_move_r_ratio"
 echo "kick_r_v = $&kick_r_v"
+echo "hold_l_v = $&hold_l_v"
 .endc
 .end

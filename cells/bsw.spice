@@ -148,7 +148,7 @@ XWENA ENA GND cparasitic c=1f
 * c = CT, S = CB while off; c = CB, S = CT while on. S gates the refill (MPct) and the park
 * PMOS; c gates the pass PMOS. The kick on c flips the latch.
 .subckt bsw_sw X Y EN PRE VIN GND CT CB G ENB S wms=50u ngms=20 cbw=30u cbl=30u wpass=1u
-+ wck=3.5u wpk=2u
++ wck=3.5u wpk=2u ws=5f wsc=15f
 XMS Y G X GND sg13_hv_nmos w={wms} l=0.45u ng={ngms}
 XCB CT CB cap_cmim w={cbw} l={cbl}
 XCBP CB GND cparasitic c={7.136e-18*cbw*cbl*1e12 + 27.5e-18*2*(cbw+cbl)*1e6}
@@ -182,8 +182,8 @@ XWG G GND cparasitic c=3f
 XWCT CT GND cparasitic c=3f
 XWCB CB GND cparasitic c=1f
 XWC c GND cparasitic c=5f
-XWS S GND cparasitic c=5f
-XWSC S CT cparasitic c=15f
+XWS S GND cparasitic c={ws}
+XWSC S CT cparasitic c={wsc}
 XWE e GND cparasitic c=5f
 XWEC e CT cparasitic c=15f
 XWPA pa GND cparasitic c=0.2f
@@ -201,8 +201,10 @@ XWENBD ENBD GND cparasitic c=0.5f
 
 * ============================== l ==============================
 .subckt bsw_l X Y EN PRE VIN GND
-* 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10)
-Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=33u cbl=33u
+* 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10); S with the drawn
+* core's 33.7 fF (design failures row 42), split as the other wire loads, 1:3 to GND and CT: the
+* latch holds its off state at ss_1v40_0c with it (hold_l_v, bsw bench)
+Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=33u cbl=33u ws=8.4f wsc=25.3f
 Xinv EN VIN GND enb enbd bsw_inv
 * bottom plate: GND while off (ENBD), X while on: gate S (= CT while on, CB while off; G
 * parked on X would leave it half on)
