@@ -81,9 +81,10 @@ XWENB ENB GND cparasitic c=1f
 * power switch in its own p-well on X: no body effect, R_on <= 200 ohm at 1.5 VIN
 XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
 XISO X CT GND isolbox w=14u l=6u
-* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V (cbq_r 27.9, bsw bench)
-XCB CT X cap_cmim w=59u l=59u
-XCBP X GND cparasitic c={7.136e-18*3481 + 27.5e-18*236}
+* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V and at ff with cap bcs
+* (cbq_r 25.04 there at 59 um, scripts/crossings.toml), with the wire loads below
+XCB CT X cap_cmim w=60u l=60u
+XCBP X GND cparasitic c={7.136e-18*3600 + 27.5e-18*240}
 * refill from VIN while G = X = 0 (n-well on CT >= VIN)
 XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * G from e (= not d, three inverters): MPpass (CT -> G) and MNoff (G -> X), both gated by e
@@ -103,15 +104,16 @@ XMNe e f2 X X sg13_hv_nmos w=0.5u l=0.45u ng=1
 * small kick (ENA) one inverter earlier, which lowers the gate of the device that fights c's.
 * X moves by up to VIN inside the on window (R2: 1.5 -> 0.5 VIN): MNc holds c on X against c's
 * kick capacitor through that fall.
-* MPc, MNc (gates on d) 1 um long: weaker against c's kick, still strong enough for the move
-* (at 1.5 um an r switch lost its gate through a 5 ns move at ff_1v65_70c, bsw bench)
-XMPc c d CT CT sg13_hv_pmos w=0.3u l=1u ng=1
-XMNc c d X X sg13_hv_nmos w=0.3u l=1u ng=1
+* MPc, MNc (gates on d) 0.6 um long: d's early kick weakens them before c's kick comes, and they
+* hold c through the move (at 1.5 um an r switch lost its gate through a 5 ns move at
+* ff_1v65_70c; at 1 um kick_r_v read 1.212 V against 1.237 V at ss_1v40_0c, bsw bench)
+XMPc c d CT CT sg13_hv_pmos w=0.3u l=0.6u ng=1
+XMNc c d X X sg13_hv_nmos w=0.3u l=0.6u ng=1
 * MPd, MNd (gates on c) minimum: c's load
 XMPd d c CT CT sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMNd d c X X sg13_hv_nmos w=0.3u l=0.45u ng=1
 * c's kick for >= 1.2 V at ss_1v40_0c, cap bcs, with 6 fF of wiring (design review DC3): 6x6 um
-* (~55 fF), kick_r_v 1.21 V there (c's own load 7 fF at cap bcs, the rest is the fight of MNc);
+* (~55 fF), kick_r_v 1.24 V there (c's own load 7 fF at cap bcs, the rest is the fight of MNc);
 * d's 2x2 um (~6 fF) moves d by ~0.4 V before c's kick comes
 XCK c ENB cap_cmim w=6u l=6u
 XCKP ENB GND cparasitic c={7.136e-18*36 + 27.5e-18*24}
@@ -203,8 +205,9 @@ XWENBD ENBD GND cparasitic c=0.5f
 .subckt bsw_l X Y EN PRE VIN GND
 * 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10); S with the drawn
 * core's 33.7 fF (design failures row 42), split as the other wire loads, 1:3 to GND and CT: the
-* latch holds its off state at ss_1v40_0c with it (hold_l_v, bsw bench)
-Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=33u cbl=33u ws=8.4f wsc=25.3f
+* latch holds its off state at ss_1v40_0c with it (hold_l_v, bsw bench). Cb 34 um for 15x with
+* that S (cbq_l 15.6 at ss_1v40_0c; 14.8 at 33 um)
+Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=34u cbl=34u ws=8.4f wsc=25.3f
 Xinv EN VIN GND enb enbd bsw_inv
 * bottom plate: GND while off (ENBD), X while on: gate S (= CT while on, CB while off; G
 * parked on X would leave it half on)
