@@ -42,6 +42,16 @@
 *                  (design review DR6): current through the switch into Y's source, averaged over the last 200 ns
 *   vgx_move_r_ratio  an r switch whose terminals fall from 1.5 to 0.5 VIN inside its on window
 *                  (as R2's at the phase edge): (V(G) - V(X)) / VIN late in the window, after the fall
+*   kick_r_v       the step that one kick gives the r latch's kicked node pair: the main kick, ENB
+*                  onto c, the node that decides the latch (d's small kick from ENA comes one
+*                  inverter earlier and only lowers the gate of MNc, which fights c's). On the r
+*                  switch (Xr) at its turn-off edge in the last cycle (X still at its level: the
+*                  terminals move 6 ns later): V(c) - V(X) from ENB at 10 % to ENB at 90 % of the
+*                  class's supply, over 0.8 (the step for a full supply step of ENB). The latch's
+*                  fight inside that interval counts
+*   hold_l_v       the l latch's hold of its off state (design failures row 42): the least
+*                  V(c) - V(CB) of the l switch from 25 ns after its enable falls to 5 ns before the
+*                  next rise, last cycle (c = CT while off; a lost state falls to CB)
 *   vin_v          the level that the VIN pins see (after 20 ohm), for reference
 
 .include ../cells/bsw.spice
@@ -449,6 +459,23 @@ let pgd_h_y_uw = 1e6 * 4e6 * eth
 meas tran vgm find v(xm.g) at=$&tmr
 meas tran vxm find v(Xm) at=$&tmr
 let vgx_move_r_ratio = (vgm - vxm) / vin_v
+* ---- r: the main kick's step at the turn-off edge of the last cycle ----
+let tk = tl + 150e-9
+meas tran vsupr find v(vin_r) at=$&tp
+let k10 = 0.1 * vsupr
+let k90 = 0.9 * vsupr
+let kcx = v(xr.c) - v(Xr)
+meas tran tkc0 when v(xr.enb)=$&k10 rise=1 td=$&tk
+meas tran tkc1 when v(xr.enb)=$&k90 rise=1 td=$&tk
+meas tran kc0 find kcx at=$&tkc0
+meas tran kc1 find kcx at=$&tkc1
+let kick_r_v = (kc1 - kc0) / 0.8
+* ---- l: hold of the off state, last cycle ----
+let th0 = tl + 100e-9
+let th1 = tl + per - 5e-9
+let hlc = v(xl.xsw.c) - v(xl.cb)
+meas tran mhold_l min hlc from=$&th0 to=$&th1
+let hold_l_v = mhold_l
 * ---- DR4: closing onto equal terminals ----
 meas tran vge find v(xe.g) at=$&tm
 meas tran vxe find v(Xe) at=$&tm
@@ -539,5 +566,7 @@ echo "toff_h_ns = $&toff_h_ns"
 echo "vgx_equal_h_v = $&vgx_equal_h_v"
 echo "ioff_swap_h_na = $&ioff_swap_h_na"
 echo "vgx_move_r_ratio = $&vgx_move_r_ratio"
+echo "kick_r_v = $&kick_r_v"
+echo "hold_l_v = $&hold_l_v"
 .endc
 .end
