@@ -40,6 +40,13 @@
 *                  V(G) - V(X) late in the on window, to hold >= VIN - 55 mV
 *   ioff_swap_h_na an h switch held off (EN = 0, PRE released) with X = 1.5 VIN and Y = 0
 *                  (design review DR6): current through the switch into Y's source, averaged over the last 200 ns
+*   ioff_h_K_na    an h switch held off (EN = 0, PRE released) in case K (design review DC2, PD2):
+*                  a  X = 0.5 VIN, Y = 2 VIN (H2 in phase 1, H3 in phase 2)
+*                  b  X = 1.5 VIN, Y = 1.89 VIN (H1 in phase 2, X 0.39 VIN under VOUT_H)
+*                  c  Y = 0.3 V, X = VIN (VOUT_H drained below T after a power-down)
+*                  the larger of the currents from Y's and X's sources, averaged over the last
+*                  200 ns (through the switch, its park devices and its wells)
+*   vpark_h_K_v    the same cases: V(G) - min(V(X), V(Y)), its highest over the last 200 ns
 *   vgx_move_r_ratio  an r switch whose terminals fall from 1.5 to 0.5 VIN inside its on window
 *                  (as R2's at the phase edge): (V(G) - V(X)) / VIN late in the window, after the fall
 *   vin_v          the level that the VIN pins see (after 20 ohm), for reference
@@ -143,6 +150,30 @@ RYw y_w Yw 1
 VXw x_w 0 PWL(0 0 200n {1.5*vdd})
 RXw x_w Xw 1
 Xw Xw Yw ENw PRE VINw 0 bsw_h
+
+* ---- h held off (DC2, PD2): a X = 0.5 VIN, Y = 2 VIN; b X = 1.5 VIN, Y = 1.89 VIN;
+*      c Y = 0.3 V, X = VIN; terminals through 1 ohm, ramped with the supplies ----
+VSoa vin_oa 0 PWL(0 0 200n {vdd})
+RSoa vin_oa VINoa 20
+VYoa y_oa 0 PWL(0 0 200n {2.0*vdd})
+RYoa y_oa Yoa 1
+VXoa x_oa 0 PWL(0 0 200n {0.5*vdd})
+RXoa x_oa Xoa 1
+Xoa Xoa Yoa 0 PRE VINoa 0 bsw_h
+VSob vin_ob 0 PWL(0 0 200n {vdd})
+RSob vin_ob VINob 20
+VYob y_ob 0 PWL(0 0 200n {1.89*vdd})
+RYob y_ob Yob 1
+VXob x_ob 0 PWL(0 0 200n {1.5*vdd})
+RXob x_ob Xob 1
+Xob Xob Yob 0 PRE VINob 0 bsw_h
+VSoc vin_oc 0 PWL(0 0 200n {vdd})
+RSoc vin_oc VINoc 20
+VYoc y_oc 0 PWL(0 0 200n 0.3)
+RYoc y_oc Yoc 1
+VXoc x_oc 0 PWL(0 0 200n {vdd})
+RXoc x_oc Xoc 1
+Xoc Xoc Yoc 0 PRE VINoc 0 bsw_h
 
 * ---- threshold replicas: one hv NMOS (10u/0.45u) per class level, source at the level, bulk as
 *      the class is built (GND; the r and h wells on their source), drain at level + 0.1 V, gate
@@ -456,6 +487,22 @@ let vgx_equal_h_v = vge - vxe
 * ---- DR6: off with X and Y swapped ----
 meas tran ixw avg i(VYw) from=2400n to=2600n
 let ioff_swap_h_na = 1e9 * ixw
+* ---- DC2, PD2: h held off; each figure only from its own measures (a failed one prints none) ----
+let pka = v(xoa.g) - (v(Xoa) + v(Yoa) - abs(v(Xoa) - v(Yoa))) / 2
+let pkb = v(xob.g) - (v(Xob) + v(Yob) - abs(v(Xob) - v(Yob))) / 2
+let pkc = v(xoc.g) - (v(Xoc) + v(Yoc) - abs(v(Xoc) - v(Yoc))) / 2
+meas tran ioya avg i(VYoa) from=2400n to=2600n
+meas tran ioxa avg i(VXoa) from=2400n to=2600n
+meas tran vpark_h_a_v max pka from=2400n to=2600n
+meas tran ioyb avg i(VYob) from=2400n to=2600n
+meas tran ioxb avg i(VXob) from=2400n to=2600n
+meas tran vpark_h_b_v max pkb from=2400n to=2600n
+meas tran ioyc avg i(VYoc) from=2400n to=2600n
+meas tran ioxc avg i(VXoc) from=2400n to=2600n
+meas tran vpark_h_c_v max pkc from=2400n to=2600n
+let ioff_h_a_na = 1e9 * (abs(ioya) + abs(ioxa) + abs(abs(ioya) - abs(ioxa))) / 2
+let ioff_h_b_na = 1e9 * (abs(ioyb) + abs(ioxb) + abs(abs(ioyb) - abs(ioxb))) / 2
+let ioff_h_c_na = 1e9 * (abs(ioyc) + abs(ioxc) + abs(abs(ioyc) - abs(ioxc))) / 2
 echo "ron_g_ohm = $&ron_g_ohm"
 echo "ron_l_ohm = $&ron_l_ohm"
 echo "ron_in_ohm = $&ron_in_ohm"
@@ -539,5 +586,11 @@ echo "toff_h_ns = $&toff_h_ns"
 echo "vgx_equal_h_v = $&vgx_equal_h_v"
 echo "ioff_swap_h_na = $&ioff_swap_h_na"
 echo "vgx_move_r_ratio = $&vgx_move_r_ratio"
+echo "ioff_h_a_na = $&ioff_h_a_na"
+echo "vpark_h_a_v = $&vpark_h_a_v"
+echo "ioff_h_b_na = $&ioff_h_b_na"
+echo "vpark_h_b_v = $&vpark_h_b_v"
+echo "ioff_h_c_na = $&ioff_h_c_na"
+echo "vpark_h_c_v = $&vpark_h_c_v"
 .endc
 .end

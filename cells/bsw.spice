@@ -214,14 +214,20 @@ XMS Y g X w sg13_hv_nmos w=8u l=0.45u ng=4
 XISO w Y GND isolbox w=10u l=8u
 * well selector: W to the lower terminal (cross-coupled), and to both X and Y while G is high
 * (tied to X alone it fought MW2 when the terminals were swapped at start-up, and the simulation
-* stopped on the well node at ss)
-XMW1 w Y X w sg13_hv_nmos w=0.3u l=0.45u ng=1
+* stopped on the well node at ss). MW1 2 um: with Y only 0.39 VIN above X (0.55 V at ss, under
+* its threshold) at 0.3 um it left W and the parked gate 0.18 V above X (bsw bench, off case b,
+* ss_1v40_0c)
+XMW1 w Y X w sg13_hv_nmos w=2u l=0.45u ng=1
 XMW2 w X Y w sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMWt2 w g Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
+* W held to X: the gate's turn-on edge lifts W less over X = Y (0.19 -> 0.13 V, bsw bench's
+* closing case, ff_1v65_70c); no charge while W follows X
+XCWX w X cap_cmim w=6u l=6u
+XCWXP X GND cparasitic c={7.136e-18*36 + 27.5e-18*24}
 * Cb: 25x the charge it gives up at ss, 1.40 V, with the wire loads below
-XCB ct cb cap_cmim w=40u l=40u
-XCBP cb GND cparasitic c={7.136e-18*1600 + 27.5e-18*160}
+XCB ct cb cap_cmim w=35u l=35u
+XCBP cb GND cparasitic c={7.136e-18*1225 + 27.5e-18*140}
 * refill while S = CB = 0
 XMPct ct s VIN ct sg13_hv_pmos w=0.5u l=0.4u ng=1
 * pass CT -> G; the second PMOS (gate W) blocks G -> CT while off, when G = W > CT = VIN
@@ -232,21 +238,23 @@ XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMNs s c cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
 XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
-XCK c enb cap_cmim w=4u l=4u
-XCKP enb GND cparasitic c={7.136e-18*16 + 27.5e-18*16}
-* e = not S (= c): drives the pass PMOS and MNoff, so the kicked node c drives only the latch
-* and stays short in the drawing; its NMOS in the CB well
-* turn-off runs c -> S -> e: MPe 1 um; MNs stays 0.3 um (at 0.6 um the drawn core's h latches,
-* with ~40 fF of wiring on S, did not turn on at ss_1v40_0c: S must win against MNs)
+* kick: c drives only the latch, drawn under its kick (1 fF of wire); 3.5 um moves it ~0.7 VIN.
+* The domain swings 2 VIN twice a cycle and the kick with it: 3.5 um, not 4 (at 3 um the switch
+* stayed on at ss_1v40_0c)
+XCK c enb cap_cmim w=3.5u l=3.5u
+XCKP enb GND cparasitic c={7.136e-18*12.25 + 27.5e-18*14}
+* e = not S (= c): drives the pass PMOS and f; its NMOS in the CB well
 XMPe e s ct ct sg13_hv_pmos w=1u l=0.4u ng=1
 XMNe e s cb cb sg13_hv_nmos w=0.5u l=0.45u ng=1
-* gate park: NMOS gated by e (at turn-off e = CT) into Y, PMOS gated by S (hold) onto W.
-* MNoff's source is Y, not W: at turn-off X = Y = 2 VIN, every well tie is off, and the gate's
-* charge dumped into the floating well lifted W 0.16 V above both terminals (the PRE clamp and
-* MPk then saw 2 VIN + 0.16 V against their CB-domain or ground gates, and the well's junctions
-* forward-biased); Y is the output, and while off Y >= W, so the NMOS is off unless e is above Y
-* (the turn-off, or Y = W with the terminals swapped, where it parks G on W as before)
-XMNoff g e Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
+* turn-off pull-down G -> Y, gated by f = e while the domain is up (design review DC2): MPf
+* passes e only while CT > Y + |Vtp| (CB on Y); once CB falls, MNfy (gate Y) holds f on CB =
+* 0, below any parked level, and MNf holds it on CB while on. With Y below CT (VOUT_H drained)
+* f = e = VIN ties G to Y, the lower terminal then
+XMNoff g f Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMPf f Y e ct sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMNf f s cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMNfy f Y cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
+* park on W: PMOS gated by S (0 while off)
 XMPk g s w g sg13_hv_pmos w=0.3u l=0.4u ng=1
 * PRE clamp G -> W, stacked, in the well
 XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1
@@ -259,14 +267,16 @@ XISOB cb ct GND isolbox w=6u l=5u
 XMNcb1 cb VIN n1 GND sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMNcb2 n1 enbd GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1
 Xinv EN VIN GND enb enbd bsw_inv
+* wires: the driver beside the power device, the latch under its kick
 XWG g GND cparasitic c=2f
-XWCT ct GND cparasitic c=2f
+XWCT ct GND cparasitic c=1f
 XWCB cb GND cparasitic c=1f
-XWC c GND cparasitic c=5f
-XWS s GND cparasitic c=5f
-XWSC s ct cparasitic c=15f
-XWE e GND cparasitic c=5f
-XWEC e ct cparasitic c=15f
+XWC c GND cparasitic c=1f
+XWS s GND cparasitic c=2f
+XWSC s ct cparasitic c=3f
+XWE e GND cparasitic c=1f
+XWEC e ct cparasitic c=3f
+XWF f GND cparasitic c=0.5f
 XWK k GND cparasitic c=0.2f
 XWM m GND cparasitic c=0.2f
 XWN1 n1 GND cparasitic c=0.2f
