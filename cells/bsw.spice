@@ -189,7 +189,13 @@ XWENBD ENBD GND cparasitic c=0.5f
 .subckt bsw_l X Y EN PRE VIN GND
 * 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10)
 Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=33u cbl=33u
-Xinv EN VIN GND enb enbd bsw_inv
+* local inverters EN -> ENB (the kick) and ENBD (CB to GND): ENBD rises slowly (G parked first)
+* and falls after ENB, so that CB is held through the turn-on kick: released first, the light
+* domain followed the kick 0.10 V under GND (stress bench, Y - CB on MNfy 3.305 V, ff_1v65_70c)
+XMPi enb EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNi enb EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XMPj enbd EN VIN VIN sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMNj enbd EN GND GND sg13_hv_nmos w=0.3u l=5u ng=1
 * bottom plate: GND while off (ENBD), X while on: gate S (= CT while on, CB while off; G
 * parked on X would leave it half on)
 XMNcb cb enbd GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -200,7 +206,13 @@ XMNbm cb s X GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 .subckt bsw_in X Y EN PRE VIN GND
 * 66 um: R_on <= 100 ohm at VIN with body effect (design review DR10)
 Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=66u ngms=24 cbw=38u cbl=38u
-Xinv EN VIN GND enb enbd bsw_inv
+* local inverters EN -> ENB (the kick) and ENBD (CB to GND): ENBD rises slowly (G parked first)
+* and falls after ENB, so that CB is held through the turn-on kick: released first, the light
+* domain followed the kick 0.10 V under GND (stress bench, Y - CB on MNfy 3.305 V, ff_1v65_70c)
+XMPi enb EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNi enb EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XMPj enbd EN VIN VIN sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMNj enbd EN GND GND sg13_hv_nmos w=0.3u l=5u ng=1
 * bottom plate: an inverter from ENBD, so CB = VIN (the level) while on, 0 while off; from ENB
 * it fell before G was parked, G sat above CT and the pass PMOS's drain junction conducted
 XMPcb cb enbd VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -214,20 +226,21 @@ XMS Y g X w sg13_hv_nmos w=8u l=0.45u ng=4
 XISO w Y GND isolbox w=10u l=8u
 * well selector: W to the lower terminal (cross-coupled), and to both X and Y while G is high
 * (tied to X alone it fought MW2 when the terminals were swapped at start-up, and the simulation
-* stopped on the well node at ss). MW1 2 um: with Y only 0.39 VIN above X (0.55 V at ss, under
-* its threshold) at 0.3 um it left W and the parked gate 0.18 V above X (bsw bench, off case b,
-* ss_1v40_0c)
+* stopped on the well node at ss). 2 um each: with Y only 0.39 VIN above X (0.55 V at ss, under
+* MW1's threshold) at 0.3 um it left W and the parked gate 0.18 V above X (bsw bench, off case
+* b, ss_1v40_0c); MW1 alone at 2 um stopped the stress bench's cold start on W (ff_1v65_70c)
 XMW1 w Y X w sg13_hv_nmos w=2u l=0.45u ng=1
-XMW2 w X Y w sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMW2 w X Y w sg13_hv_nmos w=2u l=0.45u ng=1
 XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMWt2 w g Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
-* W held to X: the gate's turn-on edge lifts W less over X = Y (0.19 -> 0.13 V, bsw bench's
-* closing case, ff_1v65_70c); no charge while W follows X
-XCWX w X cap_cmim w=6u l=6u
-XCWXP X GND cparasitic c={7.136e-18*36 + 27.5e-18*24}
+* W held to X: the gate's turn-on edge lifts W less over X = Y (0.19 -> 0.10 V, bsw bench's
+* closing case, ff_1v65_70c; 6 um left h1's PRE clamp MNpb at 3.301 V, stress bench; at 10 um
+* the stress bench's cold start stalled at 127 ns); no charge while W follows X
+XCWX w X cap_cmim w=8u l=8u
+XCWXP X GND cparasitic c={7.136e-18*64 + 27.5e-18*32}
 * Cb: 25x the charge it gives up at ss, 1.40 V, with the wire loads below
-XCB ct cb cap_cmim w=35u l=35u
-XCBP cb GND cparasitic c={7.136e-18*1225 + 27.5e-18*140}
+XCB ct cb cap_cmim w=36u l=36u
+XCBP cb GND cparasitic c={7.136e-18*1296 + 27.5e-18*144}
 * refill while S = CB = 0
 XMPct ct s VIN ct sg13_hv_pmos w=0.5u l=0.4u ng=1
 * pass CT -> G; the second PMOS (gate W) blocks G -> CT while off, when G = W > CT = VIN
@@ -266,7 +279,13 @@ XMNbm2 m s cb cb sg13_hv_nmos w=1u l=0.45u ng=1
 XISOB cb ct GND isolbox w=6u l=5u
 XMNcb1 cb VIN n1 GND sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMNcb2 n1 enbd GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1
-Xinv EN VIN GND enb enbd bsw_inv
+* local inverters EN -> ENB (the kick) and ENBD (CB to GND): ENBD rises slowly (G parked first)
+* and falls after ENB, so that CB is held through the turn-on kick: released first, the light
+* domain followed the kick 0.10 V under GND (stress bench, Y - CB on MNfy 3.305 V, ff_1v65_70c)
+XMPi enb EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMNi enb EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
+XMPj enbd EN VIN VIN sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMNj enbd EN GND GND sg13_hv_nmos w=0.3u l=5u ng=1
 * wires: the driver beside the power device, the latch under its kick
 XWG g GND cparasitic c=2f
 XWCT ct GND cparasitic c=1f
@@ -277,6 +296,8 @@ XWSC s ct cparasitic c=3f
 XWE e GND cparasitic c=1f
 XWEC e ct cparasitic c=3f
 XWF f GND cparasitic c=0.5f
+XWENB enb GND cparasitic c=1f
+XWENBD enbd GND cparasitic c=0.5f
 XWK k GND cparasitic c=0.2f
 XWM m GND cparasitic c=0.2f
 XWN1 n1 GND cparasitic c=0.2f
