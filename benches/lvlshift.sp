@@ -1,12 +1,18 @@
-lvlshift bench: kit inverter on VLOGIC -> lvlshift -> 50 fF, 4 MHz
+* ---------------------------------------------------------------------------
+* lvlshift bench: kit inverter, lvlshift, 50 fF, 4 MHz
+* ---------------------------------------------------------------------------
 * VIN from {vdd} through 20 ohm (the cell's internal resistance), VLOGIC from {vlogic} through
 * 10 ohm. CTL is the logic's active-low output: a 4 MHz square, 2 ns edges, 50 ohm, into a kit
 * sg13g2_inv_1 on VLOGIC whose output is IN. Supplies ramp over 1 us with CTL high (OUT low).
 * Four periods from 2 us, then CTL held high (OUT low) and then low (OUT high).
 * Figures: t_rise_delay_ns / t_fall_delay_ns: CTL edge at VLOGIC/2 to OUT at VIN/2 (OUT rises on
-* the falling CTL); p_uw: mean power into the shifter's VIN and VLOGIC pins over two whole
-* periods, load included; p_self_uw: the same less the load's C*VIN^2*f; p_inv_uw: the kit
-* inverter; i_static_na: the larger idle current (VIN + VLOGIC pins) of the two held states.
+* the falling CTL), the edges counted from 2.2 / 2.3 us, so that an OUT pulse while the supplies
+* ramp (this shifter has no hold) is never paired: at ss, 1.65 V, 70 C OUT reaches 0.86 V before
+* VLOGIC lifts the latch's NMOS, and the count from 0 paired the wrong edges (-238.91 ns);
+* out_ramp_max_v: OUT's highest before 1.9 us; p_uw: mean power into the shifter's VIN and VLOGIC
+* pins over two whole periods, load included; p_self_uw: the same less the load's C*VIN^2*f;
+* p_inv_uw: the kit inverter; i_static_na: the larger idle current (VIN + VLOGIC pins) of the
+* two held states.
 * Hold (the macro's VIN-domain power-down and supply-order hold): two more shifters with
 * VLOGIC absent (their LV supply and IN at 0) and the hold rising with VIN, one on HOFF (an
 * enable's), one on HON (PRE's): hold_off_v, the highest OUT of the first after VIN is up, and
@@ -42,8 +48,9 @@ XHN 0 0 VIN 0 OUTN 0 HOLD lvlshift
 CLF OUTF 0 {cload}
 CLN OUTN 0 {cload}
 
-.meas tran tr_s TRIG v(CTL) VAL={vlogic/2} FALL=2 TARG v(OUT) VAL={vdd/2} RISE=2
-.meas tran tf_s TRIG v(CTL) VAL={vlogic/2} RISE=3 TARG v(OUT) VAL={vdd/2} FALL=2
+.meas tran tr_s TRIG v(CTL) VAL={vlogic/2} FALL=1 TD=2.2u TARG v(OUT) VAL={vdd/2} RISE=1 TD=2.2u
+.meas tran tf_s TRIG v(CTL) VAL={vlogic/2} RISE=1 TD=2.3u TARG v(OUT) VAL={vdd/2} FALL=1 TD=2.3u
+.meas tran out_ramp_max_v MAX v(OUT) FROM=0 TO=1.9u
 .meas tran t_rise_delay_ns PARAM='tr_s*1e9'
 .meas tran t_fall_delay_ns PARAM='tf_s*1e9'
 .meas tran iv_avg AVG i(VAV) FROM=2.25u TO=2.75u

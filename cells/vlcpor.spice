@@ -1,41 +1,33 @@
-* vlcpor: the VIN-domain power-on reset on the cut logic rail VLC (the header's output, not the
-* VLOGIC pin). It holds the controller's reset RST_N low and the level shifters' hold HOLD high
-* while VLC is below its working level or PDH (power-down) is high, and lets go only ~0.3 us
-* after VLC is up and PDH is low: RST_N rises first, HOLD falls two gate delays later, so the
-* controller always starts from reset and the shifters follow it only then (design review PC3,
-* CR4). No bias current: every node rests at a rail; the detector is an inverter threshold.
+* ---------------------------------------------------------------------------
+* vlcpor: power-on reset and hold on the cut logic rail
+* ---------------------------------------------------------------------------
+* VLC is the header's output, not the VLOGIC pin. RST_N (0/VLC) to the controller, HOLD
+* (0/VIN) to the 14 shifters: held while VLC is down or PDH is high, released ~0.3 us after
+* VLC is up and PDH low, RST_N first, HOLD two gate delays later (design review PC3, CR4).
 *
-*   detector  a Schmitt trigger from VIN on VLC: DETN = 0 once VLC > 0.87-0.91 V, back to 1
-*             below 0.44-0.52 V (tt/ss/ff, where VLOGIC is 1.14-1.26 V); the hysteresis keeps
-*             the controller's supply edges on VLC (~0.1 V) from reaching the reset.
-*   GO        = NOR(DETN, PDH); GOB its inverse.
-*   delay     GOB low opens MPS and a starved long hv PMOS (MPR, gate at GND) charges DLY
-*             (~100 fF of MIM) to VIN; the inverter on DLY gives DONEN; once DONEN is low MPF
-*             latches DLY at VIN. GOB high (rail down or power-down) opens MPS and MNR grounds
-*             DLY within ~2 ns, so HOLD rises at once.
-*   outputs   DONEN squared by two inverters (DONE, DONEN2); RST_N = an hv inverter on VLC
-*             of DONEN2 (0/VLC: the controller's level), low whenever the rail is up and the
-*             delay has not run out; HOLD = DONEN2 through two more inverters (14 shifters'
-*             hold gates and ~300 um of wire), so it falls after RST_N rises.
-*   measured  (block alone, VLOGIC ramped 5 us after VIN) VLC at 0.9 V to RST_N high:
-*             0.54 us at ss_1v40_0c, 0.38 at tt, 0.32 at ff_1v65_70c; HOLD falls 0.4 ns after
-*             RST_N rises; PDH to HOLD high 10 ns at ss.
-* Static current: ~0.1 nA in power-down at ff, 70 C (VLC = 0: the detector's NMOS stack off,
-* every other node at a rail). While running, VLC at 1.26 V and VIN at 1.65 V leave the
-* detector's long PMOS stack 0.39 V of gate drive: ~0.2 nA from VIN at ff.
+*   detector  DETN = 0 once VLC > 1.02-1.07 V, back to 1 below 0.95-1.02 V (vlcpor bench,
+*             ff_1v65_70c to tt): above the VLOGIC minimum of 1.14 V less ~70 mV, and above
+*             0.9 V falling, so no shifter's LV stage is left half-driven (architecture,
+*             section 5).
+*   GO        NOR(DETN, PDH); GOB its inverse.
+*   delay     GOB low: MPS opens, starved MPR charges DLY (~110 fF MIM) to VIN, DONEN falls,
+*             MPF latches. GOB high: MNR grounds DLY in ~2 ns, HOLD rises at once.
+*   outputs   DONE, DONEN2 square DONEN; RST_N an hv inverter on VLC; HOLD two inverters on.
+*   current   power-down (VLC = 0): leakage only (pdn bench); running: the detector's stack,
+*             ~75 nA at ff_1v65_70c, ~40 nA at ss_1v40_0c (vlcpor bench).
 * Every device is hv: all but RST_N's inverter sit on VIN, and that one's gate comes from VIN.
 .subckt vlcpor VLC PDH VIN GND HOLD RST_N
-* detector: NMOS stack 0.3/0.45 (gate VLC) against a long PMOS stack 0.15/3 (its gate drive
-* while running is only VIN - VLC = 0.14-0.39 V: 0.2 nA at ff, where 0.3/0.4 drew 20 nA); the
-* feedback NMOS MD3 (0.15/1, VIN to the NMOS midpoint while DETN is high) sets the rising trip
-* (0.87-0.91 V), the weak feedback PMOS MD6 (0.15/4, PMOS midpoint to GND while DETN is low)
-* the falling one (0.44-0.52 V). Trips from a slow ramp of VLC at tt, ss_1v40_0c, ff_1v65_70c.
-XMD1 DP VLC VIN VIN sg13_hv_pmos w=0.15u l=3u ng=1
-XMD2 DETN VLC DP VIN sg13_hv_pmos w=0.15u l=3u ng=1
-XMD4 DETN VLC DN GND sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMD5 DN VLC GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMD3 DN DETN VIN GND sg13_hv_nmos w=0.15u l=1u ng=1
-XMD6 DP DETN GND VIN sg13_hv_pmos w=0.15u l=4u ng=1
+* detector: long NMOS stack on VLC against a long PMOS stack held on (gate at GND), ~40-75 nA
+* while running, none in power-down (VLC = 0). VIN rises with the fast corner as the
+* thresholds fall, so the trip stays within 50 mV over the corners (vlcpor bench).
+XMD1 DP GND VIN VIN sg13_hv_pmos w=0.15u l=20u ng=1
+XMD2 DETN GND DP VIN sg13_hv_pmos w=0.15u l=20u ng=1
+XMD4 DETN VLC DN GND sg13_hv_nmos w=0.15u l=16u ng=1
+XMD5 DN VLC GND GND sg13_hv_nmos w=0.15u l=16u ng=1
+* hysteresis: a third pull-down, on only while GO is high (rail up), lowers the falling trip
+* by ~50 mV; its long device hangs on VLC, not on DETN, so DETN stays light and fast
+XMD4B DETN GO DNB GND sg13_hv_nmos w=0.15u l=0.45u ng=1
+XMD5B DNB VLC GND GND sg13_hv_nmos w=0.15u l=100u ng=1
 * GO = NOR(DETN, PDH), GOB = not GO
 XMG1 GOP DETN VIN VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMG2 GO PDH GOP VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
@@ -71,6 +63,7 @@ XMH4 HOLD HOLDB GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1
 * wire loads: a compact cell (~15 x 10 um)
 XW_DP DP GND cparasitic c=0.3f
 XW_DN DN GND cparasitic c=0.3f
+XW_DNB DNB GND cparasitic c=0.3f
 XW_DETN DETN GND cparasitic c=1f
 XW_GOP GOP GND cparasitic c=0.2f
 XW_GO GO GND cparasitic c=0.5f
