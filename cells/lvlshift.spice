@@ -1,4 +1,6 @@
-* lvlshift: VLOGIC -> VIN level shifter with a dead-time buffer, non-inverting.
+* ---------------------------------------------------------------------------
+* lvlshift: VLOGIC to VIN level shifter with dead time
+* ---------------------------------------------------------------------------
 * IN (0/VLOGIC, from a kit inverter) -> LV inverter -> HV cross-coupled PMOS latch (X follows
 * IN, XB its inverse) -> OUT = X AND D, where D is X delayed on its rising edge only: OUT rises
 * about 10 ns after IN (turn-on: the dead time) and falls with X at once (turn-off).
@@ -45,6 +47,10 @@ XMNA1 NA D NS GND sg13_hv_nmos w=0.15u l=0.45u ng=1
 XMNA2 NS X GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMPA1 NA D VIN VIN sg13_hv_pmos w=0.15u l=0.4u ng=1
 XMPA2 NA X VIN VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
+* MCD: MOS load on D, +1.2-1.4 ns of dead time (lvlshift bench: 9.06 / 11.02 / 15.72 ns at
+* ff_1v65_70c / tt / ss_1v40_0c, from 7.83 / 9.67 / 14.33), so the in switch's turn-off at ff
+* leaves >= 2 ns (nonoverlap bench)
+XMCD GND D GND GND sg13_hv_nmos w=0.15u l=0.45u ng=1
 * Output inverter into 20-60 fF (a local inverter, two HV gates, ~150 um of wire): NMOS
 * 0.8 um for a fast turn-off edge (~1 ns into 50 fF); PMOS 0.6 um, since the turn-on edge
 * comes after the dead time anyway and the bsw's own inverter squares it.
