@@ -27,7 +27,13 @@ XMD5 DN VLC GND GND sg13_hv_nmos w=0.15u l=16u ng=1
 * hysteresis: a third pull-down, on only while GO is high (rail up), lowers the falling trip
 * by ~50 mV; its long device hangs on VLC, not on DETN, so DETN stays light and fast
 XMD4B DETN GO DNB GND sg13_hv_nmos w=0.15u l=0.45u ng=1
-XMD5B DNB VLC GND GND sg13_hv_nmos w=0.15u l=100u ng=1
+* the long device as five 20 um devices in series: one 100 um device drove DNB to 7.98 V in
+* the supply ramp (stress bench, ff_1v65_70c), outside what the kit's model holds
+XMD5B1 DNB VLC DNB1 GND sg13_hv_nmos w=0.15u l=20u ng=1
+XMD5B2 DNB1 VLC DNB2 GND sg13_hv_nmos w=0.15u l=20u ng=1
+XMD5B3 DNB2 VLC DNB3 GND sg13_hv_nmos w=0.15u l=20u ng=1
+XMD5B4 DNB3 VLC DNB4 GND sg13_hv_nmos w=0.15u l=20u ng=1
+XMD5B5 DNB4 VLC GND GND sg13_hv_nmos w=0.15u l=20u ng=1
 * GO = NOR(DETN, PDH), GOB = not GO
 XMG1 GOP DETN VIN VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMG2 GO PDH GOP VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
