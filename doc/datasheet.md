@@ -7,8 +7,8 @@ silver-oxide cell.
 
 - VOUT_H = 2·VIN at 20 µA for the sensor domain, VOUT_L = VIN/2 at 50 µA for timekeeping.
 - VIN 1.40–1.65 V (typical 1.55 V), 0–70 °C, no trim.
-- One three-capacitor ring (C1/C2/C3 ≈ 40/80/80 pF of cap_cmim) switched at 4 MHz from a 12 MHz
-  clock in three phases.
+- One three-capacitor ring (C1/C2/C3 = 16/64/64 pF of cap_cmim, sized by the model) switched at
+  4 MHz from a 12 MHz clock in three phases, with 56 pF of on-chip decoupling on VOUT_L.
 - Every NMOS power switch driven from its own bootstrap capacitor; the r and h switches in
   isolated p-wells; the off gate parked on the switch's lower terminal.
 - Power-down held in the VIN domain, with the logic supply cut behind a header; wake in about

@@ -41,3 +41,21 @@ schematic; the run that made each is named.
 | PC3 | the controller could restart from an unknown state | the detector watches the header's output (VLC), a VIN-domain power-on reset holds the controller's rst_n until the rail is up and ~0.3-0.5 us more, and the hold lets go ~0.4 ns after rst_n rises | `supply_order_start`; `wake` row (2.36-2.92 us with the reset delay); `function` | handled |
 | PC4 | the locked core row was unmeasurable as first written | the `drive` measurement windows from 20 ns after each enable rises to its fall, source = the lower terminal (written with the core drawn from attempt 3, kept in history) | - | open with the drawn core (`layout_core`) |
 | PC5 | a budget lever that saves nothing (the Metal5 plate's orientation) | dropped: the flying capacitors keep their plates; the ring is budgeted at ~20 uW and the switches at 10 | `noload` notes (ring 60.7 uW at tt with the first-cut switches' drive inside it) | handled in the plan; the switches' share is open (CR2) |
+
+The review of the drawn core (DC1–DC5) and of the driver-domain change (PD1–PD5). Figures are
+from the schematic, `signoff sim` runs of the merged drivers (commit 8f34d13's cells) unless a row
+says otherwise; the CI run of that commit gives the rows' own figures.
+
+| id | finding | how the design handles it | shown by | status |
+|---|---|---|---|---|
+| DC1 | every h driver domain swings 2 VIN each cycle | way 1 of architecture section 4a: the switched plate with its domain's capacitance cut (kick 3.5 um, the least that switches at ss_1v40_0c; Cb 36 um; short wires); r with one main kick on a latch-only node | `bsw` bench `pgd_*_uw` per class, rows `bsw_pgd_g/l/in/r/h`; `noload` notes item by item | open: h 2.66 uW a switch at tt against 1.5, l 1.67 against 1.2; g 0.43, in 2.19, r 4.29 met; no-load 55.97 uW at tt (67.94 before), efficiency 59.27 % at ff_1v65_70c (54.40); notes/attempts/noload_power_6.md |
+| DC2 | the h gate-park NMOS conducts while its switch is off | MNoff gated by f, which follows e only while the domain is up and rests on CB = 0 once it is down; the well selector 2 um each | `bsw` bench off cases a (X 0.5 VIN, Y 2 VIN), b (X 1.5 VIN, Y 1.89 VIN), c (Y 0.3 V, X VIN); rows `bsw_off_h_{a,b,c}_i` (<= 10 nA) and `_v` (<= 0.1 V) at ss_1v40_0c and ff_1v65_70c | handled: case a 0.024-0.120 nA from 831-2274 nA, 3 uV above X; worst case b 0.65 nA, 8 mV at ss |
+| DC3 | the r latch's kick margin on the drawn core is about 2 sigma | the kicked node c carries only the latch (6 fF of wiring in the schematic, 5.3 fF drawn), its kick 6x6 um gives >= 1.2 V at ss with cap bcs; d's small kick one inverter earlier | `bsw` bench `kick_r_v`, row `bsw_kick_r` (>= 1.2 V at ss_1v40_0c): 1.237 V | handled on the schematic; on the extracted core open (the core is redrawn next: layout_core, core:pex) |
+| DC4 | the drive bench can read met on a macro that misses its rows | the bench refuses a run whose VOUT_H period means move by more than 2 mV over its window or sit below 1.85 VIN (`pmeas.drive.doubler_settled`) | `tests/test_drive.py`: a run cut short is refused, one settled below 1.85 VIN is refused, garbled input fails | handled in the bench; its row waits for the redrawn core (core:spec:gate_drive_h) |
+| DC5 | entering power-down from RUN puts the precharge PMOS at the rating | each PRE pull-down stack's lower device 0.15/4 um, so each precharge gate follows its well until the ring's bottoms are grounded | `stress_pd` bench (PD in phases 1, 2, 3 at ff_1v65_70c, rated load and no load; rows `stress_pd_*`, `well_fwd_pd`); `pcentry` bench, row `precharge_entry` (ring frozen at each phase's levels) | precharge handled: 1.74 V on entry (2.62 before), 2.10-2.47 V frozen (3.14); the stress_pd rows still read h1's MNpb (3.363 V before the h merge) and h1's kicked node c: open |
+| DC5 (detector) | the cut-rail detector trips at 0.44-0.52 V | a long NMOS stack against a held-on PMOS stack, hysteresis from a third pull-down enabled by GO | `vlcpor` bench, rows `vlcpor_trip_fall` (>= 0.9 V) and `vlcpor_trip_rise` (<= 1.09 V) at every corner | handled: falling 0.945-1.004 V, rising 1.017-1.067 V |
+| PD1 | a VOUT_H + VIN pump cannot start from an empty VOUT_H | no pump: way 1 keeps the switched plate, which starts from VOUT_H = 0 | `function` at ss_1v40_0c (cold start, both outputs): ok, 3.36-3.58 us | handled |
+| PD2 | a park device gated at VOUT_H parks no gate where the terminals meet or swap | no park device is gated at VOUT_H alone: MNoff's gate f is held on CB once the domain is down; with Y below X, f = e = VIN ties G to Y, then the lower terminal | `bsw` off cases b and c, rows `bsw_off_h_b_*`, `bsw_off_h_c_*` | handled (case c 0.006-0.060 nA) |
+| PD3 | a static h domain stands 2.5-3 VIN over the parked gate | no static domain (way 1) | `stress` rows | handled by the choice of way 1 |
+| PD4 | the in class cannot refill to 2 VIN without losing overdrive | the in class kept as built (VIN on, GND off) | `bsw` `pgd_in_uw` 2.19 uW at tt (row `bsw_pgd_in`, <= 2.2), `ron_in_ohm` | handled; in the macro its VIN pins read 3.2 uW a switch (noload notes) |
+| PD5 | the r line of 3.0 uW a switch is below what r keeps | r budgeted at 4.5 uW | `bsw` `pgd_r_uw` 4.29 uW at tt, row `bsw_pgd_r` | handled |

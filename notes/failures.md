@@ -48,6 +48,29 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 42 | layout (core), bsw (l) | With the drawn core the macro does not run at ss_1v40_0c: drive bench (commits 299eec7, 4a89a13) VOUT_H 0.7-1.2 V after 7 us, while gate_drive_h reads 0.938 and 0.913 (it measures the gate against the lower terminal, VOUT_H). At tt VOUT_H was 2.52 V and rising at 7 us (299eec7), 2.86 V (4a89a13), against 2.97 V by 3 us on the schematic core. | 299eec7 at tt (latch nodes probed, scratch deck): R1's latch did not flip at its turn-on kick (c fell 0.5 V, d rose 0.11 V), its ENB and ENA carrying 18 fF each of 80 um rails from the local inverters at the cell's left end to the kick capacitors at its right end, slow edges against the latch's restoring PMOS. 4a89a13 at ss_1v40_0c: the l switch's latch does not hold its off state (after the turn-off kick c rises to 1.58 V and falls back to CB within 25 ns); its S carries 33.7 fF of wiring against the schematic's 20 fF. | The local inverters of every class beside the latch (ENB, ENA 5-11 fF): VOUT_H settles at tt (2.86 V, 4a89a13). Open at ss: the l latch's hold with the drawn S (S shorter, or the schematic's keeper and S loads from this extraction), and a drive row that cannot read met while VOUT_H is below its level. |
 | 43 | bsw (r) | A CI run on a clean clone (commit de776b8, schematic) read nonoverlap -1491 ns at ss_1v40_0c and -245 ns on one of the 20 mismatch samples at tt: an r switch at level 0 (the nonoverlap bench's R1-R3, X = 0) stayed on through its turn-off and conducted for ~1.5 us. | The r latch's kicks (4x4 um, ~25 fF) against 5 fF of wiring on c and d and the e inverter's gate on d moved the nodes by ~0.73 VIN, 1.0 V at 1.40 V: too little to flip the strong cross-coupled pair at ss (with 0.5 fF on c and d, or 5x5 um kicks, the same run reads 4.05 ns). | Kicks 5x5 um (~38 fF) in r, and Cb 66 -> 68 um for its ratio (26.1 at ss); the core's drawing follows (r ck 5, cb 68). |
 | 44 | pitsplit_ctrl (stock flow) | With the RTL's 15 kit cells marked dont_touch before floorplanning, the flow stopped in its timing-driven global placement: "InsertBufferBeforeLoads: Load pin 'g_out2\[0\].u_in/A' is dont_touch" (ODB-1211, RSZ-3006). | OpenROAD will not insert a buffer at a pin of a dont_touch instance, and the placement's repair buffers `run`, which feeds ten of those gates. | No dont_touch: the platform's MATCH_CELL_FOOTPRINT keeps every resize within the gate's function, port buffers are left out (DONT_BUFFER_PORTS), and flow/run.py fails unless each of the 15 is placed by its name with its function; the flow resized none of them. |
+| 45 | bsw (r) | Crossings run (commit 7cef9dd, ff MOS with cap bcs and res wcs): r_move 0.00000004 against 0.9. Reproduced on a scratch copy of the bsw bench with those model sections and that commit's r (4x4 um kicks, Cb 66 um): 3.7e-8. | Not the terminals' move: the moving-terminal r switch never turned on. Its X floats (5 kohm to GND, as a B node in the dead time), and at the enable edge ENB's kick alone (ENA followed one inverter later) moved c by 0.55 V of 1.65 V, X pulled down with it; the fast latch PMOS restored c before ENA's kick came, and MNd then held d against that kick. Cap bcs makes the kicks 10 % smaller, ff MOS makes the latch fight hardest. | c's kick sized for >= 1.2 V at ss on a c that carries only the latch (6x6 um, kick_r_v 1.24 V), d's small kick one inverter before it, MPc/MNc 0.6 um long: r_move 0.96 at that crossing (bsw bench through scripts/crossings.toml). With commit 1ba5d8f's 5x5 um kicks it already read 0.956 there. |
+| 46 | bsw (r) | e buffered from c (f = not c, e = not f) with the latch at 0.5/0.45 um and 8 fF on c and d: at ss_1v40_0c the turn-off took 7.5 ns and pgd_r read 6.04 uW against 3.74 (bsw bench r parts, scratch). | c's kick was fought by MNc (gate d at a full VIN) and moved c by 0.63 V; the switch still conducted when the bench's X source fell 6 ns after the enable, and the Y source drove X. | MPc and MNc 1 um long: kick 0.94 V, turn-off 5.2 ns with the same 5x5 um kicks. |
+| 47 | bsw (r) | Symmetric kicks sized for 1.2 V at ss with f's gate on c (c 8x8 um, d 6x6 um, 8 and 6 fF of wiring): pgd_r_uw 6.06 at tt against the 4.5 budget (4.89 before), kick_r_v 1.21 V (bsw bench). | On the bench each fF of kick costs ~23 nW at tt (the kicked node rides X from 0 to 1.5 VIN and back while its kick's other plate stays in the VIN domain, plus the kick's own VIN step): 4x4 / 5x5 / 6x6 um kicks read 4.23 / 4.88 / 5.63 uW; two kicks of ~6x their node came to ~150 fF. | One main kick, on c, which carries only the latch (7 fF at cap bcs: 6 fF of wiring and 1.6 fF of devices, from an AC probe); f's gate on d; d's kick 2x2 um, from an inverter stage before ENB, so it lowers the gate of MNc (MPc) before c's kick: kick_r_v 1.24 V at ss, pgd_r_uw ~4.3 at tt. |
+| 48 | bsw (r) | With the main kick on c alone and MPc/MNc 1.5-2 um long, the r switch lost its gate through the bench's 5 ns terminal move at ff_1v65_70c and at ff with cap bcs (r_move 1e-6); at ss and tt it held. | c is the node low while on: its 55-65 fF kick capacitor to a static ENB holds it up while X falls, and MNc (gate d) must pull that charge, ~20 uA at ff; at 1.5-2 um length it could not, c crossed the latch's trip and the latch turned off. | d's small kick moved one inverter before c's (it weakens MNc and MPc at each edge before c's kick comes), which let MPc/MNc be 0.6 um long: r_move 0.96 at ff and at the crossing, and the switch holds a 1.5 ns move at ff and at ff with cap bcs (bsw bench r parts). With the kicks in the old order and 1 um, it held 3.5 ns but not 2.5 ns at ff. |
+| 49 | bsw (r) | A three-stage local inverter chain for a sharper ENB edge: c's kick +0.025 V, but pgd_r +0.14 uW at ss and turn-off +0.6 ns (bsw bench r parts, scratch). | The two added stages' own charge and shoot-through cost more than the smaller kick saved. | Dropped: one small stage from EN, then ENA, then ENB. |
+| 50 | bsw (l) | l kick 2.8 um (from 3.5) with the drawn S (33.7 fF: 8.4 fF to GND, 25.3 fF to CT): the l switch never turned off at ss_1v40_0c (S held 1.32 V above CB), pgd_l 11.1 uW (bsw bench l parts, scratch). | With the drawn S the latch's S inverter (1 um) is slow, and the smaller kick leaves c short of the trip before MNc's keeper pulls it back. | Kick kept at 3.5 um. With the drawn S and 3.5 um the l switch holds its off state at ss (c 1.55 V above CB late in the off phase) but pgd_l reads 1.66 uW at tt (1.50 with the schematic's 20 fF). |
+| 51 | bsw_h | held off at X = 0.5 VIN, Y = 2 VIN, the switch drew 831 nA from Y at tt and lifted its gate 0.10 V over X (bsw bench, off case a) | the turn-off pull-down MNoff (G to Y) was gated by e, which rests at CT = VIN while off: Vgs 0.5 VIN from the parked gate | MNoff gated by f = e only while the domain is up (MPf, gate Y); MNfy (gate Y) holds f on CB = 0 once the domain is down: 0.024 nA, 2 uV at ss_1v40_0c |
+| 52 | bsw_h | held off at X = 1.5 VIN, Y = 1.89 VIN, W and the parked gate sat 0.18 V over X at ss_1v40_0c and 1.6 nA flowed from Y (bsw bench, off case b; the landed cell too) | the cross-coupled well selector's MW1 has only Y - X = 0.39 VIN (0.55 V at ss) of gate drive, under its threshold; W rides the isolation's coupling to Y | MW1 2 um wide: 3 mV, 0.35 nA at ss_1v40_0c |
+| 53 | bsw_h | with the kick cut to 3 um (1 fF of wire on c) the switch stayed on through its turn-off at ss_1v40_0c (h scratch deck) | the kick moved c by 0.83 V, under the S inverter's trip | kick 3.5 um |
+| 54 | bsw_h | a minimal c inverter (0.3 um PMOS) with a 2.5 um kick did not turn on at ss_1v40_0c (h scratch deck) | the 0.3 um PMOS could not lift S, loaded by the bottom-plate NMOS and the e inverter, before the keeper restored c | c inverter kept at 1 um / 0.3 um |
+| 55 | bsw_h | keepers at 2 um length stopped the switching at ss_1v40_0c and drew 2.89 uW at tt (h scratch deck) | the stronger keeper restores c before S flips, and fights each edge | keepers kept at 4 um |
+| 56 | bsw_h | the stress bench's cold start stopped at 1.90 us (timestep too small on h1's W, ff_1v65_70c) | MW1 at 2 um against MW2 at 0.3 um, with the W-X capacitor: an unequal cross-coupled selector on a stiff well node | MW2 2 um as well |
+| 57 | bsw_h | the light domain followed the turn-on kick 0.10 V under GND (Y - CB 3.305 V on MNfy, Vgd 3.316 V on MNbm1; stress bench, ff_1v65_70c) | ENBD, an inverter of EN, fell before ENB and let CB float before the kick arrived | own local inverter with ENBD's NMOS 0.3/5 um: CB held through the kick, -0.05 V; Vgd 3.290 V |
+| 58 | bsw_h | the W-X capacitor at 10 um stalled the stress bench's cold start at 127 ns (ff_1v65_70c) | not found; 8 um runs | 8 um: h1's MNpb 3.284 V (3.323 V before) |
+| 59 | bsw_h | the h gate drive stays at 2.66 uW at tt against 1.5 (bsw bench) | the domain still swings 2 VIN twice a cycle; the kick that flips the latch at ss (3.5 um, ~19 fF, 0.7 VIN on c) swings with it (~0.7 uW), Cb's plate ~0.5 uW, the gate and the latch's refill ~0.6 uW from VIN | none in the switched plate; a domain that swings less (architecture section 4a, ways 2 and 3) |
+| 60 | precharge | Entering power-down from RUN (PD mid-phase, no ground switches first), PRE pulled the precharge PMOS gates to GND with their wells and sources still near 2 VIN: MPT2 2.62 V gate-drain in Φ3, MPT3 2.27 V in Φ1, MPJ 2.15 V gate-source in Φ2 (stress_pd bench, ff_1v65_70c, no load); with the ring frozen at its phase levels, 3.30 V (pcentry bench) (design review DC5). | The PRE stack under each gate (two 0.3/0.45 um NMOS) outpulled the gate's pull-up MPU at any well level, so the gate fell to GND at once, whatever the ring's nodes were. | The stack's lower device 0.15/4 um: MPU, whose gate PRE brings to VIN, holds each gate near its well while M > VIN + 0.91-0.98 V, so the gate falls only once the B NMOS have grounded the ring's bottoms and M has come down; the entry's gate stress is at most 1.74 V on the stress_pd bench and 2.47 V with the ring frozen (pcentry, ff_1v65_70c); C3 to 90 % in 1.08 / 1.37 / 1.00 us (tt / ss / ff, from 1.08 / 1.37 / 1.00). |
+| 61 | vlcpor | The cut-rail detector let go of the hold only once VLC fell to 0.33-0.45 V (vlcpor bench, slow ramp; 0.44-0.52 V in the first measurement), while the shifters' LV stages need ~0.9 V: between the two they sit half-driven with the hold not yet on (design review, smaller findings). | A Schmitt trigger whose PMOS stack has its gate on VLC: with VIN - VLC at 0.26-0.5 V near the trip it carries pA to nA, and its feedback PMOS pulled the stack's midpoint to GND, so the falling trip sat far under the rising one. | A long NMOS stack on VLC (0.15/16 um x 2) against a PMOS stack held on (0.15/20 um x 2, gate at GND): VIN rises with the fast corner as the thresholds fall, so the trip stays within ~50 mV over the corners; hysteresis from a third pull-down enabled by GO. Rising 1.017-1.067 V, falling 0.955-1.016 V at the three corners; 40-73 nA from VIN while running, 0.002-0.064 nA in power-down. |
+| 62 | vlcpor | Trial: hysteresis from a long feedback PMOS (0.15/160-300 um, gate on GO) onto DETN read 0.1-0.17 V and moved with the ramp's rate. | Its gate capacitance (~100 fF) hung on DETN, a node carried by tens of nA: the trip lagged the ramp. | The feedback is a third pull-down whose long device has its gate on VLC (driven) and only a short enable device (0.15/0.45 um, gate GO) on DETN. |
+| 63 | vlcpor | Trial: an always-on source follower from VIN onto the NMOS stack's midpoint (the Schmitt's feedback device with its gate on VIN) raised the trip to 0.93-0.97 V but drew 0.6-9 uA while running and spread the falling trip over 0.61-0.86 V. | The follower conducts whenever VLC is up. | Not used (row above). |
+| 64 | lvlshift (bench) | The turn-on delay read -238.91 ns at ss, 1.65 V, 70 C (crossings). | The bench's pairing: this shifter has no hold, and while the supplies ramp OUT pulses to 0.86 V before VLOGIC lifts the latch's NMOS, so counting edges from 0 paired a CTL edge with an earlier OUT edge. | Edges counted from 2.2 / 2.3 us; out_ramp_max_v reports the pulse: 11.09 ns there. |
+| 65 | lvlshift | nonoverlap read 1.77 ns at ff_1v65_70c (INa opens, G2 closes) against the architecture's 2 ns. | The dead time (7.83 ns at ff) barely outlasts the in switch's turn-off there. | A minimum MOS load on D (0.15/0.45 um): dead time 9.06 / 11.02 / 15.72 ns (ff / tt / ss); nonoverlap 2.99 ns at ff_1v65_70c. |
+| 66 | vlcpor | The stress bench's cold start read 7.98 V across the detector's hysteresis devices MD4B and MD5B at 160 ns (ff_1v65_70c), in the supply ramp. | MD5B was one 0.15/100 um hv NMOS: at that length the kit's model drove the 0.3 fF node DNB to 7.98 V, which no supply reaches (scratch deck of the stress run to 0.4 us). | Five 0.15/20 um devices in series, the same W/L: DNB at most 0.42 V; trips 0.945-1.004 V falling, 1.017-1.067 V rising (vlcpor bench). |
+| 67 | benches (whole.py) | A warm start of the steady-state runs (flying capacitors and outputs set by .ic at t = 0, then the wake from reset) stopped at 1.31 us with 'timestep too small' on a level shifter's node (noload, tt); with only the outputs set, or the T nodes charged over grounded B nodes, it ran, but VOUT_L fell 0.25 V in the supply ramp and the outputs settled no sooner than from a cold start's 3 us. | A node charged at t = 0 while VIN is still 0 is not a state the macro can be in: B2 at VIN/2 under an empty r domain, VOUT_L above the l driver's wells. | Dropped: the runs keep their cold start; each refuses a window whose outputs still move (drift of the period means over 5.5-6.5 us above 2 mV; ss_1v40_0c moves 1.2 mV with the model-sized ring). |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -97,6 +120,13 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    core can keep. With those loads and the larger Cb, r's drive rose from 2.74 to 4.16 uW and
    h's from 2.42 to 3.75 uW a switch at tt: the wiring of the floating domains' nodes is now a
    leading item of the drivers' power.
+6. The drivers toward the architecture's section 4a budgets (rows 45-59), the ring sized by the
+   model (C1/C2/C3 16/64/64 pF, 56 pF on VOUT_L), the shifters beside their switches: gate drive
+   at tt g/l/in/r/h = 0.43/1.67/2.19/4.29/2.66 uW a switch, 26.4 uW for all 13 (bsw bench); the
+   whole macro (schematic, `signoff sim` of commit 8f34d13's cells): efficiency 59.27 % at
+   ff_1v65_70c, no-load 55.97 uW at tt. Adopted. Its item-by-item analysis is in
+   notes/attempts/noload_power_6.md; h (2.66 against 1.5 uW) and l (1.67 against 1.2) are the
+   classes over their budgets.
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
