@@ -28,7 +28,8 @@ XMD5 DN VLC GND GND sg13_hv_nmos w=0.15u l=16u ng=1
 * by ~50 mV; its long device hangs on VLC, not on DETN, so DETN stays light and fast
 XMD4B DETN GO DNB GND sg13_hv_nmos w=0.15u l=0.45u ng=1
 * the long device as five 20 um devices in series: one 100 um device drove DNB to 7.98 V in
-* the supply ramp (stress bench, ff_1v65_70c), outside what the kit's model holds
+* the supply ramp (stress bench, ff_1v65_70c); the series stack still reads 6.67 V at the
+* power-down release (stress_wake; design failures, row 66)
 XMD5B1 DNB VLC DNB1 GND sg13_hv_nmos w=0.15u l=20u ng=1
 XMD5B2 DNB1 VLC DNB2 GND sg13_hv_nmos w=0.15u l=20u ng=1
 XMD5B3 DNB2 VLC DNB3 GND sg13_hv_nmos w=0.15u l=20u ng=1

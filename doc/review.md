@@ -52,7 +52,7 @@ says otherwise; the CI run of that commit gives the rows' own figures.
 | DC2 | the h gate-park NMOS conducts while its switch is off | MNoff gated by f, which follows e only while the domain is up and rests on CB = 0 once it is down; the well selector 2 um each | `bsw` bench off cases a (X 0.5 VIN, Y 2 VIN), b (X 1.5 VIN, Y 1.89 VIN), c (Y 0.3 V, X VIN); rows `bsw_off_h_{a,b,c}_i` (<= 10 nA) and `_v` (<= 0.1 V) at ss_1v40_0c and ff_1v65_70c | handled: case a 0.024-0.120 nA from 831-2274 nA, 3 uV above X; worst case b 0.65 nA, 8 mV at ss |
 | DC3 | the r latch's kick margin on the drawn core is about 2 sigma | the kicked node c carries only the latch (6 fF of wiring in the schematic, 5.3 fF drawn), its kick 6x6 um gives >= 1.2 V at ss with cap bcs; d's small kick one inverter earlier | `bsw` bench `kick_r_v`, row `bsw_kick_r` (>= 1.2 V at ss_1v40_0c): 1.237 V | handled on the schematic; on the extracted core open (the core is redrawn next: layout_core, core:pex) |
 | DC4 | the drive bench can read met on a macro that misses its rows | the bench refuses a run whose VOUT_H period means move by more than 2 mV over its window or sit below 1.85 VIN (`pmeas.drive.doubler_settled`) | `tests/test_drive.py`: a run cut short is refused, one settled below 1.85 VIN is refused, garbled input fails | handled in the bench; its row waits for the redrawn core (core:spec:gate_drive_h) |
-| DC5 | entering power-down from RUN puts the precharge PMOS at the rating | each PRE pull-down stack's lower device 0.15/4 um, so each precharge gate follows its well until the ring's bottoms are grounded | `stress_pd` bench (PD in phases 1, 2, 3 at ff_1v65_70c, rated load and no load; rows `stress_pd_*`, `well_fwd_pd`); `pcentry` bench, row `precharge_entry` (ring frozen at each phase's levels) | precharge handled: 1.74 V on entry (2.62 before), 2.10-2.47 V frozen (3.14); the stress_pd rows still read h1's MNpb (3.363 V before the h merge) and h1's kicked node c: open |
+| DC5 | entering power-down from RUN puts the precharge PMOS at the rating | each PRE pull-down stack's lower device 0.15/4 um, so each precharge gate follows its well until the ring's bottoms are grounded | `stress_pd` bench (PD in phases 1, 2, 3 at ff_1v65_70c, rated load and no load; rows `stress_pd_*`, `well_fwd_pd`); `pcentry` bench, row `precharge_entry` (ring frozen at each phase's levels) | handled: stress_pd_vgs and stress_pd_bulk 3.293 V, vds and vgd met (CI run of 8f34d13); precharge 1.74 V on entry (2.62 before), 2.10-2.47 V frozen (3.14); well_fwd_pd open, 1.281 V (the h latch's MPc) |
 | DC5 (detector) | the cut-rail detector trips at 0.44-0.52 V | a long NMOS stack against a held-on PMOS stack, hysteresis from a third pull-down enabled by GO | `vlcpor` bench, rows `vlcpor_trip_fall` (>= 0.9 V) and `vlcpor_trip_rise` (<= 1.09 V) at every corner | handled: falling 0.945-1.004 V, rising 1.017-1.067 V |
 | PD1 | a VOUT_H + VIN pump cannot start from an empty VOUT_H | no pump: way 1 keeps the switched plate, which starts from VOUT_H = 0 | `function` at ss_1v40_0c (cold start, both outputs): ok, 3.36-3.58 us | handled |
 | PD2 | a park device gated at VOUT_H parks no gate where the terminals meet or swap | no park device is gated at VOUT_H alone: MNoff's gate f is held on CB once the domain is down; with Y below X, f = e = VIN ties G to Y, then the lower terminal | `bsw` off cases b and c, rows `bsw_off_h_b_*`, `bsw_off_h_c_*` | handled (case c 0.006-0.060 nA) |

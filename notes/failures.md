@@ -69,7 +69,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 63 | vlcpor | Trial: an always-on source follower from VIN onto the NMOS stack's midpoint (the Schmitt's feedback device with its gate on VIN) raised the trip to 0.93-0.97 V but drew 0.6-9 uA while running and spread the falling trip over 0.61-0.86 V. | The follower conducts whenever VLC is up. | Not used (row above). |
 | 64 | lvlshift (bench) | The turn-on delay read -238.91 ns at ss, 1.65 V, 70 C (crossings). | The bench's pairing: this shifter has no hold, and while the supplies ramp OUT pulses to 0.86 V before VLOGIC lifts the latch's NMOS, so counting edges from 0 paired a CTL edge with an earlier OUT edge. | Edges counted from 2.2 / 2.3 us; out_ramp_max_v reports the pulse: 11.09 ns there. |
 | 65 | lvlshift | nonoverlap read 1.77 ns at ff_1v65_70c (INa opens, G2 closes) against the architecture's 2 ns. | The dead time (7.83 ns at ff) barely outlasts the in switch's turn-off there. | A minimum MOS load on D (0.15/0.45 um): dead time 9.06 / 11.02 / 15.72 ns (ff / tt / ss); nonoverlap 2.99 ns at ff_1v65_70c. |
-| 66 | vlcpor | The stress bench's cold start read 7.98 V across the detector's hysteresis devices MD4B and MD5B at 160 ns (ff_1v65_70c), in the supply ramp. | MD5B was one 0.15/100 um hv NMOS: at that length the kit's model drove the 0.3 fF node DNB to 7.98 V, which no supply reaches (scratch deck of the stress run to 0.4 us). | Five 0.15/20 um devices in series, the same W/L: DNB at most 0.42 V; trips 0.945-1.004 V falling, 1.017-1.067 V rising (vlcpor bench). |
+| 66 | vlcpor | The stress bench's cold start read 7.98 V across the detector's hysteresis devices MD4B and MD5B at 160 ns (ff_1v65_70c), in the supply ramp. | MD5B was one 0.15/100 um hv NMOS: at that length the kit's model drove the 0.3 fF node DNB to 7.98 V, which no supply reaches (scratch deck of the stress run to 0.4 us). | Five 0.15/20 um devices in series, the same W/L: DNB at most 0.42 V over the cold start; trips 0.945-1.004 V falling, 1.017-1.067 V rising (vlcpor bench). Open: at the power-down release the stack still reads 6.67 V vds, 5.56 V vgs (stress_wake, CI run of 8f34d13 on a clean clone): the stack is to be redrawn. |
 | 67 | benches (whole.py) | A warm start of the steady-state runs (flying capacitors and outputs set by .ic at t = 0, then the wake from reset) stopped at 1.31 us with 'timestep too small' on a level shifter's node (noload, tt); with only the outputs set, or the T nodes charged over grounded B nodes, it ran, but VOUT_L fell 0.25 V in the supply ramp and the outputs settled no sooner than from a cold start's 3 us. | A node charged at t = 0 while VIN is still 0 is not a state the macro can be in: B2 at VIN/2 under an empty r domain, VOUT_L above the l driver's wells. | Dropped: the runs keep their cold start; each refuses a window whose outputs still move (drift of the period means over 5.5-6.5 us above 2 mV; ss_1v40_0c moves 1.2 mV with the model-sized ring). |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
