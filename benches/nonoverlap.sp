@@ -130,6 +130,11 @@ XH2 X_H2 Y_H2 EN_H2 EN_PRE VIN 0 bsw_h
 VX_H3 X_H3 0 PWL(0 0 200n {0.5*vdd})
 VY_H3 Y_H3 0 PWL(0 0 200n {0.5*vdd+0.05})
 XH3 X_H3 Y_H3 EN_H3 EN_PRE VIN 0 bsw_h
+* capacitance section: the corner's, or a row's own (at); printed
+.param cpara_run = {cap_cpara}
+.param carea_run = {cap_carea}
+.meas tran cap_cpara param='cpara_run'
+.meas tran cap_carea_ff_um2 param='carea_run*1e15'
 .tran 0.2n 2.85u 0 0.5n uic
 .control
 set wr_singlescale
