@@ -4,16 +4,23 @@
 * VIN from {vdd} through 20 ohm, ramped in 1 us. PDH (power-down) follows VIN until 4 us, then
 * falls. VLC (the cut rail, an ideal source here) stays at 0 until 4 us, steps to 0.8 V, ramps
 * slowly to {vlogic} (5-45 us, ~9 mV/us), holds, and ramps down to 0.3 V (55-125 us).
+* Then power-down again (127 us), a release with VLC stepping to {vlogic} in 5 ns as the header
+* does (130 us), and an entry with VLC falling in 50 ns as the header's pull-down does (133 us).
 * Figures:
 *   trip_rise_v  VLC where the detector flips (DETN below VIN/2) on the rising ramp
 *   trip_fall_v  VLC where HOLD rises again (above VIN/2) on the falling ramp
 *   i_pd_na      VIN current, power-down, VLC = 0 (2-3.5 us)
 *   i_run_na     VIN current, VLC at {vlogic}, held released (48-54 us)
+*   step_excursion_v  worst excursion of DETN or DP outside GND..VIN over the fast release and
+*                entry (129-134 us): the long devices' channel charge on the detector's nodes
+*   t_release_us VLC step to HOLD falling, the fast release
 .include cells/vlcpor.spice
 VVIN vin_s 0 PWL(0 0 1u {vdd})
 RVIN vin_s VIN 20
-VPDH PDH 0 PWL(0 0 1u {vdd} 4u {vdd} 4.002u 0)
-VVLC VLC 0 PWL(0 0 4u 0 5u 0.8 45u {vlogic} 55u {vlogic} 125u 0.3 126u 0)
+VPDH PDH 0 PWL(0 0 1u {vdd} 4u {vdd} 4.002u 0 127u 0 127.002u {vdd} 130u {vdd} 130.002u 0
++ 133u 0 133.002u {vdd})
+VVLC VLC 0 PWL(0 0 4u 0 5u 0.8 45u {vlogic} 55u {vlogic} 125u 0.3 126u 0 130.002u 0
++ 130.007u {vlogic} 133.002u {vlogic} 133.052u 0)
 XDUT VLC PDH VIN 0 HOLD RST_N vlcpor
 * HOLD: 14 shifters' hold gates and ~300 um of wire; RST_N: the controller's reset input
 CH HOLD 0 30f
@@ -24,5 +31,12 @@ CR RST_N 0 5f
 .meas tran i_run_avg AVG par('-i(VVIN)') FROM=48u TO=54u
 .meas tran i_pd_na PARAM='i_pd_avg*1e9'
 .meas tran i_run_na PARAM='i_run_avg*1e9'
-.tran 10n 126u
+.meas tran detn_hi MAX par('v(xdut.detn)-v(vin)') FROM=129u TO=134u
+.meas tran detn_lo MIN v(xdut.detn) FROM=129u TO=134u
+.meas tran dp_hi MAX par('v(xdut.dp)-v(vin)') FROM=129u TO=134u
+.meas tran dp_lo MIN v(xdut.dp) FROM=129u TO=134u
+.meas tran step_excursion_v PARAM='max(max(detn_hi, dp_hi), -min(detn_lo, dp_lo))'
+.meas tran t_rel TRIG v(vlc) VAL={vlogic/2} RISE=2 TARG v(hold) VAL={vdd/2} FALL=2
+.meas tran t_release_us PARAM='t_rel*1e6'
+.tran 10n 134u
 .end

@@ -2,39 +2,41 @@
 * vlcpor: power-on reset and hold on the cut logic rail
 * ---------------------------------------------------------------------------
 * VLC is the header's output, not the VLOGIC pin. RST_N (0/VLC) to the controller, HOLD
-* (0/VIN) to the 14 shifters: held while VLC is down or PDH is high, released ~0.3 us after
-* VLC is up and PDH low, RST_N first, HOLD two gate delays later (design review PC3, CR4).
+* (0/VIN) to the 14 shifters: held while VLC is down or PDH is high, released 0.43-0.85 us
+* after VLC steps up with PDH low (vlcpor bench, t_release_us, ff_1v65_70c to ss_1v40_0c),
+* RST_N first, HOLD two gate delays later (design review PC3, CR4).
 *
-*   detector  DETN = 0 once VLC > 1.02-1.07 V, back to 1 below 0.95-1.02 V (vlcpor bench,
-*             ff_1v65_70c to tt): above the VLOGIC minimum of 1.14 V less ~70 mV, and above
-*             0.9 V falling, so no shifter's LV stage is left half-driven (architecture,
-*             section 5).
+*   detector  DETN = 0 once VLC > 1.00-1.06 V, back to 1 below 0.94-1.01 V (vlcpor bench,
+*             ff_1v65_70c to ss_1v40_0c): above the VLOGIC minimum of 1.14 V less ~80 mV, and
+*             above 0.9 V falling, so no shifter's LV stage is left half-driven (architecture,
+*             section 5). One long NMOS on VLC against a PMOS pair held on; hysteresis by
+*             shorting the upper PMOS while GO is low. Every node is held with VLC = 0.
 *   GO        NOR(DETN, PDH); GOB its inverse.
 *   delay     GOB low: MPS opens, starved MPR charges DLY (~110 fF MIM) to VIN, DONEN falls,
 *             MPF latches. GOB high: MNR grounds DLY in ~2 ns, HOLD rises at once.
 *   outputs   DONE, DONEN2 square DONEN; RST_N an hv inverter on VLC; HOLD two inverters on.
-*   current   power-down (VLC = 0): leakage only (pdn bench); running: the detector's stack,
-*             ~75 nA at ff_1v65_70c, ~40 nA at ss_1v40_0c (vlcpor bench).
+*   current   power-down (VLC = 0): leakage only (pdn bench); running: the detector's PMOS
+*             pair, ~60 nA at ff_1v65_70c, ~33 nA at ss_1v40_0c (vlcpor bench).
 * Every device is hv: all but RST_N's inverter sit on VIN, and that one's gate comes from VIN.
 .subckt vlcpor VLC PDH VIN GND HOLD RST_N
-* detector: long NMOS stack on VLC against a long PMOS stack held on (gate at GND), ~40-75 nA
-* while running, none in power-down (VLC = 0). VIN rises with the fast corner as the
-* thresholds fall, so the trip stays within 50 mV over the corners (vlcpor bench).
-XMD1 DP GND VIN VIN sg13_hv_pmos w=0.15u l=20u ng=1
-XMD2 DETN GND DP VIN sg13_hv_pmos w=0.15u l=20u ng=1
-XMD4 DETN VLC DN GND sg13_hv_nmos w=0.15u l=16u ng=1
-XMD5 DN VLC GND GND sg13_hv_nmos w=0.15u l=16u ng=1
-* hysteresis: a third pull-down, on only while GO is high (rail up), lowers the falling trip
-* by ~50 mV; its long device hangs on VLC, not on DETN, so DETN stays light and fast
-XMD4B DETN GO DNB GND sg13_hv_nmos w=0.15u l=0.45u ng=1
-* the long device as five 20 um devices in series: one 100 um device drove DNB to 7.98 V in
-* the supply ramp (stress bench, ff_1v65_70c); the series stack still reads 6.67 V at the
-* power-down release (stress_wake; design failures, row 66)
-XMD5B1 DNB VLC DNB1 GND sg13_hv_nmos w=0.15u l=20u ng=1
-XMD5B2 DNB1 VLC DNB2 GND sg13_hv_nmos w=0.15u l=20u ng=1
-XMD5B3 DNB2 VLC DNB3 GND sg13_hv_nmos w=0.15u l=20u ng=1
-XMD5B4 DNB3 VLC DNB4 GND sg13_hv_nmos w=0.15u l=20u ng=1
-XMD5B5 DNB4 VLC GND GND sg13_hv_nmos w=0.15u l=20u ng=1
+* detector: one long NMOS on VLC against a long PMOS pair held on (gate at GND): 33-60 nA
+* while running, none in power-down. VIN rises with the fast corner as the thresholds fall,
+* so the trip moves ~65 mV over the corners (vlcpor bench). No node between two devices that
+* are off together: with VLC = 0 the PMOS pair holds DP and DETN at VIN (a stack on VLC
+* floated there and read 6.67 V at the power-down release: stress_wake, ff_1v65_70c)
+* pull-up: 40 um always in, 8 um shorted by MD3 while GO is low, so the pull-up is 1.2x
+* stronger until the rail is up and the falling trip sits ~60 mV under the rising one
+XMD1 DP GND VIN VIN sg13_hv_pmos w=0.15u l=8u ng=1
+XMD2 DETN GND DP VIN sg13_hv_pmos w=0.15u l=40u ng=1
+* hysteresis switch: on while GO is low, so DP is held at VIN in power-down too
+XMD3 DP GO VIN VIN sg13_hv_pmos w=0.15u l=0.4u ng=1
+* pull-down: one device, no inner node; 26 um: rising trip 1.064 V at ss_1v40_0c (vlcpor)
+XMD4 DETN VLC GND GND sg13_hv_nmos w=0.15u l=26u ng=1
+* ~5 fF DETN to VIN (Metal5 plate on VIN): takes the long devices' channel charge at the VIN
+* ramp and at VLC's 5 ns rise and 50 ns fall: DETN within 0.13 V of the rails (vlcpor,
+* step_excursion_v, ff_1v65_70c); on the bench it moves the trips 4-8 mV outward and the
+* release 0.02-0.11 us later (vlcpor, ff_1v65_70c to ss_1v40_0c)
+XCD DETN VIN cap_cmim w=1.8u l=1.8u
 * GO = NOR(DETN, PDH), GOB = not GO
 XMG1 GOP DETN VIN VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMG2 GO PDH GOP VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
@@ -69,8 +71,6 @@ XMH3 HOLD HOLDB VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMH4 HOLD HOLDB GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1
 * wire loads: a compact cell (~15 x 10 um)
 XW_DP DP GND cparasitic c=0.3f
-XW_DN DN GND cparasitic c=0.3f
-XW_DNB DNB GND cparasitic c=0.3f
 XW_DETN DETN GND cparasitic c=1f
 XW_GOP GOP GND cparasitic c=0.2f
 XW_GO GO GND cparasitic c=0.5f
