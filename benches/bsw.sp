@@ -60,16 +60,6 @@
 *                  V(c) - V(CB) of the l switch from 25 ns after its enable falls to 5 ns before the
 *                  next rise, last cycle (c = CT while off; a lost state falls to CB)
 *   vin_v          the level that the VIN pins see (after 20 ohm), for reference
-*   *_h3_*         H3's switch (bsw_h3: domain on T2, refill from T3; architecture section 4a,
-*                  way 2) on its ring levels: X on T2's (2, 1, 0.5 VIN in its on phase and the two
-*                  after), RF on T3's (1, 2, 1.5 VIN), Y = 2 VIN; ron, vgx, vov, cbq, droop, ton,
-*                  toff as above. pgd_h3_uw: the VIN pin plus the Y, X and RF level sources
-*                  (pgd_h3_y_uw), each at its own voltage: the ring pays the domain's ride on T2
-*                  and the refill from T3, and the moving X's own junctions count too, so it is
-*                  read against pgd_ht_uw, bsw_h on the same levels; pgd_h3_cut_uw = the difference
-*   vpark_h3_run_v the h3 off gate over min(X, Y) in its off phases, highest, last cycle
-*   ioff_h3_K_na, vpark_h3_K_v  bsw_h3 held off as the h cases: a X = 0.5 VIN, Y = 2 VIN,
-*                  RF = 1.5 VIN (phase 2); c Y = 0.3 V, X = VIN, RF = 2 VIN (VOUT_H drained)
 
 .include ../cells/bsw.spice
 
@@ -194,59 +184,6 @@ RYoc y_oc Yoc 1
 VXoc x_oc 0 PWL(0 0 200n {vdd})
 RXoc x_oc Xoc 1
 Xoc Xoc Yoc 0 PRE VINoc 0 bsw_h
-
-* ---- H3 on its ring levels (architecture section 4a, way 2): X on T2's levels (2, 1, 0.5 VIN
-*      in phases 3, 1, 2: on in phase 3), RF on T3's (1, 2, 1.5 VIN), Y = 2 VIN; edges 10 ns,
-*      X's rise with the enable's, its falls 10 ns after the enable falls. h3 is bsw_h3;
-*      ht is bsw_h on the same levels, the switched plate's cost where H3 sits ----
-.param tw=10n
-VT2b t2b 0 PWL(0 0 200n {0.5*vdd})
-VT2p3 t2c t2b PULSE(0 {1.5*vdd} {t0+2n-tper} {tw} {tw} {ton} {tper})
-VT2p1 t2 t2c PULSE(0 {0.5*vdd} {t0+85n-tper} {tw} {tw} {ton} {tper})
-VT3b t3b 0 PWL(0 0 200n {1.0*vdd})
-VT3p1 t3c t3b PULSE(0 {1.0*vdd} {t0+85n-tper} {tw} {tw} {ton} {tper})
-VT3p2 t3 t3c PULSE(0 {0.5*vdd} {t0+168n-tper} {tw} {tw} {74n} {tper})
-VSh3 vin_h3 0 PWL(0 0 200n {vdd})
-RSh3 vin_h3 VINh3 20
-RENh3 en_h ENh3 1k
-VYh3 y_h3 0 PWL(0 0 200n {2.0*vdd})
-RYh3 y_h3 Yh3 1
-VXh3 x_h3 xs_h3 PULSE(0 2 {t0+15n} 2n 2n {ton-25n} {tper})
-VXLh3 xs_h3 t2 DC 0
-RXh3 x_h3 Xh3 {rsxh}
-VRFh3 rf_h3 t3 DC 0
-RRFh3 rf_h3 RFh3 1
-Xh3 Xh3 Yh3 RFh3 ENh3 PRE VINh3 0 bsw_h3
-VSht vin_ht 0 PWL(0 0 200n {vdd})
-RSht vin_ht VINht 20
-RENht en_h ENht 1k
-VYht y_ht 0 PWL(0 0 200n {2.0*vdd})
-RYht y_ht Yht 1
-VXht x_ht xs_ht PULSE(0 2 {t0+15n} 2n 2n {ton-25n} {tper})
-VXLht xs_ht t2 DC 0
-RXht x_ht Xht {rsxh}
-Xht Xht Yht ENht PRE VINht 0 bsw_h
-
-* ---- h3 held off: a X = 0.5 VIN, Y = 2 VIN, RF = 1.5 VIN (phase 2); c Y = 0.3 V, X = VIN,
-*      RF = 2 VIN (VOUT_H drained, C3 full) ----
-VS3a vin_3a 0 PWL(0 0 200n {vdd})
-RS3a vin_3a VIN3a 20
-VY3a y_3a 0 PWL(0 0 200n {2.0*vdd})
-RY3a y_3a Y3a 1
-VX3a x_3a 0 PWL(0 0 200n {0.5*vdd})
-RX3a x_3a X3a 1
-VR3a r_3a 0 PWL(0 0 200n {1.5*vdd})
-RR3a r_3a R3a 1
-X3a X3a Y3a R3a 0 PRE VIN3a 0 bsw_h3
-VS3c vin_3c 0 PWL(0 0 200n {vdd})
-RS3c vin_3c VIN3c 20
-VY3c y_3c 0 PWL(0 0 200n 0.3)
-RY3c y_3c Y3c 1
-VX3c x_3c 0 PWL(0 0 200n {vdd})
-RX3c x_3c X3c 1
-VR3c r_3c 0 PWL(0 0 200n {2.0*vdd})
-RR3c r_3c R3c 1
-X3c X3c Y3c R3c 0 PRE VIN3c 0 bsw_h3
 
 * ---- threshold replicas: one hv NMOS (10u/0.45u) per class level, source at the level, bulk as
 *      the class is built (GND; the r and h wells on their source), drain at level + 0.1 V, gate
@@ -593,56 +530,6 @@ meas tran vpark_h_c_v max pkc from=2400n to=2600n
 let ioff_h_a_na = 1e9 * (abs(ioya) + abs(ioxa) + abs(abs(ioya) - abs(ioxa))) / 2
 let ioff_h_b_na = 1e9 * (abs(ioyb) + abs(ioxb) + abs(abs(ioyb) - abs(ioxb))) / 2
 let ioff_h_c_na = 1e9 * (abs(ioyc) + abs(ioxc) + abs(abs(ioyc) - abs(ioxc))) / 2
-* ---- h3 and ht on H3's levels: R_on, drive, Cb ratio and power (VIN pin, Y, X's and RF's
-*      level sources, each at its own voltage) ----
-meas tran vxh3 find v(Xh3) at=$&tm
-meas tran vyh3 find v(Yh3) at=$&tm
-meas tran iyh3 find i(VYh3) at=$&tm
-meas tran vgh3 find v(xh3.g) at=$&tm
-let ron_h3_ohm = (vxh3 - vyh3) / iyh3
-let vgx_h3_v = vgh3 - vyh3
-let vov_h3_v = vgx_h3_v - vth_h_v
-meas tran c3t0 find v(xh3.ct) at=$&tp
-meas tran c3b0 find v(xh3.cb) at=$&tp
-meas tran c3b1 find v(xh3.cb) at=$&tm
-let cbh30 = c3t0 - c3b0
-let droop_h3_mv = 1000 * (cbh30 - (vgh3 - c3b1))
-let cbq_h3 = cbh30 / (cbh30 - (vgh3 - c3b1))
-let pvinh3 = -i(VSh3) * v(vin_h3)
-let pth3 = -(i(VYh3) * v(y_h3) + i(VXLh3) * v(xs_h3) + i(VRFh3) * v(rf_h3))
-meas tran evinh3 integ pvinh3 from=$&tq1 to=$&tq2
-meas tran eth3 integ pth3 from=$&tq1 to=$&tq2
-let pgd_h3_vin_uw = 1e6 * 4e6 * evinh3
-let pgd_h3_y_uw = 1e6 * 4e6 * eth3
-let pgd_h3_uw = pgd_h3_vin_uw + pgd_h3_y_uw
-let thon3 = vyh3 + 0.9 * vgx_h3_v
-let thoff3 = vyh3 + 0.5
-meas tran mton_h3 trig v(ENh3) val=$&half td=$&tq1 rise=1 targ v(xh3.g) val=$&thon3 td=$&tq1 rise=1
-meas tran mtoff_h3 trig v(ENh3) val=$&half td=$&tq1 fall=1 targ v(xh3.g) val=$&thoff3 td=$&tq1 fall=1
-let ton_h3_ns = mton_h3 * 1e9
-let toff_h3_ns = mtoff_h3 * 1e9
-let pvinht = -i(VSht) * v(vin_ht)
-let ptht = -(i(VYht) * v(y_ht) + i(VXLht) * v(xs_ht))
-meas tran evinht integ pvinht from=$&tq1 to=$&tq2
-meas tran etht integ ptht from=$&tq1 to=$&tq2
-let pgd_ht_uw = 1e6 * 4e6 * (evinht + etht)
-let pgd_h3_cut_uw = pgd_ht_uw - pgd_h3_uw
-* the h3 off gate over its last off phases: V(G) - min(V(X), V(Y)), highest
-let pk3 = v(xh3.g) - (v(Xh3) + v(Yh3) - abs(v(Xh3) - v(Yh3))) / 2
-let tk30 = tl + 100e-9
-let tk31 = tl + per - 5e-9
-meas tran vpark_h3_run_v max pk3 from=$&tk30 to=$&tk31
-* ---- h3 held off ----
-let pk3a = v(x3a.g) - (v(X3a) + v(Y3a) - abs(v(X3a) - v(Y3a))) / 2
-let pk3c = v(x3c.g) - (v(X3c) + v(Y3c) - abs(v(X3c) - v(Y3c))) / 2
-meas tran io3ya avg i(VY3a) from=2400n to=2600n
-meas tran io3xa avg i(VX3a) from=2400n to=2600n
-meas tran vpark_h3_a_v max pk3a from=2400n to=2600n
-meas tran io3yc avg i(VY3c) from=2400n to=2600n
-meas tran io3xc avg i(VX3c) from=2400n to=2600n
-meas tran vpark_h3_c_v max pk3c from=2400n to=2600n
-let ioff_h3_a_na = 1e9 * (abs(io3ya) + abs(io3xa) + abs(abs(io3ya) - abs(io3xa))) / 2
-let ioff_h3_c_na = 1e9 * (abs(io3yc) + abs(io3xc) + abs(abs(io3yc) - abs(io3xc))) / 2
 echo "ron_g_ohm = $&ron_g_ohm"
 echo "ron_l_ohm = $&ron_l_ohm"
 echo "ron_in_ohm = $&ron_in_ohm"
@@ -734,22 +621,5 @@ echo "ioff_h_b_na = $&ioff_h_b_na"
 echo "vpark_h_b_v = $&vpark_h_b_v"
 echo "ioff_h_c_na = $&ioff_h_c_na"
 echo "vpark_h_c_v = $&vpark_h_c_v"
-echo "ron_h3_ohm = $&ron_h3_ohm"
-echo "vgx_h3_v = $&vgx_h3_v"
-echo "vov_h3_v = $&vov_h3_v"
-echo "cbq_h3 = $&cbq_h3"
-echo "droop_h3_mv = $&droop_h3_mv"
-echo "pgd_h3_uw = $&pgd_h3_uw"
-echo "pgd_h3_vin_uw = $&pgd_h3_vin_uw"
-echo "pgd_h3_y_uw = $&pgd_h3_y_uw"
-echo "pgd_ht_uw = $&pgd_ht_uw"
-echo "pgd_h3_cut_uw = $&pgd_h3_cut_uw"
-echo "ton_h3_ns = $&ton_h3_ns"
-echo "toff_h3_ns = $&toff_h3_ns"
-echo "vpark_h3_run_v = $&vpark_h3_run_v"
-echo "ioff_h3_a_na = $&ioff_h3_a_na"
-echo "vpark_h3_a_v = $&vpark_h3_a_v"
-echo "ioff_h3_c_na = $&ioff_h3_c_na"
-echo "vpark_h3_c_v = $&vpark_h3_c_v"
 .endc
 .end

@@ -157,7 +157,7 @@ METERS = (("VM_LS", "VIN_LS", re.compile(r"^(XS_\w+ L_\w+ VLC) VIN (GND EN_\w+ )
 
 # each switch class's VIN pins (its drivers: local inverters, refills, the in class's plate)
 # behind a meter of its own inside the core
-CLASS_METER = re.compile(r"^(X\w+ \S+ \S+(?: \S+)? EN_\w+ PRE) VIN (GND bsw_(g|r|in|l|h)3?)\s*$", re.M)
+CLASS_METER = re.compile(r"^(X\w+ \S+ \S+ EN_\w+ PRE) VIN (GND bsw_(g|r|in|l|h))\s*$", re.M)
 CLASSES = ("g", "l", "in", "r", "h")
 
 

@@ -354,8 +354,9 @@ XMNpk g e w w sg13_hv_nmos w=1u l=0.45u ng=1
 * PRE clamp G -> W, stacked, in the well
 XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMNpb pa PRE w w sg13_hv_nmos w=0.3u l=0.45u ng=1
-* bottom plate: to W while on (gate S), to X while off (gate e); the W device in the well
-XMNbw cb s w w sg13_hv_nmos w=1u l=0.45u ng=1
+* bottom plate: to W while on (gate G; gated by S it tied CB to W = Y under X while off), to X
+* while off (gate RF = X + VIN; RF = VIN under X = 2 VIN while on); the W device in the well
+XMNbw cb g w w sg13_hv_nmos w=1u l=0.45u ng=1
 XMNcx X RF cb cb sg13_hv_nmos w=1u l=0.45u ng=1
 XISOB cb ct GND isolbox w=6u l=5u
 * local inverter EN -> ENB (the kick)

@@ -18,10 +18,10 @@ XINB VIN T3 EN_INB PRE VIN GND bsw_in
 * VOUT_L switches, level VIN/2
 XLA VL T1 EN_LA PRE VIN GND bsw_l
 XLB VL T2 EN_LB PRE VIN GND bsw_l
-* VOUT_H switches, level 2 VIN; H3's domain rides T2 and refills from T3 (bsw_h3)
+* VOUT_H switches, level 2 VIN
 XH1 T3 VH EN_H1 PRE VIN GND bsw_h
 XH2 T1 VH EN_H2 PRE VIN GND bsw_h
-XH3 T2 VH T3 EN_H3 PRE VIN GND bsw_h3
+XH3 T2 VH EN_H3 PRE VIN GND bsw_h
 * estimated routing loads of the core's nets (kit cparasitic, to substrate), before layout:
 * ring, supply and output nets about 200 um of Metal2/3 each (~0.1 fF/um). The enables' and
 * PRE's routing loads stand in pitsplit.spice (from each lvlshift to its switch); the wire
