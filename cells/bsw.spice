@@ -311,69 +311,3 @@ XWN1 n1 GND cparasitic c=0.2f
 XWPA pa GND cparasitic c=0.2f
 XWW w GND cparasitic c=0.5f
 .ends bsw_h
-
-* ============================== h3 ==============================
-* H3 (X = T2, Y = VOUT_H, RF = T3) on a domain that rides X while off (architecture section 4a,
-* way 2): T3 stands VIN over T2 through phases 1 and 2 (T2 = B3, C3 at VIN), so Cb refills from
-* RF and CB follows T2 (1, 0.5 VIN) in place of GND. While on, CB sits on W = min(X, Y): the gate
-* is min(X, Y) + VIN when X stands over Y (cold start), and the park device sees Vgs 0.
-.subckt bsw_h3 X Y RF EN PRE VIN GND
-* power switch in its own p-well W = min(X, Y), as bsw_h
-XMS Y g X w sg13_hv_nmos w=8u l=0.45u ng=4
-XISO w Y GND isolbox w=10u l=8u
-XMW1 w Y X w sg13_hv_nmos w=2u l=0.45u ng=1
-XMW2 w X Y w sg13_hv_nmos w=2u l=0.45u ng=1
-XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMWt2 w g Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
-XCWX w X cap_cmim w=8u l=8u
-XCWXP X GND cparasitic c={7.136e-18*64 + 27.5e-18*32}
-* Cb: as bsw_h
-XCB ct cb cap_cmim w=36u l=36u
-XCBP cb GND cparasitic c={7.136e-18*1296 + 27.5e-18*144}
-* refill from RF while off (S = CB = X, RF = X + VIN), stacked: RF = VIN under CT = 3 VIN in
-* phase 3; the lower PMOS (gate X) holds its well n a threshold over X there. Gated by CB, it
-* left the domain empty at ss_1v40_0c (design failures)
-XMPr1 ct s n ct sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMPr2 n X RF n sg13_hv_pmos w=0.5u l=0.4u ng=1
-* pass CT -> G; the second PMOS (gate W) blocks G -> CT
-XMPpass k e ct ct sg13_hv_pmos w=1u l=0.4u ng=1
-XMPpass2 g w k g sg13_hv_pmos w=1u l=0.4u ng=1
-* latch (c, S) in CT..CB, as bsw_h
-XMPs s c ct ct sg13_hv_pmos w=1u l=0.4u ng=1
-XMNs s c cb cb sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMPc c s ct ct sg13_hv_pmos w=0.3u l=4u ng=1
-XMNc c s cb cb sg13_hv_nmos w=0.3u l=4u ng=1
-* kick: as bsw_h
-XCK c enb cap_cmim w=3.5u l=3.5u
-XCKP enb GND cparasitic c={7.136e-18*12.25 + 27.5e-18*14}
-* e = not S
-XMPe e s ct ct sg13_hv_pmos w=1u l=0.4u ng=1
-XMNe e s cb cb sg13_hv_nmos w=0.5u l=0.45u ng=1
-* turn-off and park: G -> W, gate e (CB + VIN while off, CB = W while on: Vgs 0)
-XMNpk g e w w sg13_hv_nmos w=1u l=0.45u ng=1
-* PRE clamp G -> W, stacked, in the well
-XMNpa g VIN pa w sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMNpb pa PRE w w sg13_hv_nmos w=0.3u l=0.45u ng=1
-* bottom plate: to W while on (gate G; gated by S it tied CB to W = Y under X while off), to X
-* while off (gate RF = X + VIN; RF = VIN under X = 2 VIN while on); the W device in the well
-XMNbw cb g w w sg13_hv_nmos w=1u l=0.45u ng=1
-XMNcx X RF cb cb sg13_hv_nmos w=1u l=0.45u ng=1
-XISOB cb ct GND isolbox w=6u l=5u
-* local inverter EN -> ENB (the kick)
-XMPi enb EN VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1
-XMNi enb EN GND GND sg13_hv_nmos w=0.4u l=0.45u ng=1
-* wires: as bsw_h
-XWG g GND cparasitic c=2f
-XWCT ct GND cparasitic c=1f
-XWCB cb GND cparasitic c=1f
-XWC c GND cparasitic c=1f
-XWS s GND cparasitic c=2f
-XWSC s ct cparasitic c=3f
-XWE e GND cparasitic c=1f
-XWEC e ct cparasitic c=3f
-XWENB enb GND cparasitic c=1f
-XWK k GND cparasitic c=0.2f
-XWN n GND cparasitic c=0.2f
-XWPA pa GND cparasitic c=0.2f
-XWW w GND cparasitic c=0.5f
-.ends bsw_h3
