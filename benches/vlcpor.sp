@@ -5,7 +5,7 @@
 * falls. VLC (the cut rail, an ideal source here) stays at 0 until 4 us, steps to 0.8 V, ramps
 * slowly to {vlogic} (5-45 us, ~9 mV/us), holds, and ramps down to 0.3 V (55-125 us).
 * Then power-down again (127 us), a release with VLC stepping to {vlogic} in 5 ns as the header
-* does (130 us), and an entry with VLC falling in 50 ns as the header's pull-down does (133 us).
+* does (130 us), and an entry with VLC falling in 30 ns as the header's pull-down does (133 us).
 * Figures:
 *   trip_rise_v  VLC where the detector flips (DETN below VIN/2) on the rising ramp
 *   trip_fall_v  VLC where HOLD rises again (above VIN/2) on the falling ramp
@@ -20,7 +20,7 @@ RVIN vin_s VIN 20
 VPDH PDH 0 PWL(0 0 1u {vdd} 4u {vdd} 4.002u 0 127u 0 127.002u {vdd} 130u {vdd} 130.002u 0
 + 133u 0 133.002u {vdd})
 VVLC VLC 0 PWL(0 0 4u 0 5u 0.8 45u {vlogic} 55u {vlogic} 125u 0.3 126u 0 130.002u 0
-+ 130.007u {vlogic} 133.002u {vlogic} 133.052u 0)
++ 130.007u {vlogic} 133.002u {vlogic} 133.032u 0)
 XDUT VLC PDH VIN 0 HOLD RST_N vlcpor
 * HOLD: 14 shifters' hold gates and ~300 um of wire; RST_N: the controller's reset input
 CH HOLD 0 30f

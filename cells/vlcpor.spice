@@ -33,7 +33,7 @@ XMD3 DP GO VIN VIN sg13_hv_pmos w=0.15u l=0.4u ng=1
 * pull-down: one device, no inner node; 26 um: rising trip 1.064 V at ss_1v40_0c (vlcpor)
 XMD4 DETN VLC GND GND sg13_hv_nmos w=0.15u l=26u ng=1
 * ~5 fF DETN to VIN (Metal5 plate on VIN): takes the long devices' channel charge at the VIN
-* ramp and at VLC's 5 ns rise and 50 ns fall: DETN within 0.13 V of the rails (vlcpor,
+* ramp and at VLC's 5 ns rise and 30 ns fall: DETN within 0.22 V of the rails (vlcpor,
 * step_excursion_v, ff_1v65_70c); on the bench it moves the trips 4-8 mV outward and the
 * release 0.02-0.11 us later (vlcpor, ff_1v65_70c to ss_1v40_0c)
 XCD DETN VIN cap_cmim w=1.8u l=1.8u
