@@ -38,6 +38,23 @@ first ring, 40/80/80 pF with no decoupling, read 64.28 % in the model and 60.81 
 transistors there, with 61.3 and 22.7 mV of margin and 60.1 mV of VOUT_L ripple (the same bench on
 the schematic, commit b91c029).
 
+The efficiency row then bound only at ff_1v65_70c, so the arrays were ranked again by the
+model at each corner, on the model bench parameters of the CI run of 8f34d13 (16/64/64, 56 pF),
+the margins still taken at ss_1v40_0c:
+
+| C1/C2/C3 pF | decoupling pF | efficiency % ss / tt / ff (model) | VOUT_H margin mV (ss) | VOUT_L margin mV (ss) | VOUT_L ripple mV ss / tt / ff (model) |
+|---|---|---|---|---|---|
+| 16/64/64 | 56 | 67.17 / 64.68 / 61.63 | 49.9 | 18.3 | 41.6 / 41.1 / 39.4 |
+| 16/56/64 | 64 | 67.25 / 64.82 / 61.81 | 48.7 | 14.5 | 40.3 / 39.7 / 38.1 |
+| **16/56/56** | **72** | **67.21 / 64.81 / 61.84** | **39.1** | **14.8** | **38.6 / 38.0 / 36.3** |
+| 16/64/56 | 64 | 67.14 / 64.69 / 61.66 | 40.5 | 18.5 | 39.8 / 39.2 / 37.5 |
+| 16/48/64 | 72 | 67.24 / 64.88 / 61.93 | 46.8 | 9.5 | 39.1 / 38.5 / 36.9 |
+
+Adopted: 16/56/56 pF with 72 pF on VOUT_L, the best at ff_1v65_70c among the arrays that keep
+10 mV on both outputs at ss_1v40_0c, and the least VOUT_L ripple of them (16/48/64 leaves 9.5 mV
+on VOUT_L). Each 8.0 pF instance off a B node saves its 46.1 fF plate, about 0.5 µW at
+ff_1v65_70c. Same 25 instances, same MIM area.
+
 All MIM stays within the kit's recommended total (MIM.gR, 174,800 µm²): the 25 instances of
 73 × 73 µm take 133,225 µm², the same as the first ring's, and the switches' bootstrap and kick
 capacitors the rest.

@@ -71,6 +71,24 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 65 | lvlshift | nonoverlap read 1.77 ns at ff_1v65_70c (INa opens, G2 closes) against the architecture's 2 ns. | The dead time (7.83 ns at ff) barely outlasts the in switch's turn-off there. | A minimum MOS load on D (0.15/0.45 um): dead time 9.06 / 11.02 / 15.72 ns (ff / tt / ss); nonoverlap 2.99 ns at ff_1v65_70c. |
 | 66 | vlcpor | The stress bench's cold start read 7.98 V across the detector's hysteresis devices MD4B and MD5B at 160 ns (ff_1v65_70c), in the supply ramp. | MD5B was one 0.15/100 um hv NMOS: at that length the kit's model drove the 0.3 fF node DNB to 7.98 V, which no supply reaches (scratch deck of the stress run to 0.4 us). | Five 0.15/20 um devices in series, the same W/L: DNB at most 0.42 V over the cold start; trips 0.945-1.004 V falling, 1.017-1.067 V rising (vlcpor bench). Open: at the power-down release the stack still reads 6.67 V vds, 5.56 V vgs (stress_wake, CI run of 8f34d13 on a clean clone): the stack is to be redrawn. |
 | 67 | benches (whole.py) | A warm start of the steady-state runs (flying capacitors and outputs set by .ic at t = 0, then the wake from reset) stopped at 1.31 us with 'timestep too small' on a level shifter's node (noload, tt); with only the outputs set, or the T nodes charged over grounded B nodes, it ran, but VOUT_L fell 0.25 V in the supply ramp and the outputs settled no sooner than from a cold start's 3 us. | A node charged at t = 0 while VIN is still 0 is not a state the macro can be in: B2 at VIN/2 under an empty r domain, VOUT_L above the l driver's wells. | Dropped: the runs keep their cold start; each refuses a window whose outputs still move (drift of the period means over 5.5-6.5 us above 2 mV; ss_1v40_0c moves 1.2 mV with the model-sized ring). |
+| 68 | vlcpor | With the hysteresis device as five 0.15/20 um NMOS in series (gate on VLC), stress_wake read vds and bulk 6.669 V, vgs and vgd 5.564 V on MD5B4/MD5B5 at 2507 ns, the power-down release (ff_1v65_70c); alone in a scratch deck with VLC stepping to 1.26 V in 5 ns the stack's nodes reached 7.31 V (DNB4) and 3.34 V (DNB3), and the main stack's midpoint DN 2.19 V. | Each node between two long devices gated by VLC (DNB1-4, DN) is held by nothing while VLC = 0, and carries ~0.3 fF. At a VLC step the kit's quasi-static charge model asks the channel's drain share of each device at once, and in saturation that share does not shrink as the drain rises, so the node runs away; with the kit's non-quasi-static model (rfmode=1) the same stack stays under 1.2 V. The same charge, dumped back when VLC falls in 50 ns at an entry, pulled the nodes and DETN to -0.60..-0.74 V (junctions forward), and the VIN ramp pulled the PMOS stack's midpoint DP to -1.97 V. | Detector redrawn with no node between two devices that are off together: one 0.15/26 um NMOS on VLC (no inner node), a PMOS pair 8 + 40 um held on, the 8 um shorted by a GO-gated PMOS for the hysteresis, so DP sits at VIN whenever the rail is down. stress_wake at ff_1v65_70c: vds 3.244, vgs 3.269, vgd 3.280, bulk 3.269 V, all set by the core (R1's MS, H1's MNpb, H2's MNbm1), the detector's own worst 1.729 V at the release; stress at ff_1v65_70c unchanged (3.244/3.269/3.280/3.269 V); trips 0.997-1.064 V rising, 0.937-1.008 V falling (vlcpor bench). |
+| 69 | vlcpor | Trial of that redraw without a capacitor on DETN: DETN fell to -0.62 V in the 200 ns VIN ramp (the NMOS's bulk-drain junction forward) and rose 0.13 V over VIN at the release (scratch deck of the stress_wake steps, ff_1v65_70c). | The 40 um PMOS's and the 26 um NMOS's channel charge is taken from DETN, ~1.5 fF, held only by tens of nA. | 5 fF MIM from DETN to VIN (Metal5 plate on VIN): DETN within -0.13..+0.09 V of the rails over the ramp, release and a 50 ns entry (scratch, ff_1v65_70c); vlcpor step_excursion_v 0.155-0.218 V with the macro's 30 ns entry (0.553-0.637 V before the redraw); -0.251 V in stress_pd at ff_1v65_70c; it moves the trips 4-8 mV outward and the release 0.02-0.11 us later. 10 fF held it within 0.10 V but moved the falling trip 13-15 mV. |
+| 70 | vlcpor | Trial of that redraw with the NMOS at the old stack's 32 um and the shorted PMOS at 12.7 um: rising trip 1.106-1.108 V at tt and ss_1v40_0c, over the 1.09 V row. | With its midpoint held at VIN while the rail is down, the 40 um PMOS has no body effect and pulls harder than the old floating pair did. | NMOS 26 um, shorted PMOS 8 um: rising 0.997-1.064 V, falling 0.937-1.008 V. |
+| 71 | bsw (l) | pgd_l 1.67 uW at tt against the 1.2 budget (bsw bench), with the drawn core's 33.7 fF on S | two long wires ran from the latch to the power device, S to the park PMOS and e to the pass PMOS, each stepping a full VIN against CT (the domain's wells under them) every cycle | MPpass, MPk, MNk and the PRE clamp beside the latch, G alone on the run (its step against CT is 0.5 VIN): pgd_l 1.36 uW at tt, hold_l_v 1.34 V at ss_1v40_0c; still over 1.2 |
+| 72 | bsw (in) | pgd_in 2.19 uW at tt with S and e each on a 20 fF run to the power device (bsw bench) | as the l class: two long wires in the domain where one does | the same: G alone on the run, pgd_in 1.87 uW at tt, ron_in 92.3 ohm at ss_1v40_0c |
+| 73 | bsw (r) | the r class drew 4.29 uW a switch at tt with a 26 um switch that met its 200 ohm row at 140 ohm (bsw bench, ss_1v40_0c) | the domain that rides X carries the switch's gate, its drain junction, the isolated well under it and Cb sized to its charge: each fF of it costs ~17 nW at tt | 20 um (8 fingers, well 12 um), Cb 56 um for cbq_r 26.4: ron_r 180 ohm at ss_1v40_0c, pgd_r 4.05 uW at tt; loaded ff efficiency 59.24 -> 59.48 % |
+| 74 | lvlshift | trial: latch PMOS 0.15/1.0 um (from 0.15/0.4) to cut the latch's contention: p_self_uw 0.314 against 0.309 at ff_1v65_70c (lvlshift bench, scratch) | the latch's charge is its two nodes' (~10 fC an edge, 20 fC a cycle through MP1/MP2): a weaker PMOS fights for longer, so the contention charge stays with X's capacitance | dropped: the shifter's own 0.28 uW at ff is latch 0.13, dead-time node 0.06, NAND 0.07 |
+| 75 | bsw (in) | trial: the CB inverter's PMOS gated by the fast ENB (the NMOS still by ENBD), to stop a crossing current on ENBD's slow rise: pgd_in 2.767 against 2.751 uW at ff_1v65_70c (bsw bench, scratch) | there was no crossing current to save: the CB pull-up carries the gate's charge through Cb (268 fC a cycle at ff, 204 fC of refill) | dropped |
+| 76 | precharge | trial: devices scaled to the model-sized ring (MPT3 3.2 um, MNB3 1.6 um, MPT2 1 um, MNB1 0.5 um, MPJ 2 um): loaded ff 0.03 uW less input power (efficiency 59.492 against 59.482 %), t_c3_90 1.36 us from 1.12 at ss_1v40_0c | its PMOS wells follow their T nodes through the maxsel, so little of the precharge moves with the ring | dropped: the path is kept as built |
+| 77 | bsw (g, l) | trial: narrower g (20 um) and l (48 um) power devices: pgd_g 0.297 from 0.317, pgd_l 1.186 from 1.198 uW at ss_1v40_0c, ron_g 188, ron_l 97 ohm (bsw bench, scratch) | the gate is a small part of these classes' drive at these widths; the R_on rows lose their margin for ~0.03 uW | dropped |
+| 78 | bsw (l) | trial: the l and in kicks at 3 um (from 3.5) once S was off the long run: the l switch never turned off at ss_1v40_0c (hold_l_v 0.00001 V, pgd_l 11.5 uW; bsw bench, scratch); in switched, 0.03 uW less at tt | the kick still moves c less than the S inverter's trip before the keeper pulls it back, as with the drawn S at 2.8 um (failure row 50): S's own wire was not what the kick fought | kicks kept at 3.5 um |
+| 79 | bsw (in), whole.py | a scratch copy of the loaded run with three 0 V meters inside each in switch (the CB pull-up, the local inverters, the refill) stopped at 2.06 us with 'timestep too small' on the ring's VIN meter (ff_1v65_70c); the same cells without them ran | not found: the added meter branches only (the same netlist runs through `signoff sim` at ss, tt and ff) | not used: the in class's excess in the macro over its bench (~0.5 uW a switch at ff) is left unlocated |
+| 80 | bsw_h | S inverter's NMOS 0.6 um (from 0.3) with the kick cut to 3 um: pgd_h 2.08 -> 2.34 uW, ton_h 10.5 -> 15.5 ns at ss_1v40_0c, pgd_h_on 0.05 -> 0.63 uW (bsw bench) | the smaller kick left c part-way down at turn-on; the wider MNs then conducted against MPs until the 4 um keeper pulled c to CB, all through the on window | dropped; MNs 0.3 um, kick 3.5 um |
+| 81 | bsw_h | isolation NWell of the CB well moved from CT to Y (to stop its junction to the substrate swinging 2 VIN, 0.38 uW of pgd_h at tt by what-if): the bsw bench stopped at 99.5 ns, timestep too small on the DR6 instance's enable node (tt) | not traced; the DR6 case holds Y at 0 through the supply ramp, so the CB well's junction to Y is the likely node (with no parasitic bipolar in the isolbox model it must stay reverse-biased) | dropped; the NWell stays on CT |
+| 82 | bsw_h3 (H3, way 2) | first cut (CB on Y while on, on X through an NMOS gated by e while off; park NMOS G -> W gated by e): on H3's ring levels 4.47 uW at tt against 4.33 for bsw_h on the same levels (scratch copy of the bsw bench); at ss_1v40_0c it never turned on (gate 0.36 V over X) | while on with X still rising to 2 VIN, CB on Y put e a full 1.5 VIN over W = X: the park NMOS fought the pass PMOS, Cb lost 111 fC a cycle, refilled from T3 at 1.5-2 VIN; at ss the park device most likely won the fight | CB on W = min(X, Y) while on (NMOS gated by S, in the well): e = W, the park NMOS sees Vgs 0 |
+| 83 | bsw_h3 | second cut (CB on W while on): 4.13 uW at tt against 4.33 (-0.2); at ss_1v40_0c the domain collapsed, Cb at 0.31 V and CB 0.62 V above X, the switch never conducted | the refill's lower PMOS was gated by CB and the CB-to-X NMOS by e: both need a live domain, so a domain that started low never recovered (each waits for the other) | both gated from the ring: the refill PMOS by X, the CB-to-X NMOS by RF = X + VIN (RF = VIN under X = 2 VIN while on): 3.48 uW at tt against 4.33, 1.84 at ss against 2.50, Cb ratio 31.0 / 29.9, R_on 375 / 447 ohm (scratch) |
+| 84 | bsw_h3 | third cut wired as H3 in the core: the stress bench's cold start stalled at 1.68 us (ff_1v65_70c, no progress after 35 min; stopped), and the loaded bench's at the same 1.68 us (ff_1v65_70c, stopped after 33 min; noload at tt and function at ss_1v40_0c ran); the bsw bench with bsw_h3 beside the other classes, and a deck of bsw_h3 alone, stopped at 372 ns (timestep too small, tt) | the deck's stop is the held-off case with Y under X (without it the deck runs): the CB-to-W device was gated by S, which sits at CB = X there, so it tied CB to W = Y while the RF-gated device tied CB to X. The stress stall was not traced; a cold start has Y under X the same way | CB-to-W device gated by G (W + VIN while on, W while off): the deck runs (own bench, bsw_h3); the stress bench not rerun |
+| 85 | bsw_h3 | with the CB-to-W device gated by G, held off at X = VIN, Y = 0.3 V, RF = 2 VIN with no enable edge: 3.56 uA from RF into Y (bsw_h3 bench, tt; limit 10 nA) | the latch powers up on: Cb fills from RF while the kick holds c at ENB = VIN = CB, so c sits at the bottom of the domain; on, the pass PMOS feeds G while the park NMOS (gate e = CB, over W = Y) pulls it to Y. bsw_h powers up off because its CB is GND while off and c is held at CT = VIN | not found by the deadline: a power-up state that does not rest on CB's level (bsw_h3 left out of the core; commits dbefb2f and 29d3378 hold it) |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
