@@ -94,13 +94,13 @@ well-junction rows read 1.28-1.49 V (a refill PMOS's source and the h latch's PM
 their n-wells): pending, with their reasons in `signoff/pending`. The supply-order rows hold at
 every corner.
 
-Since that run (`signoff sim` of each bench on commit a167c66's cells, schematic): the r switch
+Since that run (`signoff sim` of each bench as each change landed, schematic): the r switch
 20 um with Cb 56 um, the l and in drivers with G alone on the run to the power device (bsw bench
 at tt: l 1.36, in 1.87, r 4.05 uW a switch), and the ring re-sized by the model at the binding
 corner, C1/C2/C3 16/56/56 pF with 72 pF on VOUT_L. The loaded bench then reads efficiency
 60.15 % at ff_1v65_70c (a 6.5 us run) and 65.02 % at ss_1v40_0c with VOUT_H 1.879·VIN and VOUT_L
-0.4503·VIN there (7.5 us), VOUT_L ripple 35.7-37.6 mV; the detector redrawn, the wake's stress
-rows read 3.244-3.280 V. The no-load power (54.24 uW at tt before the re-sizing) still misses.
+0.4503·VIN there (7.5 us), VOUT_L ripple 35.7-37.6 mV; with the detector redrawn the wake's stress
+rows read 3.244-3.280 V (before the r, l and in change). The no-load power (54.24 uW at tt before the re-sizing) still misses.
 
 ![Cold start at tt](doc/startup_tt.png)
 
