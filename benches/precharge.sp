@@ -1,8 +1,8 @@
 precharge bench: cold start and hold with the real flying caps, and the running stress case
 * Two instances, each on its own VIN source (from {vdd} through 20 ohm) so that each current is
 * its own.
-* XPC, cold start and hold: C1/C2/C3 = 16/56/56 pF as single kit cap_cmim (1.5 fF/um2: 103.3 um
-* and 193.2 um squares), each Metal5 (MINUS, B side) plate with the kit's extraction figures to
+* XPC, cold start and hold: C1/C2/C3 = 16/64/64 pF as single kit cap_cmim (1.5 fF/um2: 103.3 um
+* and 206.6 um squares), each Metal5 (MINUS, B side) plate with the kit's extraction figures to
 * substrate (7.136 aF/um2, 27.5 aF/um). Every cap empty at t = 0; VIN ramps 0 -> {vdd} in
 * 100 ns and PRE (a lvlshift output, ~1 kohm) follows it: PRE = 1 from the start.
 *   t_c3_90_us: from t = 0 until V(T3,B3) reaches 0.9*VIN.
@@ -26,10 +26,10 @@ RPRE1 ps1 PRE1 1k
 XPC PRE1 VIN1 0 B1 T1 B2 T2 B3 T3 precharge
 XC1 T1 B1 cap_cmim w=103.3u l=103.3u
 XC1P B1 0 cparasitic c=87.5f
-XC2 T2 B2 cap_cmim w=193.2u l=193.2u
-XC2P B2 0 cparasitic c=288f
-XC3 T3 B3 cap_cmim w=193.2u l=193.2u
-XC3P B3 0 cparasitic c=288f
+XC2 T2 B2 cap_cmim w=206.6u l=206.6u
+XC2P B2 0 cparasitic c=327f
+XC3 T3 B3 cap_cmim w=206.6u l=206.6u
+XC3P B3 0 cparasitic c=327f
 
 * ---- running stress ----
 VVIN2 vs2 0 PWL(0 0 100n {vdd})

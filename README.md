@@ -96,11 +96,11 @@ every corner.
 
 Since that run (`signoff sim` of each bench as each change landed, schematic): the r switch
 20 um with Cb 56 um, the l and in drivers with G alone on the run to the power device (bsw bench
-at tt: l 1.36, in 1.87, r 4.05 uW a switch), and the ring re-sized by the model at the binding
-corner, C1/C2/C3 16/56/56 pF with 72 pF on VOUT_L. The loaded bench then reads efficiency
-60.15 % at ff_1v65_70c (a 6.5 us run) and 65.02 % at ss_1v40_0c with VOUT_H 1.879·VIN and VOUT_L
-0.4503·VIN there (7.5 us), VOUT_L ripple 35.7-37.6 mV; with the detector redrawn the wake's stress
-rows read 3.244-3.280 V (before the r, l and in change). The no-load power (54.24 uW at tt before the re-sizing) still misses.
+at tt: l 1.36, in 1.87, r 4.05 uW a switch); the loaded bench reads efficiency 59.93 % at
+ff_1v65_70c and the noload bench 54.24 uW at tt, both still short. With the detector redrawn the
+wake's stress rows read 3.244-3.280 V (before the r, l and in change). A ring re-sized to
+16/56/56 pF reached 60.14 % at ff_1v65_70c but stopped the macro's runs at tt, and was dropped
+(design failures, row 87).
 
 ![Cold start at tt](doc/startup_tt.png)
 

@@ -7,8 +7,8 @@ silver-oxide cell.
 
 - VOUT_H = 2·VIN at 20 µA for the sensor domain, VOUT_L = VIN/2 at 50 µA for timekeeping.
 - VIN 1.40–1.65 V (typical 1.55 V), 0–70 °C, no trim.
-- One three-capacitor ring (C1/C2/C3 = 16/56/56 pF of cap_cmim, sized by the model) switched at
-  4 MHz from a 12 MHz clock in three phases, with 72 pF of on-chip decoupling on VOUT_L.
+- One three-capacitor ring (C1/C2/C3 = 16/64/64 pF of cap_cmim, sized by the model) switched at
+  4 MHz from a 12 MHz clock in three phases, with 56 pF of on-chip decoupling on VOUT_L.
 - Every NMOS power switch driven from its own bootstrap capacitor; the r and h switches in
   isolated p-wells; the off gate parked on the switch's lower terminal.
 - Power-down held in the VIN domain, with the logic supply cut behind a header; wake in about
@@ -54,8 +54,8 @@ draw the rated current at each output's limit (1.85·VIN / 20 µA and 0.44·VIN 
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 8f34d13 (its ring: C1/C2/C3 16/64/64 pF and 56 pF on VOUT_L; its drivers before the
-smaller r switch and the l and in drivers' single run to the power device)
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 8f34d13 (its drivers before the smaller r
+switch and the l and in drivers' single run to the power device)
 (`signoff run signoff/pitsplit.toml` and `signoff run signoff/core.toml`), ngspice 45 with the kit's
 models at the three locked corners. *worst* is the worst over the corners (and mismatch samples)
 that the row names, *where* its corner, *range* the spread over them. *source* says what the
@@ -191,7 +191,7 @@ loaded bench of the CI run of 8f34d13). Drawn by `scripts/plot_ripple.py` from t
 `loaded.txt`.*
 
 VOUT_L is fed in two of the three phases (La in PHI1, Lb in PHI2) and falls at its load's
-I / C in the third; with 56 pF on chip beside the 100 pF load (the ring of that run, 16/64/64 pF) its ripple is 39.5–41.3 mV over
+I / C in the third; with 56 pF on chip beside the 100 pF load its ripple is 39.5–41.3 mV over
 the corners (stretch row `ripple_l`, 40 mV: met at ff_1v65_70c, missed at tt and
 ss_1v40_0c). VOUT_H reads 55.4–58.7 mV over the last microsecond of the same runs.
 

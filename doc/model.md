@@ -50,10 +50,12 @@ the margins still taken at ss_1v40_0c:
 | 16/64/56 | 64 | 67.14 / 64.69 / 61.66 | 40.5 | 18.5 | 39.8 / 39.2 / 37.5 |
 | 16/48/64 | 72 | 67.24 / 64.88 / 61.93 | 46.8 | 9.5 | 39.1 / 38.5 / 36.9 |
 
-Adopted: 16/56/56 pF with 72 pF on VOUT_L, the best at ff_1v65_70c among the arrays that keep
-10 mV on both outputs at ss_1v40_0c, and the least VOUT_L ripple of them (16/48/64 leaves 9.5 mV
-on VOUT_L). Each 8.0 pF instance off a B node saves its 46.1 fF plate, about 0.5 µW at
-ff_1v65_70c. Same 25 instances, same MIM area.
+Tried and not adopted: 16/56/56 pF with 72 pF on VOUT_L, the best at ff_1v65_70c among the
+arrays that keep 10 mV on both outputs at ss_1v40_0c (16/48/64 leaves 9.5 mV on VOUT_L). Each
+8.0 pF instance off a B node saves its 46.1 fF plate, about 0.5 µW at ff_1v65_70c. The loaded
+bench read 60.14 % at ff_1v65_70c and 65.02 % at ss_1v40_0c with it, but at tt every run of the
+whole macro stopped with 'timestep too small' on H2's gate (CI run on a clean clone of a167c66;
+design failures, row 87). The ring stays 16/64/64 pF with 56 pF.
 
 All MIM stays within the kit's recommended total (MIM.gR, 174,800 µm²): the 25 instances of
 73 × 73 µm take 133,225 µm², the same as the first ring's, and the switches' bootstrap and kick

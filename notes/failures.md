@@ -89,7 +89,8 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 83 | bsw_h3 | second cut (CB on W while on): 4.13 uW at tt against 4.33 (-0.2); at ss_1v40_0c the domain collapsed, Cb at 0.31 V and CB 0.62 V above X, the switch never conducted | the refill's lower PMOS was gated by CB and the CB-to-X NMOS by e: both need a live domain, so a domain that started low never recovered (each waits for the other) | both gated from the ring: the refill PMOS by X, the CB-to-X NMOS by RF = X + VIN (RF = VIN under X = 2 VIN while on): 3.48 uW at tt against 4.33, 1.84 at ss against 2.50, Cb ratio 31.0 / 29.9, R_on 375 / 447 ohm (scratch) |
 | 84 | bsw_h3 | third cut wired as H3 in the core: the stress bench's cold start stalled at 1.68 us (ff_1v65_70c, no progress after 35 min; stopped), and the loaded bench's at the same 1.68 us (ff_1v65_70c, stopped after 33 min; noload at tt and function at ss_1v40_0c ran); the bsw bench with bsw_h3 beside the other classes, and a deck of bsw_h3 alone, stopped at 372 ns (timestep too small, tt) | the deck's stop is the held-off case with Y under X (without it the deck runs): the CB-to-W device was gated by S, which sits at CB = X there, so it tied CB to W = Y while the RF-gated device tied CB to X. The stress stall was not traced; a cold start has Y under X the same way | CB-to-W device gated by G (W + VIN while on, W while off): the deck runs (own bench, bsw_h3); the stress bench not rerun |
 | 85 | bsw_h3 | with the CB-to-W device gated by G, held off at X = VIN, Y = 0.3 V, RF = 2 VIN with no enable edge: 3.56 uA from RF into Y (bsw_h3 bench, tt; limit 10 nA) | the latch powers up on: Cb fills from RF while the kick holds c at ENB = VIN = CB, so c sits at the bottom of the domain; on, the pass PMOS feeds G while the park NMOS (gate e = CB, over W = Y) pulls it to Y. bsw_h powers up off because its CB is GND while off and c is held at CT = VIN | not found by the deadline: a power-up state that does not rest on CB's level (bsw_h3 left out of the core; commits dbefb2f and 29d3378 hold it) |
-| 86 | benches (whole.py), ring | With the ring re-sized to 16/56/56 pF the loaded bench refused its ss_1v40_0c run: VOUT_H's period means moved 2.194 mV over the 5.5-6.5 us window (at most 2 mV); ff_1v65_70c read 60.15 %. | Less flying capacitance on C2 and C3: the cold start's last tail at the slow corner is longer. | The steady-state runs end at 7.5 us, the window 6.5-7.5 us (loaded, noload and model benches). |
+| 86 | benches (whole.py), ring | With the ring re-sized to 16/56/56 pF the loaded bench refused its ss_1v40_0c run: VOUT_H's period means moved 2.194 mV over the 5.5-6.5 us window (at most 2 mV); ff_1v65_70c read 60.15 %. | Less flying capacitance on C2 and C3: the cold start's last tail at the slow corner is longer. | Runs to 7.5 us (window 6.5-7.5 us) settled it (0.30 mV at ss_1v40_0c); dropped with the re-sizing (row 87), the runs keep 6.5 us. |
+| 87 | ring | With C1/C2/C3 16/56/56 pF and 72 pF on VOUT_L every run of the whole macro at tt stopped with 'timestep too small' on H2's gate (function at 1.82 us, wake at 4.40 us, supply_order at 7.23 us, loaded, model and the four loaded mismatch samples; CI run on a clean clone of a167c66); ss_1v40_0c and ff_1v65_70c ran (efficiency 65.02 and 60.14 %). | Not found: the runs at the other corners and the block benches ran; the step fails on the h switch's gate as H2 switches. | Dropped: the ring stays 16/64/64 pF with 56 pF; the efficiency row stays pending at 59.93 %. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -150,8 +151,9 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    device (rows 71-73): efficiency 59.93 % at ff_1v65_70c (loaded bench, `signoff sim` of the
    merged cells); then the ring re-sized by the model at the binding corner, C1/C2/C3 16/56/56 pF
    with 72 pF on VOUT_L (model notes): 60.15 % at ff_1v65_70c, VOUT_L ripple 35.7 mV there
-   (loaded bench, 6.5 us run, `signoff sim` of commit 4e8c0dd's cells). Adopted; the h way 2 on
-   H3 was tried and not landed (notes/attempts/h_drive_1.md).
+   (loaded bench, 6.5 us run, `signoff sim` of commit 4e8c0dd's cells), but every whole-macro run
+   at tt stopped on H2's gate (row 87). The driver changes adopted, the re-sizing dropped; the h
+   way 2 on H3 was tried and not landed (notes/attempts/h_drive_1.md).
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
