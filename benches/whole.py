@@ -252,14 +252,13 @@ def whole(run, mode):
         # of a 7 us run's, the efficiency within 0.001 points and the no-load power 0.01 uW above
         tran, t_end = f".tran 1n {T_RUN * 1e6:g}u 0 2n uic\n", T_RUN
     vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l) v(vlc)"
-    if mode in ("noload", "loaded"):
+    if mode == "noload":
         vecs += "".join(f" i(v.xdut.{meter.lower()})" for meter, _, _ in METERS)
         vecs += "".join(f" i(v.xdut.xring.xcore.vm_{c})" for c in CLASSES)
         vecs += "".join(f" v(xdut.xring.{n.lower()})" for n in RING_NODES)
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
                + f"save {vecs}\nrun\nwrdata {mode}.txt {vecs}\n.endc\n")
-    ngspice(run, mode, deck(mode, params, loads, tran, control, extra,
-                                  meters=mode in ("noload", "loaded")),
+    ngspice(run, mode, deck(mode, params, loads, tran, control, extra, meters=mode == "noload"),
             3 * 3600)
     w = read_wrdata(run / f"{mode}.txt")
     return w, t_end
@@ -319,11 +318,11 @@ def main():
     vin_mean = m.mean(t, vin, t0, t1)
     print(f"note: VIN and VLOGIC pins {p_pins * 1e6:.2f} uW, logic netlist {p_logic * 1e6:.2f} uW",
           file=sys.stderr)
-    # the meters' current flows from VIN into the instances (ngspice: into the + node)
-    p_ls, p_ring = (m.supply_power(t, vin, column(w, f"i(v.xdut.{meter.lower()})"), t0, t1)
-                    for meter, _, _ in METERS)
-    where_it_goes(w, t0, t1, p_vin, p_pins, p_ls, p_ring, p_logic)
     if mode == "noload":
+        # the meters' current flows from VIN into the instances (ngspice: into the + node)
+        p_ls, p_ring = (m.supply_power(t, vin, column(w, f"i(v.xdut.{meter.lower()})"), t0, t1)
+                        for meter, _, _ in METERS)
+        where_it_goes(w, t0, t1, p_vin, p_pins, p_ls, p_ring, p_logic)
         print(f"p_in_uw = {p_in * 1e6:.4f}")
         return
     o = rated_outputs(w, t0, t1, vdd)

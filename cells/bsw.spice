@@ -51,10 +51,8 @@
 * latch and must stay short in the drawing: 5 fF each here (r: 6 fF on c, 8 fF on d, as a drawn
 * core gave 5.3 fF on the latch-only node and 7.4 fF on the one with a gate beside the latch), and
 * each kick is sized to its node's load (at 10 fF the l and h classes stop switching at ss, 1.40 V). The nodes that carry
-* the long wires to the power device (r: e = the buffered c) get 5 fF to GND and 15 fF to CT,
-* as a drawn core gave (~30 fF each, most of it to the wells of the domain). In l and in the
-* pass and park devices sit at the latch and only G runs to the power device: one long wire in
-* place of two (S and e), on the node whose step against CT is the smaller.
+* the long wires to the power device (S, and e = the buffered c) get 5 fF to GND and 15 fF to CT,
+* as a drawn core gave (~30 fF each, most of it to the wells of the domain).
 
 * ============================== g ==============================
 .subckt bsw_g X Y EN PRE VIN GND
@@ -80,16 +78,13 @@ XWENB ENB GND cparasitic c=1f
 
 * ============================== r ==============================
 .subckt bsw_r X Y EN PRE VIN GND
-* power switch in its own p-well on X: no body effect, R_on <= 200 ohm at 1.5 VIN. 20 um, not
-* 26: the domain that rides X is the r class's cost (bsw bench, ss_1v40_0c: ron_r 180 ohm from
-* 140, pgd_r 2.89 uW from 3.11; tt: 4.05 uW from 4.29)
-XMS Y G X X sg13_hv_nmos w=20u l=0.45u ng=8
-* isolated well under the 8 fingers (12 um, from 14 um under 10)
-XISO X CT GND isolbox w=12u l=6u
-* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V, with the wire loads below
-* (cbq_r 26.4 at ss_1v40_0c with the 20 um switch; 28.4 at 60 um with the 26 um one)
-XCB CT X cap_cmim w=56u l=56u
-XCBP X GND cparasitic c={7.136e-18*3136 + 27.5e-18*224}
+* power switch in its own p-well on X: no body effect, R_on <= 200 ohm at 1.5 VIN
+XMS Y G X X sg13_hv_nmos w=26u l=0.45u ng=10
+XISO X CT GND isolbox w=14u l=6u
+* Cb from CT to X (CB = X): 25x the charge it gives up at ss, 1.40 V and at ff with cap bcs
+* (cbq_r 25.04 there at 59 um, scripts/crossings.toml), with the wire loads below
+XCB CT X cap_cmim w=60u l=60u
+XCBP X GND cparasitic c={7.136e-18*3600 + 27.5e-18*240}
 * refill from VIN while G = X = 0 (n-well on CT >= VIN)
 XMPct CT G VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * G from e (= not d, three inverters): MPpass (CT -> G) and MNoff (G -> X), both gated by e
@@ -155,16 +150,14 @@ XWENA ENA GND cparasitic c=1f
 * c = CT, S = CB while off; c = CB, S = CT while on. S gates the refill (MPct) and the park
 * PMOS; c gates the pass PMOS. The kick on c flips the latch.
 .subckt bsw_sw X Y EN PRE VIN GND CT CB G ENB S wms=50u ngms=20 cbw=30u cbl=30u wpass=1u
-+ wck=3.5u wpk=2u wg=5f wgc=15f
++ wck=3.5u wpk=2u ws=5f wsc=15f
 XMS Y G X GND sg13_hv_nmos w={wms} l=0.45u ng={ngms}
 XCB CT CB cap_cmim w={cbw} l={cbl}
 XCBP CB GND cparasitic c={7.136e-18*cbw*cbl*1e12 + 27.5e-18*2*(cbw+cbl)*1e6}
 * refill while S = CB = 0
 XMPct CT S VIN CT sg13_hv_pmos w=0.5u l=0.4u ng=1
 * pass PMOS CT -> G, gated by e = not S (= c): the kicked node c drives only the latch, so it
-* stays short in the drawing; MPpass, MPk, MNk and the PRE clamp sit beside the latch and G
-* alone runs to the power device (with S and e on that run: pgd_l 1.67, pgd_in 2.19 uW at tt,
-* bsw bench; with G on it: 1.36, 1.87)
+* stays short in the drawing; e carries the wire to the power device
 XMPpass G e CT CT sg13_hv_pmos w={wpass} l=0.4u ng=1
 * turn-off runs c -> S -> e: MNs 1 um and MPe 1 um take S down and e up within ~2 ns at ss (at
 * 0.3 and 0.5 um the l switch's turn-off took 8.4 ns at ss and its gap to the next switch's
@@ -187,17 +180,14 @@ XMNk G ENB X GND sg13_hv_nmos w=1u l=0.45u ng=1
 * PRE clamp G -> X, stacked (G up to 2 VIN)
 XMNpa G VIN pa GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMNpb pa PRE X GND sg13_hv_nmos w=0.3u l=0.45u ng=1
-* G: 3 fF at the power device and the run to it (wg to GND, wgc to the domain's wells on CT);
-* S and e stay in the latch, 5 fF each as c
-XWG G GND cparasitic c={3f + wg}
-XWGC G CT cparasitic c={wgc}
+XWG G GND cparasitic c=3f
 XWCT CT GND cparasitic c=3f
 XWCB CB GND cparasitic c=1f
 XWC c GND cparasitic c=5f
-XWS S GND cparasitic c=2f
-XWSC S CT cparasitic c=3f
-XWE e GND cparasitic c=2f
-XWEC e CT cparasitic c=3f
+XWS S GND cparasitic c={ws}
+XWSC S CT cparasitic c={wsc}
+XWE e GND cparasitic c=5f
+XWEC e CT cparasitic c=15f
 XWPA pa GND cparasitic c=0.2f
 .ends bsw_sw
 
@@ -213,11 +203,11 @@ XWENBD ENBD GND cparasitic c=0.5f
 
 * ============================== l ==============================
 .subckt bsw_l X Y EN PRE VIN GND
-* 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10); the run to the power
-* device with the drawn core's 33.7 fF (design failures row 42, then on S), split as the other
-* wire loads, 1:3 to GND and CT, now on G: hold_l_v 1.34 V, cbq_l 17.7, ron_l 91 ohm at
-* ss_1v40_0c (1.32 V, 15.6, 93 ohm with it on S; bsw bench)
-Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=34u cbl=34u wg=8.4f wgc=25.3f
+* 50 um: R_on <= 100 ohm at 0.5 VIN with body effect (design review DR10); S with the drawn
+* core's 33.7 fF (design failures row 42), split as the other wire loads, 1:3 to GND and CT: the
+* latch holds its off state at ss_1v40_0c with it (hold_l_v, bsw bench). Cb 34 um for 15x with
+* that S (cbq_l 15.6 at ss_1v40_0c; 14.8 at 33 um)
+Xsw X Y EN PRE VIN GND ct cb g enb s bsw_sw wms=50u ngms=20 cbw=34u cbl=34u ws=8.4f wsc=25.3f
 Xinv EN VIN GND enb enbd bsw_inv
 * bottom plate: GND while off (ENBD), X while on: gate S (= CT while on, CB while off; G
 * parked on X would leave it half on)

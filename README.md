@@ -94,13 +94,10 @@ well-junction rows read 1.28-1.49 V (a refill PMOS's source and the h latch's PM
 their n-wells): pending, with their reasons in `signoff/pending`. The supply-order rows hold at
 every corner.
 
-Since that run (`signoff sim` of each bench as each change landed, schematic): the r switch
-20 um with Cb 56 um, the l and in drivers with G alone on the run to the power device (bsw bench
-at tt: l 1.36, in 1.87, r 4.05 uW a switch); the loaded bench reads efficiency 59.93 % at
-ff_1v65_70c and the noload bench 54.24 uW at tt, both still short. With the detector redrawn the
-wake's stress rows read 3.244-3.280 V (before the r, l and in change). A ring re-sized to
-16/56/56 pF reached 60.14 % at ff_1v65_70c but stopped the macro's runs at tt, and was dropped
-(design failures, row 87).
+Since that run (`signoff sim`, schematic): with the detector redrawn the wake's stress rows read
+3.255-3.280 V at ff_1v65_70c. A smaller r switch with the l and in drivers' single run to the
+power device (59.93 % at ff_1v65_70c) and a ring re-sized to 16/56/56 pF (60.14 %) stopped runs of
+the macro at tt on H2's gate and were taken out (design failures, rows 86-88).
 
 ![Cold start at tt](doc/startup_tt.png)
 

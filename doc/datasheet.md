@@ -54,8 +54,7 @@ draw the rated current at each output's limit (1.85·VIN / 20 µA and 0.44·VIN 
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 8f34d13 (its drivers before the smaller r
-switch and the l and in drivers' single run to the power device)
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 8f34d13
 (`signoff run signoff/pitsplit.toml` and `signoff run signoff/core.toml`), ngspice 45 with the kit's
 models at the three locked corners. *worst* is the worst over the corners (and mismatch samples)
 that the row names, *where* its corner, *range* the spread over them. *source* says what the

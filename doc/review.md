@@ -58,5 +58,5 @@ says otherwise; the CI run of that commit gives the rows' own figures.
 | PD1 | a VOUT_H + VIN pump cannot start from an empty VOUT_H | no pump: way 1 keeps the switched plate, which starts from VOUT_H = 0 | `function` at ss_1v40_0c (cold start, both outputs): ok, 3.36-3.58 us | handled |
 | PD2 | a park device gated at VOUT_H parks no gate where the terminals meet or swap | no park device is gated at VOUT_H alone: MNoff's gate f is held on CB once the domain is down; with Y below X, f = e = VIN ties G to Y, then the lower terminal | `bsw` off cases b and c, rows `bsw_off_h_b_*`, `bsw_off_h_c_*` | handled (case c 0.006-0.060 nA) |
 | PD3 | a static h domain stands 2.5-3 VIN over the parked gate | no static domain (way 1) | `stress` rows | handled by the choice of way 1 |
-| PD4 | the in class cannot refill to 2 VIN without losing overdrive | the in class kept as built (VIN on, GND off) | `bsw` `pgd_in_uw` 1.87 uW at tt with G alone on the run (row `bsw_pgd_in`, <= 2.2; 2.19 in the CI run of 8f34d13), `ron_in_ohm` | handled; in the macro its VIN pins read 3.2 uW a switch (noload notes) |
-| PD5 | the r line of 3.0 uW a switch is below what r keeps | r budgeted at 4.5 uW | `bsw` `pgd_r_uw` 4.05 uW at tt with the 20 um switch (4.29 in the CI run of 8f34d13), row `bsw_pgd_r` | handled |
+| PD4 | the in class cannot refill to 2 VIN without losing overdrive | the in class kept as built (VIN on, GND off) | `bsw` `pgd_in_uw` 2.19 uW at tt (row `bsw_pgd_in`, <= 2.2), `ron_in_ohm` | handled; in the macro its VIN pins read 3.2 uW a switch (noload notes) |
+| PD5 | the r line of 3.0 uW a switch is below what r keeps | r budgeted at 4.5 uW | `bsw` `pgd_r_uw` 4.29 uW at tt, row `bsw_pgd_r` | handled |

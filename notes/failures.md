@@ -91,6 +91,7 @@ Each failure met while designing, with its cause and its fix. Newest last.
 | 85 | bsw_h3 | with the CB-to-W device gated by G, held off at X = VIN, Y = 0.3 V, RF = 2 VIN with no enable edge: 3.56 uA from RF into Y (bsw_h3 bench, tt; limit 10 nA) | the latch powers up on: Cb fills from RF while the kick holds c at ENB = VIN = CB, so c sits at the bottom of the domain; on, the pass PMOS feeds G while the park NMOS (gate e = CB, over W = Y) pulls it to Y. bsw_h powers up off because its CB is GND while off and c is held at CT = VIN | not found by the deadline: a power-up state that does not rest on CB's level (bsw_h3 left out of the core; commits dbefb2f and 29d3378 hold it) |
 | 86 | benches (whole.py), ring | With the ring re-sized to 16/56/56 pF the loaded bench refused its ss_1v40_0c run: VOUT_H's period means moved 2.194 mV over the 5.5-6.5 us window (at most 2 mV); ff_1v65_70c read 60.15 %. | Less flying capacitance on C2 and C3: the cold start's last tail at the slow corner is longer. | Runs to 7.5 us (window 6.5-7.5 us) settled it (0.30 mV at ss_1v40_0c); dropped with the re-sizing (row 87), the runs keep 6.5 us. |
 | 87 | ring | With C1/C2/C3 16/56/56 pF and 72 pF on VOUT_L every run of the whole macro at tt stopped with 'timestep too small' on H2's gate (function at 1.82 us, wake at 4.40 us, supply_order at 7.23 us, loaded, model and the four loaded mismatch samples; CI run on a clean clone of a167c66); ss_1v40_0c and ff_1v65_70c ran (efficiency 65.02 and 60.14 %). | Not found: the runs at the other corners and the block benches ran; the step fails on the h switch's gate as H2 switches. | Dropped: the ring stays 16/64/64 pF with 56 pF; the efficiency row stays pending at 59.93 %. |
+| 88 | bsw (r, l, in), whole.py | With the re-sizing taken out, loaded mismatch sample 1 at tt still stopped with 'timestep too small' on H2's gate at 1.816 us (the same place), with the 20 um r switch, the l and in drivers' single run (rows 71-73) and the loaded run's meters inside the core; samples 2 and 3 ran (62.69, 62.75 %). | Not found in the time: the h switch is unchanged; the ring's dynamics at the start of RUN changed with the r, l and in drivers. | Taken out: the drivers, whole.py and the fault patch as in the CI run of 8f34d13 (pgd_l 1.67, pgd_in 2.19, pgd_r 4.29 uW); rows 71-73 stand as tried. |
 
 ## Efficiency and no-load power: the gate-drive loss (design review DR1)
 
@@ -152,8 +153,9 @@ The rows `efficiency` and `noload_power` miss with the first-cut driver. Attempt
    merged cells); then the ring re-sized by the model at the binding corner, C1/C2/C3 16/56/56 pF
    with 72 pF on VOUT_L (model notes): 60.15 % at ff_1v65_70c, VOUT_L ripple 35.7 mV there
    (loaded bench, 6.5 us run, `signoff sim` of commit 4e8c0dd's cells), but every whole-macro run
-   at tt stopped on H2's gate (row 87). The driver changes adopted, the re-sizing dropped; the h
-   way 2 on H3 was tried and not landed (notes/attempts/h_drive_1.md).
+   at tt stopped on H2's gate (row 87), and with the drivers alone one loaded mismatch sample at
+   tt stopped there too (row 88): both taken out; the h way 2 on H3 was tried and not landed
+   (notes/attempts/h_drive_1.md).
 
 ## maxsel: M below max(A, B) in the dead zone (row maxsel_low)
 
