@@ -88,10 +88,9 @@ the slow corner for the switches (R_on 171/93/95/140/448 ohm for g/l/in/r/h agai
 200/100/100/200/600), for the level shifter's dead time and hold, the precharge and the
 cut-rail detector's trips (0.945-1.004 V falling, 1.017-1.067 V rising). The device stress
 checks at ff hold over a cold start and over power-down entered in each phase (`stress`,
-`stress_pd`); over a wake (`stress_wake`) the detector's hysteresis stack read 6.67 V (redrawn since: 3.28 V at
-ff_1v65_70c, set by the core; signoff sim), and the
-well-junction rows read 1.28-1.49 V (a refill PMOS's source and the h latch's PMOS drain above
-their n-wells): pending, with their reasons in `signoff/pending`. The supply-order rows hold at
+`stress_pd`); over a wake (`stress_wake`) the detector's hysteresis stack read 6.67 V
+(redrawn since, below), and the well-junction rows read 1.28-1.49 V (a refill PMOS's source and
+the h latch's PMOS drain above their n-wells): pending, with their reasons in `signoff/pending`. The supply-order rows hold at
 every corner.
 
 Since that run (`signoff sim`, schematic): with the detector redrawn the wake's stress rows read
