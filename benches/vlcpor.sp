@@ -11,6 +11,8 @@
 *   trip_fall_v  VLC where HOLD rises again (above VIN/2) on the falling ramp
 *   i_pd_na      VIN current, power-down, VLC = 0 (2-3.5 us)
 *   i_run_na     VIN current, VLC at {vlogic}, held released (48-54 us)
+*   hold_top_v   highest HOLD while VLC stands at {vlogic} after the slow ramp (50-54 us): near
+*                0 once the hold has let go at the least rail the bench is given
 *   step_excursion_v  worst excursion of DETN or DP outside GND..VIN over the fast release and
 *                entry (129-134 us): the long devices' channel charge on the detector's nodes
 *   t_release_us VLC step to HOLD falling, the fast release
@@ -31,6 +33,7 @@ CR RST_N 0 5f
 .meas tran i_run_avg AVG par('-i(VVIN)') FROM=48u TO=54u
 .meas tran i_pd_na PARAM='i_pd_avg*1e9'
 .meas tran i_run_na PARAM='i_run_avg*1e9'
+.meas tran hold_top_v MAX v(hold) FROM=50u TO=54u
 .meas tran detn_hi MAX par('v(xdut.detn)-v(vin)') FROM=129u TO=134u
 .meas tran detn_lo MIN v(xdut.detn) FROM=129u TO=134u
 .meas tran dp_hi MAX par('v(xdut.dp)-v(vin)') FROM=129u TO=134u
