@@ -13,8 +13,9 @@
 *   i_run_na     VIN current, VLC at {vlogic}, held released (48-54 us)
 *   hold_top_v   highest HOLD while VLC stands at {vlogic} after the slow ramp (50-54 us): near
 *                0 once the hold has let go at the least rail the bench is given
-*   step_excursion_v  worst excursion of DETN or DP outside GND..VIN over the fast release and
-*                entry (129-134 us): the long devices' channel charge on the detector's nodes
+*   step_excursion_v  worst excursion of DETN, the NMOS string's inner nodes or the shorted
+*                PMOS node outside GND..VIN over the fast release and entry (129-134 us): the
+*                strings' channel charge on the detector's nodes
 *   t_release_us VLC step to HOLD falling, the fast release
 .include cells/vlcpor.spice
 VVIN vin_s 0 PWL(0 0 1u {vdd})
@@ -36,9 +37,27 @@ CR RST_N 0 5f
 .meas tran hold_top_v MAX v(hold) FROM=50u TO=54u
 .meas tran detn_hi MAX par('v(xdut.detn)-v(vin)') FROM=129u TO=134u
 .meas tran detn_lo MIN v(xdut.detn) FROM=129u TO=134u
-.meas tran dp_hi MAX par('v(xdut.dp)-v(vin)') FROM=129u TO=134u
-.meas tran dp_lo MIN v(xdut.dp) FROM=129u TO=134u
-.meas tran step_excursion_v PARAM='max(max(detn_hi, dp_hi), -min(detn_lo, dp_lo))'
+.meas tran dn1_hi MAX par('v(xdut.dn1)-v(vin)') FROM=129u TO=134u
+.meas tran dn1_lo MIN v(xdut.dn1) FROM=129u TO=134u
+.meas tran dn2_hi MAX par('v(xdut.dn2)-v(vin)') FROM=129u TO=134u
+.meas tran dn2_lo MIN v(xdut.dn2) FROM=129u TO=134u
+.meas tran dn3_hi MAX par('v(xdut.dn3)-v(vin)') FROM=129u TO=134u
+.meas tran dn3_lo MIN v(xdut.dn3) FROM=129u TO=134u
+.meas tran dn4_hi MAX par('v(xdut.dn4)-v(vin)') FROM=129u TO=134u
+.meas tran dn4_lo MIN v(xdut.dn4) FROM=129u TO=134u
+.meas tran dn5_hi MAX par('v(xdut.dn5)-v(vin)') FROM=129u TO=134u
+.meas tran dn5_lo MIN v(xdut.dn5) FROM=129u TO=134u
+.meas tran dn6_hi MAX par('v(xdut.dn6)-v(vin)') FROM=129u TO=134u
+.meas tran dn6_lo MIN v(xdut.dn6) FROM=129u TO=134u
+.meas tran dn7_hi MAX par('v(xdut.dn7)-v(vin)') FROM=129u TO=134u
+.meas tran dn7_lo MIN v(xdut.dn7) FROM=129u TO=134u
+.meas tran dn8_hi MAX par('v(xdut.dn8)-v(vin)') FROM=129u TO=134u
+.meas tran dn8_lo MIN v(xdut.dn8) FROM=129u TO=134u
+.meas tran dn9_hi MAX par('v(xdut.dn9)-v(vin)') FROM=129u TO=134u
+.meas tran dn9_lo MIN v(xdut.dn9) FROM=129u TO=134u
+.meas tran dp3_hi MAX par('v(xdut.dp3)-v(vin)') FROM=129u TO=134u
+.meas tran dp3_lo MIN v(xdut.dp3) FROM=129u TO=134u
+.meas tran step_excursion_v PARAM='max(max(max(max(max(max(max(max(max(max(max(detn_hi, dn1_hi), dn2_hi), dn3_hi), dn4_hi), dn5_hi), dn6_hi), dn7_hi), dn8_hi), dn9_hi), dp3_hi), -min(min(min(min(min(min(min(min(min(min(detn_lo, dn1_lo), dn2_lo), dn3_lo), dn4_lo), dn5_lo), dn6_lo), dn7_lo), dn8_lo), dn9_lo), dp3_lo))'
 .meas tran t_rel TRIG v(vlc) VAL={vlogic/2} RISE=2 TARG v(hold) VAL={vdd/2} FALL=2
 .meas tran t_release_us PARAM='t_rel*1e6'
 .tran 10n 134u

@@ -33,8 +33,15 @@ sg13g2 logic on VLC) takes CLK, RST_N and PD and drives CTL[14].
 
 ## 3. Operating conditions
 
-The conditions under which every figure of section 4 holds; the three corners of section 4 span
-them.
+The conditions the macro is specified over. The figures of section 4 come from the three corners
+below, which do not span the table. Beyond them the project's own runs cover the cut-rail detector
+at VIN 1.40 and 1.65 V, 0 and 70 °C with VLOGIC at 1.14 V, with typical, slow and fast transistors
+(rows `vlcpor_trip_rise_range`, `vlcpor_trip_fall_range`, `vlcpor_hold_range`), and the cold start
+at VIN 1.65 V, 0 °C and VLOGIC 1.14 V with typical and slow transistors (`function_hivin_cold`,
+`startup_hivin_cold`). With slow transistors at VIN 1.40 V and 70 °C the whole circuit's run fails
+after the wake: there the wake bench stops with 'timestep too small' at 5.16 µs, 2.66 µs after PD
+falls, on H2's isolated p-well (signoff sim of the wake bench, schematic), so that corner has no
+figure.
 
 | item | min | typ | max | unit |
 |---|---|---|---|---|
