@@ -2,7 +2,7 @@
 * vlcpor: power-on reset and hold on the cut logic rail
 * ---------------------------------------------------------------------------
 * VLC is the header's output, not the VLOGIC pin. RST_N (0/VLC) to the controller, HOLD
-* (0/VIN) to the 14 shifters: held while VLC is down or PDH is high, released 0.52-1.07 us
+* (0/VIN) to the 14 shifters: held while VLC is down or PDH is high, released 0.54-1.09 us
 * after VLC steps up with PDH low (vlcpor bench, t_release_us, VIN 1.40-1.65 V, 0-70 C, every
 * corner), RST_N first, HOLD two gate delays later (design review PC3, CR4).
 *
@@ -22,9 +22,9 @@
 * detector: a string of 10 hv NMOS (0.3/4 um, gates on VLC) against a string of 53 hv PMOS
 * (0.3/1 um, gates on GND, held on) from VIN. Short devices in series work near their
 * zero-tempco point at the trip: at VLC = 1.0 V the NMOS string's current moves -3 % from 0 to
-* 70 C (+55 % for the single 0.15/26 um device before it) and the PMOS string's -14 %; over the
-* process corners they move -23/+29 % and -17/+19 %. The PMOS string still grows with VIN,
-* which is most of the trip's spread (~0.12 V over VIN 1.40-1.65 V).
+* 70 C and the PMOS string's -14 %; over the process corners they move -23/+29 % and -17/+19 %.
+* The PMOS string's current grows with VIN, which is most of the trip's spread (~0.12 V over
+* VIN 1.40-1.65 V).
 * pull-up: 53 in series; the first 3 shorted by MD3 while GO is low, so the pull-up is 6 %
 * stronger until the rail is up
 XMP1 DP1 GND VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1
@@ -93,18 +93,19 @@ XMN7 DN6 VLC DN7 GND sg13_hv_nmos w=0.3u l=4u ng=1
 XMN8 DN7 VLC DN8 GND sg13_hv_nmos w=0.3u l=4u ng=1
 XMN9 DN8 VLC DN9 GND sg13_hv_nmos w=0.3u l=4u ng=1
 XMN10 DN9 VLC GND GND sg13_hv_nmos w=0.3u l=4u ng=1
-* ~10 fF on each inner node of the NMOS string (Metal5 plate on VIN): with VLC = 0 the string
-* is off and its nodes hold only what the caps hold; they take the channel charge at VLC's 5 ns
-* rise and 30 ns fall (within 0.18 V of the rails, vlcpor step_excursion_v; 0.63 V without)
-XCN1 DN1 VIN cap_cmim w=2.6u l=2.6u
-XCN2 DN2 VIN cap_cmim w=2.6u l=2.6u
-XCN3 DN3 VIN cap_cmim w=2.6u l=2.6u
-XCN4 DN4 VIN cap_cmim w=2.6u l=2.6u
-XCN5 DN5 VIN cap_cmim w=2.6u l=2.6u
-XCN6 DN6 VIN cap_cmim w=2.6u l=2.6u
-XCN7 DN7 VIN cap_cmim w=2.6u l=2.6u
-XCN8 DN8 VIN cap_cmim w=2.6u l=2.6u
-XCN9 DN9 VIN cap_cmim w=2.6u l=2.6u
+* ~7 fF from each inner node of the NMOS string to GND: with VLC = 0 the string is off and its
+* nodes hold only what the caps hold; they take the channel charge at VLC's 5 ns rise and 30 ns
+* fall (within 0.25 V of the rails, vlcpor step_excursion_v; 0.63 V without). To GND, so that
+* the nodes stay at 0 while VIN ramps and the string need not drain them at the start
+XCN1 DN1 GND cap_cmim w=2.2u l=2.2u
+XCN2 DN2 GND cap_cmim w=2.2u l=2.2u
+XCN3 DN3 GND cap_cmim w=2.2u l=2.2u
+XCN4 DN4 GND cap_cmim w=2.2u l=2.2u
+XCN5 DN5 GND cap_cmim w=2.2u l=2.2u
+XCN6 DN6 GND cap_cmim w=2.2u l=2.2u
+XCN7 DN7 GND cap_cmim w=2.2u l=2.2u
+XCN8 DN8 GND cap_cmim w=2.2u l=2.2u
+XCN9 DN9 GND cap_cmim w=2.2u l=2.2u
 * ~5 fF DETN to VIN (Metal5 plate on VIN): takes the strings' channel charge at the VIN
 * ramp and at VLC's 5 ns rise and 30 ns fall
 XCD DETN VIN cap_cmim w=1.8u l=1.8u
