@@ -45,7 +45,7 @@ come first; the controller always leaves power-down from reset (design review CR
 
 The datasheet, `doc/datasheet.md`, holds every row with its limit, worst figure, corner and
 source, the main curves, area, power-down, wake and supply order. The specification's rows
-below are from `.ci/run` on a clean clone of commit 8f34d13 (`signoff run` on both
+below are from `.ci/run` on a clean clone of commit 18307f0 (`signoff run` on both
 configurations), ngspice 45 with the kit's models at the three locked corners, the logic acting
 through d_cosim and the synthesised controller's own supply power from its sg13g2 netlist in
 transistors. Every figure is from the **schematic** (the macro's rows do not yet run on the
@@ -58,45 +58,48 @@ start, wake) is that of each output's level, its running mean over one 4 MHz per
 |---|---|---|---|---|---|
 | VOUT_H / VIN at 20 uA, VOUT_L at 50 uA | >= 1.85 | 1.886 | ss_1v40_0c | 1.886-1.917 | met |
 | VOUT_L / VIN at 50 uA, VOUT_H at 20 uA | >= 0.44 | 0.4531 | ss_1v40_0c | 0.453-0.469 | met |
-| efficiency, both outputs at rated load | >= 60 % | 59.24 % | ff_1v65_70c | 59.24-64.44 % | **missed** (pending) |
-| no-load input power | <= 40 uW | 55.93 uW | tt | - | **missed** (pending) |
-| wake from power-down to 95 % | <= 10 us | 3.71 us | ss_1v40_0c | 2.91-3.71 us | met |
+| efficiency, both outputs at rated load | >= 60 % | 59.22 % | ff_1v65_70c | 59.22-64.41 % | **missed** (pending) |
+| no-load input power | <= 40 uW | 56.00 uW | tt | - | **missed** (pending) |
+| wake from power-down to 95 % | <= 10 us | 3.71 us | ss_1v40_0c | 2.99-3.71 us | met |
 | power-down current, ff 1.65 V 70 C | <= 150 nA | 8.7 nA | ff_1v65_70c | - | met |
-| model VOUT_H against transistors (model bench) | <= 2 % | 0.54 % | ss_1v40_0c | 0.32-0.54 % | met |
+| model VOUT_H against transistors (model bench) | <= 2 % | 0.55 % | ss_1v40_0c | 0.32-0.55 % | met |
 | VOUT_L ripple (stretch) | <= 40 mV | 41.3 mV | ss_1v40_0c | 39.5-41.3 mV | missed, stretch |
 | efficiency at typical (stretch) | >= 75 % | 62.05 % | tt | - | missed, stretch |
 | function at typical (cold start, outputs above limits, phases in order) | 1 | 1 | tt | - | met |
 | function at every corner | 1 | 1 | all | - | met |
-| cold start to 95 % | <= 20 us | 3.66 us | ss_1v40_0c | 2.99-3.66 us | met |
+| cold start to 95 % | <= 20 us | 3.74 us | ss_1v40_0c | 2.99-3.74 us | met |
+| cold start at VIN 1.65 V, 0 C, VLOGIC 1.14 V, typical and slow transistors | <= 20 us | 3.18 us | ss, 1.65 V, 0 C | 3.02-3.18 us | met |
 | non-overlap at the power switches | >= 1 ns | 2.49 ns | ff_1v65_70c | 2.49-5.70 ns | met |
 | non-overlap, 20 mismatch samples at tt | >= 1 ns | 3.25 ns | tt | 3.25-3.90 ns | met |
-| VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.908 | tt | - | met |
-| VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.4640 | tt | - | met |
-| efficiency, 4 mismatch samples | >= 60 % | 61.98 % | tt | 61.98-62.07 % | met |
+| VOUT_H / VIN, 4 mismatch samples | >= 1.85 | 1.907 | tt | 1.907-1.908 | met |
+| VOUT_L / VIN, 4 mismatch samples | >= 0.44 | 0.4639 | tt | 0.4639-0.4641 | met |
+| efficiency, 4 mismatch samples | >= 60 % | 61.94 % | tt | 61.94-62.07 % | met |
 | controller against its reference model, RTL and netlist (Icarus) | 0 failures | 0 | - | - | met |
 | controller pins unknown after reset and pd, RTL and netlist (Icarus) | 0 bits | 0 | - | - | met |
 | controller in the stock OpenROAD flow: route violations / setup / hold slack (slow and fast Liberty, 5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 7.996 / 0.127 ns | hold at fast | - | met |
 
 Where the no-load power goes (tt, `noload` bench of the same run, item by item beside the
 architecture's budgets in notes/attempts/noload_power_6.md): the 13 switches' drivers at their
-VIN pins 16.7 uW (g 1.4, l 2.9, in 6.4, r 4.1, h 1.9), the flying capacitors' plates 10.2, the
-ring's wiring 4.0, the rest of the ring's VIN (the drivers' parts drawn through the ring's nodes
-and outputs, junctions, wells, precharge) 16.5, the 14 level shifters 4.0, the VLOGIC pin 1.4 and
-the controller's netlist 3.1. On the bsw bench a switch draws g 0.43, l 1.67, in 2.19, r 4.29,
+VIN pins 16.65 uW (g 1.40, l 2.94, in 6.36, r 4.05, h 1.90), the flying capacitors' plates 10.2,
+the ring's wiring 4.0, the rest of the ring's VIN (the drivers' parts drawn through the ring's
+nodes and outputs, junctions, wells, precharge) 16.5, the 14 level shifters 4.0, the power-down
+path (the cut-rail detector) 0.13, the VLOGIC pin 1.4 and the controller's netlist 3.1. On the bsw bench a switch draws g 0.43, l 1.67, in 2.19, r 4.29,
 h 2.66 uW at tt against the architecture's 0.45/1.2/2.2/4.5/1.5. The project's own rows hold at
 the slow corner for the switches (R_on 171/93/95/140/448 ohm for g/l/in/r/h against
 200/100/100/200/600), for the level shifter's dead time and hold, the precharge and the
-cut-rail detector's trips (0.945-1.004 V falling, 1.017-1.067 V rising). The device stress
-checks at ff hold over a cold start and over power-down entered in each phase (`stress`,
-`stress_pd`); over a wake (`stress_wake`) the detector's hysteresis stack read 6.67 V
-(redrawn since, below), and the well-junction rows read 1.28-1.49 V (a refill PMOS's source and
-the h latch's PMOS drain above their n-wells): pending, with their reasons in `signoff/pending`. The supply-order rows hold at
-every corner.
+cut-rail detector's trips: 0.969-1.038 V falling and 1.004-1.072 V rising at the three locked
+corners, and 0.917-1.089 V falling and 0.950-1.121 V rising over VIN 1.40 and 1.65 V, 0 and
+70 C with VLOGIC at 1.14 V, with typical, slow and fast transistors (`vlcpor` bench). The device
+stress checks at ff hold over a cold start, a wake and power-down entered in each phase
+(`stress`, `stress_wake`, `stress_pd`); the well-junction rows read 1.28-1.49 V (a refill
+PMOS's source and the h latch's PMOS drain above their n-wells): pending, with their reasons in
+`signoff/pending`. The supply-order rows hold at every corner.
 
-Since that run (`signoff sim`, schematic): with the detector redrawn the wake's stress rows read
-3.255-3.280 V at ff_1v65_70c. A smaller r switch with the l and in drivers' single run to the
-power device (59.93 % at ff_1v65_70c) and a ring re-sized to 16/56/56 pF (60.14 %) stopped runs of
-the macro at tt on H2's gate and were taken out (design failures, rows 86-88).
+Beyond the three corners the project's runs cover the detector at VIN 1.40 and 1.65 V, 0 and
+70 C (above) and the cold start at VIN 1.65 V, 0 C and VLOGIC 1.14 V with typical and slow
+transistors (table). With slow transistors at VIN 1.40 V, at 50 and 70 C, the whole circuit's run
+stops in the supply ramp, on an h switch's isolated p-well (datasheet, section 3), so those
+crossings have no figure.
 
 ![Cold start at tt](doc/startup_tt.png)
 

@@ -33,15 +33,17 @@ sg13g2 logic on VLC) takes CLK, RST_N and PD and drives CTL[14].
 
 ## 3. Operating conditions
 
-The conditions the macro is specified over. The figures of section 4 come from the three corners
-below, which do not span the table. Beyond them the project's own runs cover the cut-rail detector
-at VIN 1.40 and 1.65 V, 0 and 70 °C with VLOGIC at 1.14 V, with typical, slow and fast transistors
-(rows `vlcpor_trip_rise_range`, `vlcpor_trip_fall_range`, `vlcpor_hold_range`), and the cold start
-at VIN 1.65 V, 0 °C and VLOGIC 1.14 V with typical and slow transistors (`function_hivin_cold`,
-`startup_hivin_cold`). With slow transistors at VIN 1.40 V and 70 °C the whole circuit's run fails
-after the wake: there the wake bench stops with 'timestep too small' at 5.16 µs, 2.66 µs after PD
-falls, on H2's isolated p-well (signoff sim of the wake bench, schematic), so that corner has no
-figure.
+The conditions the macro is specified over. The three corners below do not span them: the figures
+of section 4 come from those corners, except the rows that the project's own runs take beyond
+them. These cover the cut-rail detector at VIN 1.40 and 1.65 V, 0 and 70 °C with VLOGIC at
+1.14 V, with typical, slow and fast transistors (rows `vlcpor_trip_rise_range`,
+`vlcpor_trip_fall_range`, `vlcpor_hold_range`), and the cold start at VIN 1.65 V, 0 °C and
+VLOGIC 1.14 V with typical and slow transistors (`function_hivin_cold`, `startup_hivin_cold`).
+With slow transistors at VIN 1.40 V, at 50 and 70 °C, the whole circuit's run fails: the wake
+bench stops there with 'timestep too small' in the supply ramp, at 0.17 µs, on H3's gate, with
+its isolated p-well 0.31 V above its isolation on VOUT_H (signoff sim of the wake bench and a
+run of its deck, schematic), so those crossings have no figure (rows `wake_ss_hot`,
+`wake_ss_50c`, `vout_h_ss_hot`, `vout_l_ss_hot`).
 
 | item | min | typ | max | unit |
 |---|---|---|---|---|
@@ -61,7 +63,7 @@ draw the rated current at each output's limit (1.85·VIN / 20 µA and 0.44·VIN 
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 8f34d13
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit 18307f0
 (`signoff run signoff/pitsplit.toml` and `signoff run signoff/core.toml`), ngspice 45 with the kit's
 models at the three locked corners. *worst* is the worst over the corners (and mismatch samples)
 that the row names, *where* its corner, *range* the spread over them. *source* says what the
@@ -76,29 +78,31 @@ transistor run of the whole macro at the same corner), *extracted layout*. The t
 |---|---|---|---|---|---|---|---|
 | vout_h | VOUT_H / VIN at 20 uA, VOUT_L at 50 uA, 100 pF each | >= 1.85 x VIN | 1.886 | ss_1v40_0c | 1.886-1.917 | schematic | met |
 | vout_l | VOUT_L / VIN at 50 uA, VOUT_H at 20 uA, 100 pF each | >= 0.44 x VIN | 0.4531 | ss_1v40_0c | 0.4531-0.4688 | schematic | met |
-| efficiency | efficiency with both outputs at rated load, VIN and logic supplies counted | >= 60 % | 59.24 | ff_1v65_70c | 59.24-64.44 | schematic | missed |
-| noload_power | input power with both outputs unloaded, VIN and logic supplies | <= 40 uW | 55.93 | tt | - | schematic | missed |
-| wake | from leaving power-down until both outputs stay within 95% of settled, 100 pF and rated load each | <= 10 us | 3.715 | ss_1v40_0c | 2.908-3.715 | schematic | met |
+| efficiency | efficiency with both outputs at rated load, VIN and logic supplies counted | >= 60 % | 59.22 | ff_1v65_70c | 59.22-64.41 | schematic | missed |
+| noload_power | input power with both outputs unloaded, VIN and logic supplies | <= 40 uW | 56 | tt | - | schematic | missed |
+| wake | from leaving power-down until both outputs stay within 95% of settled, 100 pF and rated load each | <= 10 us | 3.715 | ss_1v40_0c | 2.991-3.715 | schematic | met |
 | pdn_current | power-down current from VIN and logic supplies together, clock stopped | <= 150 nA | 8.694 | ff_1v65_70c | - | schematic | met |
-| model_vout_h | model VOUT_H at 20 uA against a transistor run at the same corner, absolute error | <= 2 % | 0.5446 | ss_1v40_0c | 0.3179-0.5446 | model against the schematic | met |
-| ripple_l | VOUT_L ripple peak-to-peak at 50 uA with 100 pF | <= 40 mV | 41.35 | ss_1v40_0c | 39.49-41.35 | schematic | stretch, missed |
+| model_vout_h | model VOUT_H at 20 uA against a transistor run at the same corner, absolute error | <= 2 % | 0.5511 | ss_1v40_0c | 0.3179-0.5511 | model against the schematic | met |
+| ripple_l | VOUT_L ripple peak-to-peak at 50 uA with 100 pF | <= 40 mV | 41.34 | ss_1v40_0c | 39.49-41.34 | schematic | stretch, missed |
 | efficiency_typ | efficiency at typical, both outputs at rated load | >= 75 % | 62.05 | tt | - | schematic | stretch, missed |
 | function_tt | whole circuit with the logic acting: cold start, both outputs above their limits, phases in order without overlap | >= 1 | 1 | tt | - | schematic | met |
 | function | the same at every corner | >= 1 | 1 | ff_1v65_70c | 1-1 | schematic | met |
-| startup | cold start with all capacitors empty until both outputs stay within 95% of settled | <= 20 us | 3.657 | ss_1v40_0c | 2.995-3.657 | schematic | met |
+| startup | cold start with all capacitors empty until both outputs stay within 95% of settled | <= 20 us | 3.738 | ss_1v40_0c | 2.995-3.738 | schematic | met |
 | nonoverlap | least gap between one power switch ceasing to conduct and the next starting, over every edge type | >= 1 ns | 2.489 | ff_1v65_70c | 2.489-5.698 | schematic | met |
 | nonoverlap_mismatch | the same over 20 fixed-seed mismatch samples at typical | >= 1 ns | 3.252 | tt sample 6 | 3.252-3.903 | schematic | met |
 | vout_h_mismatch |  | >= 1.85 x VIN | 1.907 | tt sample 1 | 1.907-1.908 | schematic | met |
-| vout_l_mismatch |  | >= 0.44 x VIN | 0.464 | tt sample 1 | 0.464-0.4641 | schematic | met |
-| efficiency_mismatch |  | >= 60 % | 61.98 | tt sample 3 | 61.98-62.07 | schematic | met |
+| vout_l_mismatch |  | >= 0.44 x VIN | 0.4639 | tt sample 1 | 0.4639-0.4641 | schematic | met |
+| efficiency_mismatch |  | >= 60 % | 61.94 | tt sample 1 | 61.94-62.07 | schematic | met |
 | logic_bench | self-checking bench of pitsplit_ctrl around its reference model | <= 0 | 0 | tt | - | the bench's own netlists | met |
 | logic_reset | outputs that are unknown after reset, in Icarus | <= 0 | 0 | tt | - | the bench's own netlists | met |
 | logic_route | routing violations of the stock OpenROAD flow on sg13g2_stdcell | <= 0 | 0 | tt | - | the bench's own netlists | met |
 | logic_setup | worst setup slack at the kit's slow and fast Liberty, 5% derate | >= 0 ns | 7.996 | tt | - | the bench's own netlists | met |
 | logic_hold | worst hold slack at the kit's slow and fast Liberty, 5% derate | >= 0 ns | 0.1274 | tt | - | the bench's own netlists | met |
+| nonoverlap_capw | least gap between one switch ceasing to conduct and the next starting, slow MOS at 1.40 V and 0 C with the kit's wcs capacitance (wires and MIM) | >= 1 ns | 6.122 | ss_1v40_0c cap_carea=1.65e-15 cap_cpara=1.1 | - | schematic | met |
+| nonoverlap_capw_section | the same run's wire-capacitance factor as the deck read it: the crossing's section took effect | >= 1.099 <= 1.101 | 1.1 | ss_1v40_0c cap_carea=1.65e-15 cap_cpara=1.1 | - | schematic | met |
 | supply_order_off | VIN up, VLOGIC absent: every switch enable stays off (< 0.2 VIN) and PRE on (> 0.8 VIN) | >= 1 | 1 | ff_1v65_70c | 1-1 | schematic | met |
-| supply_order_iin | VIN current in the last microsecond before VLOGIC rises (within the power-down limit) | <= 150 nA | 9.789 | ff_1v65_70c | 0.3661-9.789 | schematic | met |
-| supply_order_start | start-up of the cut-rail detector and power-on reset: VLOGIC up to the hold's release | <= 2 us | 0.7334 | ss_1v40_0c | 0.379-0.7334 | schematic | met |
+| supply_order_iin | VIN current in the last microsecond before VLOGIC rises (within the power-down limit) | <= 150 nA | 9.79 | ff_1v65_70c | 0.3661-9.79 | schematic | met |
+| supply_order_start | start-up of the cut-rail detector and power-on reset: VLOGIC up to the hold's release | <= 2 us | 0.7626 | ss_1v40_0c | 0.4975-0.7626 | schematic | met |
 | supply_order_vout_h | after the late VLOGIC, VOUT_H / VIN at 20 uA with VOUT_L at 50 uA | >= 1.85 | 1.885 | ss_1v40_0c | 1.885-1.917 | schematic | met |
 | supply_order_vout_l | after the late VLOGIC, VOUT_L / VIN at 50 uA with VOUT_H at 20 uA | >= 0.44 | 0.453 | ss_1v40_0c | 0.453-0.4688 | schematic | met |
 | stress_vds | worst \|Vds\| of any hv device over a cold start (the kit's stated maximum between two terminals) | <= 3.3 V | 3.244 | ff_1v65_70c | - | schematic | met |
@@ -106,16 +110,16 @@ transistor run of the whole macro at the same corner), *extracted layout*. The t
 | stress_vgd | worst \|Vgd\| of any hv device over a cold start | <= 3.3 V | 3.28 | ff_1v65_70c | - | schematic | met |
 | stress_bulk | worst \|Vdb\|, \|Vsb\| or \|Vgb\| of any hv device over a cold start (second review, case 1) | <= 3.3 V | 3.269 | ff_1v65_70c | - | schematic | met |
 | well_fwd | worst forward bias of any well junction over a cold start: hv NMOS bulk to source and drain, hv PMOS source and drain to n-well, isolbox p-well and substrate to isolation (architecture section 4; second review, PC2) | <= 0.3 V | 1.49 | ff_1v65_70c | - | schematic | missed |
-| stress_wake_vds | the same over a wake from a long power-down: \|Vds\| (second review, case 2) | <= 3.3 V | 6.669 | ff_1v65_70c | - | schematic | missed |
-| stress_wake_vgs | the same over a wake from a long power-down: \|Vgs\| (second review, case 2) | <= 3.3 V | 5.564 | ff_1v65_70c | - | schematic | missed |
-| stress_wake_vgd | the same over a wake from a long power-down: \|Vgd\| (second review, case 2) | <= 3.3 V | 5.564 | ff_1v65_70c | - | schematic | missed |
-| stress_wake_bulk | the same over a wake from a long power-down: \|Vdb\|, \|Vsb\|, \|Vgb\| (second review, case 2) | <= 3.3 V | 6.669 | ff_1v65_70c | - | schematic | missed |
+| stress_wake_vds | the same over a wake from a long power-down: \|Vds\| (second review, case 2) | <= 3.3 V | 3.244 | ff_1v65_70c | - | schematic | met |
+| stress_wake_vgs | the same over a wake from a long power-down: \|Vgs\| (second review, case 2) | <= 3.3 V | 3.269 | ff_1v65_70c | - | schematic | met |
+| stress_wake_vgd | the same over a wake from a long power-down: \|Vgd\| (second review, case 2) | <= 3.3 V | 3.28 | ff_1v65_70c | - | schematic | met |
+| stress_wake_bulk | the same over a wake from a long power-down: \|Vdb\|, \|Vsb\|, \|Vgb\| (second review, case 2) | <= 3.3 V | 3.269 | ff_1v65_70c | - | schematic | met |
 | well_fwd_wake | the same over the hold in power-down and the wake from it: worst forward bias of any well junction (architecture section 4; second review, PC2) | <= 0.3 V | 1.478 | ff_1v65_70c | - | schematic | missed |
 | stress_pd_vds | PD asserted mid-phase in each of the three phases, at rated load and at no load: worst \|Vds\| of any hv device over the entry and the hold (design review DC5) | <= 3.3 V | 3.271 | ff_1v65_70c | - | schematic | met |
 | stress_pd_vgs | the same entries: worst \|Vgs\| (design review DC5) | <= 3.3 V | 3.293 | ff_1v65_70c | - | schematic | met |
 | stress_pd_vgd | the same entries: worst \|Vgd\| (design review DC5) | <= 3.3 V | 3.271 | ff_1v65_70c | - | schematic | met |
 | stress_pd_bulk | the same entries: worst \|Vdb\|, \|Vsb\| or \|Vgb\| (design review DC5) | <= 3.3 V | 3.293 | ff_1v65_70c | - | schematic | met |
-| well_fwd_pd | the same entries: worst forward bias of any well junction (architecture section 4; second review, PC2) | <= 0.3 V | 1.281 | ff_1v65_70c | - | schematic | missed |
+| well_fwd_pd | the same entries: worst forward bias of any well junction (architecture section 4; second review, PC2) | <= 0.3 V | 1.28 | ff_1v65_70c | - | schematic | missed |
 | bsw_ron_g | g switch on-resistance at level 0, with its Cb droop | <= 200 ohm | 171 | ss_1v40_0c | - | the bench's own netlists | met |
 | bsw_ron_l | l switch on-resistance at 0.5 VIN (design review DR10) | <= 100 ohm | 93.31 | ss_1v40_0c | - | the bench's own netlists | met |
 | bsw_ron_in | in switch on-resistance at 1.0 VIN (design review DR10) | <= 100 ohm | 94.82 | ss_1v40_0c | - | the bench's own netlists | met |
@@ -145,8 +149,14 @@ transistor run of the whole macro at the same corner), *extracted layout*. The t
 | lvlshift_dead_time | turn-on edge delay of the level shifter (design review DR2) | >= 6 ns | 9.057 | ff_1v65_70c | 9.057-15.72 | schematic | met |
 | lvlshift_hold_off | an enable's shifter with VLOGIC absent and its hold (HOFF) on: OUT stays off (design review CR4) | <= 0.05 V | 3.957e-06 | ff_1v65_70c | 9.797e-07-3.957e-06 | schematic | met |
 | lvlshift_hold_on | PRE's shifter with VLOGIC absent and its hold (HON) on: OUT over VIN (design review CR4) | >= 0.95 | 0.9996 | ff_1v65_70c | 0.9996-0.9998 | schematic | met |
-| vlcpor_trip_fall | the cut-rail detector's hold on a slowly falling rail: VLC where HOLD rises (architecture section 5) | >= 0.9 V | 0.9446 | ff_1v65_70c | 0.9446-1.004 | the bench's own netlists | met |
-| vlcpor_trip_rise | the same on a rising rail, where the detector flips: 50 mV under the VLOGIC minimum of 1.14 V | <= 1.09 V | 1.067 | tt | 1.017-1.067 | the bench's own netlists | met |
+| vlcpor_trip_fall | the cut-rail detector's hold on a slowly falling rail: VLC where HOLD rises (architecture section 5) | >= 0.9 V | 0.9691 | ss_1v40_0c | 0.9691-1.038 | the bench's own netlists | met |
+| vlcpor_trip_rise | the same on a rising rail, where the detector flips: 50 mV under the VLOGIC minimum of 1.14 V | <= 1.09 V | 1.072 | ff_1v65_70c | 1.004-1.072 | the bench's own netlists | met |
+| vlcpor_step_excursion | the detector's inner nodes (DETN, the NMOS string's nodes, the shorted PMOS node) outside GND..VIN at a 5 ns release and a 30 ns entry of the cut rail: no junction forward past the well rows' 0.3 V (architecture section 4) | <= 0.3 V | 0.2428 | ff_1v65_70c | 0.2011-0.2428 | the bench's own netlists | met |
+| vlcpor_trip_rise_range | the detector's rising trip at VIN 1.40 and 1.65 V, 0 and 70 C, the rail ramping to the VLOGIC minimum: it flips below 1.14 V | <= 1.14 V | 1.121 | ss_1v40_0c temp=0 vdd=1.65 vlogic=1.14 | 0.9502-1.121 | the bench's own netlists | met |
+| vlcpor_trip_fall_range | the hold on a slowly falling rail at VIN 1.40 and 1.65 V, 0 and 70 C (architecture section 5) | >= 0.9 V | 0.9171 | ff_1v65_70c temp=70 vdd=1.4 vlogic=1.14 | 0.9171-1.089 | the bench's own netlists | met |
+| vlcpor_hold_range | HOLD once the rail stands at 1.14 V, at VIN 1.40 and 1.65 V, 0 and 70 C: the hold has let go | <= 0.1 V | 5.359e-08 | ff_1v65_70c temp=70 vdd=1.4 vlogic=1.14 | 1.308e-11-5.359e-08 | the bench's own netlists | met |
+| function_hivin_cold | cold start with the logic acting at VIN 1.65 V, 0 C and VLOGIC 1.14 V: both outputs above their limits, phases in order without overlap | >= 1 | 1 | ss_1v40_0c temp=0 vdd=1.65 vlogic=1.14 | 1-1 | schematic | met |
+| startup_hivin_cold | the same cold start until both outputs stay within 95% of settled | <= 20 us | 3.183 | ss_1v40_0c temp=0 vdd=1.65 vlogic=1.14 | 3.023-3.183 | schematic | met |
 | precharge_entry | precharge PMOS pulled on by PRE with the ring frozen at each phase's levels: worst \|Vgs\|, \|Vgd\| or \|Vgb\| that PRE adds, 0.3 V under the kit's 3.3 V (architecture section 5; design review DC5) | <= 3.0 V | 2.473 | ff_1v65_70c | 2.1-2.473 | schematic | met |
 | precharge_c3 | C3 from empty to 90% of VIN in power-down | <= 2 us | 1.118 | ss_1v40_0c | 0.8174-1.118 | schematic | met |
 | precharge_hold | precharge hold current in power-down | <= 30 nA | 0.0157 | ff_1v65_70c | - | schematic | met |
@@ -178,13 +188,13 @@ The macro's own rows in the table above run on the core's schematic.
 *Lines: the model (`model/`), both loads the same fraction of their rated currents (20 µA, 50 µA),
 its parameters from the block benches at each corner; dots: the transistor run of the whole
 macro (schematic) at the rated resistor loads (1.85·VIN / 20 µA and 0.44·VIN / 50 µA, a few
-percent above the rated currents). Model bench of the CI run of 8f34d13; drawn by
+percent above the rated currents). Model bench of the CI run of 18307f0; drawn by
 `scripts/plot_load.py` from its `model_sweep.csv` and `model_params.json`.*
 
-At rated load the model's VOUT_H lies within 0.32–0.54 % of the transistors' (row
+At rated load the model's VOUT_H lies within 0.32–0.55 % of the transistors' (row
 `model_vout_h`), VOUT_L within 0.04–0.21 %, and the model's VOUT_L ripple 39.4–41.6 mV against the
-transistors' 39.5–41.3 mV. The model's efficiency reads 2.4–2.7 points above the transistors'
-(64.68 % against 62.05 % at tt, 61.63 % against 59.24 % at ff_1v65_70c): the part of the ring's
+transistors' 39.5–41.3 mV. The model's efficiency reads 2.4–2.8 points above the transistors'
+(64.68 % against 62.05 % at tt, 61.63 % against 59.22 % at ff_1v65_70c): the part of the ring's
 fixed loss (precharge, wells, the drivers' work in the running ring beyond the bsw bench) that
 it does not yet count.
 
@@ -193,7 +203,7 @@ it does not yet count.
 ![Outputs at rated load](ripple_tt.png)
 
 *Both outputs over the last four 4 MHz periods at tt and rated loads, 100 pF each (schematic;
-loaded bench of the CI run of 8f34d13). Drawn by `scripts/plot_ripple.py` from the run's
+loaded bench of the CI run of 18307f0). Drawn by `scripts/plot_ripple.py` from the run's
 `loaded.txt`.*
 
 VOUT_L is fed in two of the three phases (La in PHI1, Lb in PHI2) and falls at its load's
@@ -205,9 +215,9 @@ ss_1v40_0c). VOUT_H reads 55.4–58.7 mV over the last microsecond of the same r
 
 ![Wake at tt](wake_tt.png)
 
-*Wake from power-down at tt with rated loads (schematic; wake bench of the CI run of 8f34d13:
+*Wake from power-down at tt with rated loads (schematic; wake bench of the CI run of 18307f0:
 PD falls at 2.5 µs, the ring runs after the wake order, both outputs within 95 % of settled
-3.126 µs after PD falls; 2.91–3.71 µs over the corners); thin lines the nodes, grey the outputs' running means over one 4 MHz period. Drawn by
+3.209 µs after PD falls; 2.99–3.71 µs over the corners); thin lines the nodes, grey the outputs' running means over one 4 MHz period. Drawn by
 `scripts/plot_startup.py` from the run's `wake.txt`.*
 
 ### 5.4 Cold start
@@ -215,8 +225,9 @@ PD falls at 2.5 µs, the ring runs after the wake order, both outputs within 95 
 ![Cold start at tt](startup_tt.png)
 
 *Cold start at tt with rated loads, every capacitor empty (schematic; function bench of the CI
-run of 8f34d13: both outputs within 95 % of settled after 3.131 µs; 2.99–3.66 µs over the
-corners). Drawn by `scripts/plot_startup.py` from the run's `function.txt`.*
+run of 18307f0: both outputs within 95 % of settled after 3.214 µs; 2.99–3.74 µs over the
+corners; 3.02 and 3.18 µs at VIN 1.65 V, 0 °C and VLOGIC 1.14 V with typical and slow
+transistors). Drawn by `scripts/plot_startup.py` from the run's `function.txt`.*
 
 ## 6. Power-down and wake
 
@@ -229,18 +240,18 @@ only then does the VIN-domain hold let go. The controller then runs its wake ord
 8 clock cycles, bootstrap refresh 4 cycles (every B node grounded so that every bootstrap
 capacitor charges to VIN, R2 joining T1 to B2 in the last cycle), then RUN with `ready` high.
 
-In the CI run of 8f34d13 (schematic): 8.7 nA from VIN and VLOGIC together in power-down at
+In the CI run of 18307f0 (schematic): 8.7 nA from VIN and VLOGIC together in power-down at
 ff_1v65_70c with the clock stopped (pdn bench; limit 150 nA), and both outputs within 95 % of
-settled 2.91–3.71 µs after PD falls (wake bench, rated loads; limit 10 µs).
+settled 2.99–3.71 µs after PD falls (wake bench, rated loads; limit 10 µs).
 
 ## 7. Supply order
 
 VIN may come first. While VLOGIC is absent or below its working level the VIN domain holds the
 power-down state (every enable off, PRE on), so no power switch conducts and the cell sees only
 leakage; once VLOGIC rises the macro wakes as from power-down (rows `supply_order_*` in
-section 4). In the CI run of 8f34d13 (schematic, supply_order bench, VLOGIC 5 µs after VIN): every
+section 4). In the CI run of 18307f0 (schematic, supply_order bench, VLOGIC 5 µs after VIN): every
 enable stays off and PRE on at every corner, the cell gives 0.37–9.8 nA in the last microsecond
-before VLOGIC rises, the hold lets go 0.38–0.73 µs after VLOGIC is up, and the outputs then reach
+before VLOGIC rises, the hold lets go 0.50–0.76 µs after VLOGIC is up, and the outputs then reach
 1.885–1.917·VIN and 0.453–0.469·VIN at rated loads.
 
 ## 8. Layout and area
@@ -253,7 +264,7 @@ Picture from its GDS by `layout/snapshot.py`.*
 
 | part | area | source |
 |---|---|---|
-| core (13 switches with drivers and bootstrap capacitors) | 70,817 µm² (0.071 mm²) | `signoff run signoff/core.toml`, CI run of 8f34d13; 72,445 µm² in the script's own outline, 121.5 × 596.4 µm |
+| core (13 switches with drivers and bootstrap capacitors) | 70,817 µm² (0.071 mm²) | `signoff run signoff/core.toml`, CI run of 18307f0; 72,445 µm² in the script's own outline, 121.5 × 596.4 µm |
 | controller `pitsplit_ctrl` (sg13g2_stdcell, 72 cells) | 136 × 139 µm die | `make flow`, the kit's stock OpenROAD flow (logic_flow bench of the same run) |
 
 The core is over the architecture's 0.05 mm² (its r bootstrap capacitors and kick capacitors are
@@ -262,17 +273,16 @@ the drawn core and have no layout here.
 
 ## 9. Not met
 
-Rows of the specification and the project not met in the CI run of 8f34d13 (schematic), each with
+Rows of the specification and the project not met in the CI run of 18307f0 (schematic), each with
 its reason in `signoff/pending`:
 
 | row | limit | figure | note |
 |---|---|---|---|
-| efficiency | >= 60 % | 59.24 % at ff_1v65_70c (62.05 tt, 64.44 ss_1v40_0c) | the ring's fixed loss, ~72 µW at ff; the h and l drivers over their budgets |
-| noload_power | <= 40 µW | 55.93 µW at tt | item by item in the README's results; six recorded attempts |
-| ripple_l (stretch) | <= 40 mV | 41.35 mV at ss_1v40_0c | VOUT_L's 156 pF alone in its unfed phase |
+| efficiency | >= 60 % | 59.22 % at ff_1v65_70c (62.05 tt, 64.41 ss_1v40_0c) | the ring's fixed loss, ~72 µW at ff; the h and l drivers over their budgets |
+| noload_power | <= 40 µW | 56.00 µW at tt | item by item in the README's results; six recorded attempts |
+| ripple_l (stretch) | <= 40 mV | 41.34 mV at ss_1v40_0c | VOUT_L's 156 pF alone in its unfed phase |
 | efficiency_typ (stretch) | >= 75 % | 62.05 % at tt | as efficiency |
 | bsw_pgd_h, bsw_pgd_l | <= 1.5, 1.2 µW | 2.66, 1.67 µW at tt | the h domain still swings 2·VIN; l's drawn S and e wires |
-| stress_wake_vds, _vgs, _vgd, _bulk | <= 3.3 V | 6.67, 5.56, 5.56, 6.67 V at ff_1v65_70c | the cut-rail detector's hysteresis stack at the power-down release, nodes that no supply reaches |
 | well_fwd, well_fwd_wake, well_fwd_pd | <= 0.3 V | 1.49, 1.48, 1.28 V at ff_1v65_70c | R2's refill PMOS source above its n-well; the h latch's PMOS drain after a power-down entry |
 | maxsel_low | <= 300 mV | 581 mV at ss_1v40_0c | out of reach after three recorded attempts; the users hold M |
 | gate_drive_h (core) | >= 0.9·VIN | no figure | the drawn core is of the drivers before their budgets; its extraction no longer matches |
