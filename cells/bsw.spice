@@ -250,12 +250,10 @@ XMW2 w X Y w sg13_hv_nmos w=2u l=0.45u ng=1
 XMWt w g X w sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMWt2 w g Y w sg13_hv_nmos w=0.5u l=0.45u ng=1
 * W held to X: the gate's turn-on edge lifts W less over X = Y (0.19 -> 0.10 V, bsw bench's
-* closing case, ff_1v65_70c; 6 um left h1's PRE clamp MNpb at 3.301 V, stress bench). 10 um:
-* with the isolation on NW in place of VOUT_H, W lost its junction to a held node and at 8 um
-* MNpb read 3.307 V on entering power-down in phase 1 at no load (stress_pd, ff_1v65_70c),
-* 3.290 V at 10 um; no charge while W follows X
-XCWX w X cap_cmim w=10u l=10u
-XCWXP X GND cparasitic c={7.136e-18*100 + 27.5e-18*40}
+* closing case, ff_1v65_70c; 6 um left h1's PRE clamp MNpb at 3.301 V, stress bench; at 10 um
+* the stress bench's cold start stalled at 127 ns); no charge while W follows X
+XCWX w X cap_cmim w=8u l=8u
+XCWXP X GND cparasitic c={7.136e-18*64 + 27.5e-18*32}
 * Cb: 25x the charge it gives up at ss, 1.40 V, with the wire loads below
 XCB ct cb cap_cmim w=36u l=36u
 XCBP cb GND cparasitic c={7.136e-18*1296 + 27.5e-18*144}
