@@ -129,29 +129,25 @@ RXm Xm 0 5k
 Xm Xm Ym ENm PRE VINm 0 bsw_r
 
 * ---- h: level 2.0, 0.4 mA ----
-* Y (VOUT_H) reaches 2 VIN at 150 ns, X at 200 ns: Y stands over X in the ramp, as VOUT_H stands
-* over T while the ring runs. Ramped together from 0, which the ring never does, neither PMOS of
-* the isolation's selector conducts and NW lagged a diode under W (0.35 V: 'timestep too small')
 VSh vin_h 0 PWL(0 0 200n {vdd})
 RSh vin_h VINh 20
 VENh en_h 0 PULSE(0 {vdd} {t0} 2n 2n {ton} {tper})
 RENh en_h ENh 1k
-VYh y_h 0 PWL(0 0 150n {2.0*vdd})
+VYh y_h 0 PWL(0 0 200n {2.0*vdd})
 RYh y_h Yh 1
 VXh x_h xs_h PULSE(0 2 {t0+15n} 2n 2n {ton-25n} {tper})
 VXLh xs_h 0 PWL(0 0 200n {2.0*vdd})
 RXh x_h Xh {rsxh}
 Xh Xh Yh ENh PRE VINh 0 bsw_h
 
-* ---- h closing onto equal terminals X = Y = 2 VIN (DR4); Y leads X in the ramp, as above ----
+* ---- h closing onto equal terminals X = Y = 2 VIN (DR4) ----
 VSe vin_e 0 PWL(0 0 200n {vdd})
 RSe vin_e VINe 20
 VENe en_e 0 PULSE(0 {vdd} {t0} 2n 2n {ton} {tper})
 RENe en_e ENe 1k
-VYe y_e 0 PWL(0 0 150n {2.0*vdd})
+VYe y_e 0 PWL(0 0 200n {2.0*vdd})
 RYe y_e Ye 1
-VXe x_e 0 PWL(0 0 200n {2.0*vdd})
-RXe x_e Xe 1
+RXe y_e Xe 1
 Xe Xe Ye ENe PRE VINe 0 bsw_h
 
 * ---- h held off with X and Y swapped: X = 1.5 VIN, Y = 0 (DR6) ----

@@ -21,7 +21,7 @@ from pmeas.figures import mim_arrays, node_caps, read_figures, subckt_body   # n
 from pmeas.wave import column, read_wrdata                 # noqa: E402
 
 PERIOD = 250e-9
-T_END = whole.T_RUN              # as the loaded bench: last four periods, 6.5-7.5 us
+T_END = whole.T_RUN              # as the loaded bench: last four periods, 5.5-6.5 us
 WORKERS = 3                      # ngspice runs at once
 CLASSES = pm.CLASSES
 BSW = ([f"ron_{c}_ohm" for c in CLASSES] + [f"ton_{c}_ns" for c in CLASSES]

@@ -128,10 +128,9 @@ RUNNING = ".param pd_start=0 t_pd1=1 clk_stop=0 t_vlg=0\n"
 
 # the steady-state window: the last four periods of a cold start, refused unless both outputs'
 # period means move by at most SETTLED_V across it: 2 mV a microsecond on 100 pF at 2 VIN is
-# 0.6 uW, 1.5 % of the no-load row and 0.6 % of the rated output power. The slowest start, ss at
-# 1.40 V and 70 C, switches from 1.8 us and its VOUT_H moves 4.3 mV over 5.5-6.5 us, 0.7 mV over
-# 6.5-7.5 us
-T_RUN = 7.5e-6
+# 0.6 uW, 1.5 % of the no-load row and 0.6 % of the rated output power (the slowest corner,
+# ss_1v40_0c, moves 1.2 mV there, its level then within 0.4 mV of the settled one)
+T_RUN = 6.5e-6
 SETTLED_V = 2e-3
 
 
@@ -248,7 +247,9 @@ def whole(run, mode):
         extra = logic_behind_header()
     else:
         params = RUNNING
-        # T_RUN (7.5 us): the window is the last four 4 MHz periods, 6.5-7.5 us
+        # 6.5 us: the slowest corner's cold start settles in 3.3 us (ss_1v40_0c); the window is
+        # the last four 4 MHz periods, 5.5-6.5 us, where at tt the output ratios lie within 1e-5
+        # of a 7 us run's, the efficiency within 0.001 points and the no-load power 0.01 uW above
         tran, t_end = f".tran 1n {T_RUN * 1e6:g}u 0 2n uic\n", T_RUN
     vecs = "v(vin) v(vlogic) i(vin_src) i(vlg_src) v(vout_h) v(vout_l) v(vlc)"
     if mode == "noload":

@@ -40,8 +40,7 @@
 *      INa's X falls to 0 in its off phase, INb's X is VIN. Substrate bulk (nodes <= 2 VIN).
 *   h  X = T1/T2/T3, Y = VOUT_H; conducts at 2 VIN; the terminals swap after a power-down
 *      (VOUT_H drained below T). Power NMOS in an isolated p-well W = min(X, Y) (cross-coupled
-*      NMOS, tied to X and Y by the gate while on), isolation NWell NW = max(X, Y) (cross-coupled
-*      PMOS, lifted with VIN while both lie under a threshold); G parks at W. The NMOS on
+*      NMOS, tied to X and Y by the gate while on), isolation NWell on Y; G parks at W. The NMOS on
 *      CB (bottom-plate switch, latch) sit in a second isolated p-well on CB, since CB reaches
 *      2 VIN and G, CT, c 3 VIN.
 * Sizes: each power NMOS at what its R_on row needs at ss, 0 C, 1.40 V (g, l, in on the
@@ -231,15 +230,7 @@ XMNcb cb enbd GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 .subckt bsw_h X Y EN PRE VIN GND
 * power switch in its own p-well W = min(X, Y): no body effect, R_on <= 600 ohm at 2 VIN
 XMS Y g X w sg13_hv_nmos w=8u l=0.45u ng=4
-XISO w nw GND isolbox w=10u l=8u
-* isolation NW = max(X, Y): on Y alone it lay under W while VOUT_H was drained (supply ramp and
-* wake, W lifted with X through XCWX: 0.31 V forward at ss, 1.40 V, 70 C, and the run stopped)
-XMXa nw Y X nw sg13_hv_pmos w=1u l=0.4u ng=1
-XMXb nw X Y nw sg13_hv_pmos w=1u l=0.4u ng=1
-* lifts NW with the supply ramp while X and Y lie under |Vtp| (the pair then leaves NW a diode
-* under X: W 0.11 V over NW at ss, 70 C); VIN and NW stand still while running
-XCNW nw VIN cap_cmim w=6u l=6u
-XCNWP VIN GND cparasitic c={7.136e-18*36 + 27.5e-18*24}
+XISO w Y GND isolbox w=10u l=8u
 * well selector: W to the lower terminal (cross-coupled), and to both X and Y while G is high
 * (tied to X alone it fought MW2 when the terminals were swapped at start-up, and the simulation
 * stopped on the well node at ss). 2 um each: with Y only 0.39 VIN above X (0.55 V at ss, under
@@ -319,5 +310,4 @@ XWM m GND cparasitic c=0.2f
 XWN1 n1 GND cparasitic c=0.2f
 XWPA pa GND cparasitic c=0.2f
 XWW w GND cparasitic c=0.5f
-XWNW nw GND cparasitic c=0.5f
 .ends bsw_h

@@ -171,9 +171,9 @@ def bsw_h(wms=8, ngms=4, cb=40, ck=4):
     return dict(
         name="bsw_h",
         rails=["ENB", "C", "CT", "S",
-               "X", "Y", "CB", "W", "G", "E", "PA", "PRE", "M", "N1", "GND", "ENBD", "EN", "K", "NW", "VIN"],
+               "X", "Y", "CB", "W", "G", "E", "PA", "PRE", "M", "N1", "GND", "ENBD", "EN", "K", "VIN"],
         low=4,
-        bottom=[("iso", "W", "NW", [
+        bottom=[("iso", "W", "Y", [
             N("MS", "Y", "G", "X", wms, ng=ngms), N("MW1", "W", "Y", "X", 0.3),
             N("MW2", "W", "X", "Y", 0.3), N("MWt", "W", "G", "X", 0.5),
             N("MWt2", "W", "G", "Y", 0.5),
@@ -190,14 +190,12 @@ def bsw_h(wms=8, ngms=4, cb=40, ck=4):
                                 P("MPk", "G", "S", "W", 0.3)]),
              ("nw", "CT", None, [TAP("CT"), P("MPct", "CT", "S", "VIN", 0.5),
                                  P("MPpass", "K", "E", "CT", 1.0), P("MPe", "E", "S", "CT", 1.0)]),
-             ("nw", "NW", None, [TAP("NW"), P("MXa", "NW", "Y", "X", 1.0), P("MXb", "NW", "X", "Y", 1.0)]),
              ("nw", "VIN", None, [TO(33.0), TAP("VIN"), P("MPi", "ENB", "EN", "VIN", 0.6),
                                   P("MPj", "ENBD", "EN", "VIN", 0.3, l=1.5)]),
              ("nw", "CT", None, [TO(50.9), TAP("CT"), P("MPc", "C", "S", "CT", 0.3, l=4.0),
                                  P("MPs", "S", "C", "CT", 1.0)], "latch")],
         latch=["MNs", "MNc", "MPs", "MPc"],
-        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs")),
-              ("CNW", 6, 6, "NW", "VIN", "right", "out")])
+        caps=[("CB", cb, cb, "CT", "CB"), ("CK", ck, ck, "C", "ENB", ("before", "MPs"))])
 
 
 PORTS = ["X", "Y", "EN", "PRE", "VIN", "GND"]

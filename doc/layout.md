@@ -212,12 +212,11 @@ What each class holds, as the switch schematic has it now:
   MPpass, MPe, MPk in the NWell on CT, the local inverters' PMOS in an NWell on VIN beside the
   latch's (MPc, MPs); in's bottom-plate inverter MPcb/MNcb gated by ENBD; Cb 38 x 38 um (in),
   33 x 33 um (l), kick 3.5 x 3.5 um over the latch.
-- h: one isolbox on W (isolation on NW) with the power NMOS, the well selector MW1, MW2, MWt and
+- h: one isolbox on W (isolation on Y) with the power NMOS, the well selector MW1, MW2, MWt and
   MWt2, MNoff and the PRE stack; a second isolbox on CB (isolation on CT) with MNe, the
   bottom-plate pair MNbm1/MNbm2 and the latch NMOS MNc, MNs; the NWells on G, CT (MPct, MPpass,
-  MPe), NW (the isolation's selector MXa, MXb), VIN (the local inverters, beside the latch) and
-  the latch's (MPc, MPs); Cb 40 x 40 um, kick 4 x 4 um over the latch, and CNW 6 x 6 um (NW to
-  VIN) right of the latch.
+  MPe), VIN (the local inverters, beside the latch) and the latch's (MPc, MPs); Cb 40 x 40 um,
+  kick 4 x 4 um over the latch.
 
 Size (commit 4a89a13, before r's Cb grew to 68 um and its kicks to 5 um: 121.5 x 596.4 um, 72,445 um² in
 the script's outline since): 119.5 x 590.4 um in the script's outline; **68,923 um² as signoff measures it
