@@ -55,6 +55,7 @@ says otherwise; the CI run of that commit gives the rows' own figures.
 | DC5 | entering power-down from RUN puts the precharge PMOS at the rating | each PRE pull-down stack's lower device 0.15/4 um, so each precharge gate follows its well until the ring's bottoms are grounded | `stress_pd` bench (PD in phases 1, 2, 3 at ff_1v65_70c, rated load and no load; rows `stress_pd_*`, `well_fwd_pd`); `pcentry` bench, row `precharge_entry` (ring frozen at each phase's levels) | handled: stress_pd_vgs and stress_pd_bulk 3.293 V, vds and vgd met (CI run of 8f34d13); precharge 1.74 V on entry (2.62 before), 2.10-2.47 V frozen (3.14); well_fwd_pd open, 1.281 V (the h latch's MPc) |
 | DC5 (detector) | the cut-rail detector trips at 0.44-0.52 V | a string of ten short NMOS on VLC against 53 short PMOS held on from VIN, three of them shorted by GO for the hysteresis; 7 fF from each inner node of the NMOS string to GND and 5 fF on DETN | `vlcpor` bench, rows `vlcpor_trip_fall` (>= 0.9 V), `vlcpor_trip_rise` (<= 1.09 V), `vlcpor_step_excursion` (<= 0.3 V) at every corner, and `vlcpor_trip_rise_range` (< 1.14 V), `vlcpor_trip_fall_range`, `vlcpor_hold_range` at VIN 1.40/1.65 V, 0/70 C, VLOGIC 1.14 V; `function_hivin_cold`; `stress_wake` rows | handled: rising 0.950-1.121 V, falling 0.917-1.089 V over VIN, temperature and corners, excursion 0.161-0.243 V (signoff sim of the vlcpor bench, schematic) |
 | DC (crossing) | a -5.52 ns overlap at ss MOS with cap wcs and res bcs; non-overlap 1.77 ns at ff_1v65_70c | the dead time lengthened by a MOS load on the shifter's delay node (9.06/11.02/15.72 ns at ff_1v65_70c/tt/ss_1v40_0c); the crossing run in the sign-off as the slow corner with the kit's wcs capacitance section (cap_cpara, cap_carea through `at`; the design has no resistor) | project rows `nonoverlap_capw` and `nonoverlap_capw_section` (the section the run read), `lvlshift_dead_time`; locked `nonoverlap` | handled: 6.12 ns at the crossing (`signoff sim` of the nonoverlap bench, commit bd34b06's cells), 2.49 ns at ff_1v65_70c (CI run of 8f34d13) |
+| DC (well) | an h well over its isolation on a drained VOUT_H (ss, 1.40 V, 50-70 C) | not yet: its isolation on max(X, Y) ran the crossing but failed the nonoverlap bench | rows `wake_ss_hot`, `wake_ss_50c`, `vout_h_ss_hot`, `vout_l_ss_hot` | open (design failures, rows 91-96) |
 | PD1 | a VOUT_H + VIN pump cannot start from an empty VOUT_H | no pump: way 1 keeps the switched plate, which starts from VOUT_H = 0 | `function` at ss_1v40_0c (cold start, both outputs): ok, 3.36-3.58 us | handled |
 | PD2 | a park device gated at VOUT_H parks no gate where the terminals meet or swap | no park device is gated at VOUT_H alone: MNoff's gate f is held on CB once the domain is down; with Y below X, f = e = VIN ties G to Y, then the lower terminal | `bsw` off cases b and c, rows `bsw_off_h_b_*`, `bsw_off_h_c_*` | handled (case c 0.006-0.060 nA) |
 | PD3 | a static h domain stands 2.5-3 VIN over the parked gate | no static domain (way 1) | `stress` rows | handled by the choice of way 1 |
